@@ -1,0 +1,45 @@
+PYTHON ?= python3
+VENV := build/venv/bin/python
+CONFIG := signoff/wanfive_sram.toml
+export TMPDIR := /tmp
+
+GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp
+
+.PHONY: all setup generated sequencer test signoff check demo clean
+
+all: sequencer
+
+setup:
+	bash scripts/setup.sh
+
+# SEQUENCER NETLIST
+sequencer: build/sequencer.spice
+
+build/sequencer.json: rtl/sequencer.sv synth/sequencer.ys
+	mkdir -p build
+	yosys -q -s synth/sequencer.ys
+
+build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py build/sequencer.json > $@
+
+# GENERATED NETLISTS AND DECKS
+generated:
+	$(PYTHON) scripts/gen_top.py > spice/wanfive_sram.spice
+	$(PYTHON) scripts/gen_array.py > spice/sram_array.spice
+	$(PYTHON) scripts/gen_decks.py
+	git diff --exit-code -- $(GENERATED)
+
+# TESTS
+test: setup
+	$(VENV) -m pytest -q tests
+
+signoff: sequencer
+	signoff run $(CONFIG)
+
+check: generated sequencer test signoff
+
+demo: setup sequencer
+	signoff sim $(CONFIG) pattern --corner tt --at lowv=0
+
+clean:
+	rm -rf build

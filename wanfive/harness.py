@@ -1,0 +1,71 @@
+"""The macro in its bench: supplies, inputs through kit buffers, DOUT loads, and a cycle program.
+
+Times and levels are written with the deck parameters `per` (clock period) and `vsup` (mode supply),
+so one text serves a generated deck and a deck that a script fills with numbers."""
+
+from pathlib import Path
+
+SUPPLY = "{lowv*vlow + (1-lowv)*vdd}"
+BITS = 8
+EDGE = "0.1n"
+
+
+def edge_times(cycles):
+    """Inputs change a quarter period ahead of each rising clock edge; cycle k rises at (k+1) per."""
+    return [f"{index + 0.75}*per" for index in range(len(cycles))]
+
+
+def pwl(name, levels, times, node, buffer="sg13g2_buf_1"):
+    points, level = [f"0 {{{levels[0]}*vsup}}"], levels[0]
+    for when, value in zip(times, levels):
+        if value != level:
+            points += [f"{{{when}}} {{{level}*vsup}}", f"{{{when}+{EDGE}}} {{{value}*vsup}}"]
+            level = value
+    return [f"v{name} {name}_src 0 PWL({' '.join(points)})",
+            f"r{name} {name}_src {name}_in 200",
+            f"xin_{name} {node} {name}_in vbench 0 {buffer}"]
+
+
+def clock(cycles):
+    points = ["0 0"]
+    for index in range(len(cycles)):
+        rise = f"{index + 1}*per"
+        points += [f"{{{rise}}} 0", f"{{{rise}+{EDGE}}} {{vsup}}", f"{{{rise}+per/2}} {{vsup}}", f"{{{rise}+per/2+{EDGE}}} 0"]
+    return [f"vclk clk_src 0 PWL({' '.join(points)})", "rclk clk_src clk_in 200", "xin_clk clk clk_in vbench 0 sg13g2_buf_4"]
+
+
+def rails(supply=SUPPLY):
+    """VDD, VDDD and the bench rail are separate sources, so each current can be read alone."""
+    return [f"vdd vdd 0 {supply}", f"vddd vddd 0 {supply}", f"vbench vbench 0 {supply}",
+            "vassist vassist 0 0.55", "vref vref_src 0 0.1", "rref vref_src vref 100"]
+
+
+def stimulus(cycles, reset_cycles, trim_code):
+    """cycles: (enable, write, row, half, data, mode). RST_N is low through all but the last reset cycle."""
+    times = edge_times(cycles)
+    lines = clock(cycles)
+    lines += pwl("rst_n", [0 if index < reset_cycles - 1 else 1 for index in range(len(cycles))], times, "rst_n")
+    lines += pwl("en", [cycle[0] for cycle in cycles], times, "en")
+    lines += pwl("we", [cycle[1] for cycle in cycles], times, "we")
+    lines += pwl("addr0", [cycle[3] for cycle in cycles], times, "addr0")
+    for bit in range(4):
+        lines += pwl(f"addr{bit + 1}", [cycle[2] >> bit & 1 for cycle in cycles], times, f"addr{bit + 1}")
+    for bit in range(BITS):
+        lines += pwl(f"din{bit}", [cycle[4] >> bit & 1 for cycle in cycles], times, f"din{bit}")
+    lines += pwl("mode", [cycle[5] for cycle in cycles], times, "mode")
+    for bit in range(3):
+        lines += [f"vtrim{bit} trim{bit}_src 0 {{{trim_code >> bit & 1}*vsup}}", f"rtrim{bit} trim{bit}_src trim{bit} 1k"]
+    return lines
+
+
+def macro():
+    """The macro instance and one kit buffer input on each DOUT."""
+    lines = [f"xload{bit} load{bit} dout{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
+    lines.append("xmacro clk rst_n en we addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{bit}" for bit in range(BITS))
+                 + " mode trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(BITS))
+                 + " vdd 0 vddd vassist vref wanfive_sram")
+    return lines
+
+
+def includes(root=Path(".")):
+    return [f".include {root / 'build' / 'sequencer.spice'}", f".include {root / 'spice' / 'wanfive_sram.spice'}"]

@@ -1,0 +1,126 @@
+"""Pattern bench: trim at this corner and supply, then write and read a checkerboard and its inverse."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import harness, measure, ngspice, trim
+
+ROOT = Path.cwd()
+WORDS = [(0, 0), (0, 1), (15, 0), (15, 1), (7, 0), (8, 1)]
+RESET_CYCLES = 3
+DOUTS = [f"v(dout{bit})" for bit in range(8)]
+SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl1)"]
+
+
+def checkerboard(row, inverse=False):
+    """Cell (row, column) holds (row + column) mod 2, and bit b sits in a column of b's parity."""
+    word = 0xAA if row % 2 == 0 else 0x55
+    return word ^ 0xFF if inverse else word
+
+
+def program():
+    """(enable, write, row, half, data) per cycle. Each read expects the inverse of the read before it,
+    and each phase ends with a write of the word that is read next."""
+    reads = [(0, 0), (15, 0), (0, 1), (15, 1), (8, 1), (7, 0)]
+    inverse_reads = [(7, 0), (8, 1), (15, 1), (0, 1), (15, 0), (0, 0)]
+    cycles = [(0, 0, 0, 0, 0)] * RESET_CYCLES
+    for order, inverse in ((reads, False), (inverse_reads, True)):
+        writes = [word for word in WORDS if word != order[0]] + [order[0]]
+        cycles += [(1, 1, row, half, checkerboard(row, inverse)) for row, half in writes]
+        cycles += [(1, 0, row, half, checkerboard(row, inverse)) for row, half in order]
+    return cycles + [(0, 0, 0, 0, 0)]
+
+
+def period_ns(lowv):
+    return 40.0 if lowv else 10.0
+
+
+def deck(cycles, vdd, lowv, code, header, netlist):
+    """The macro deck with numbers filled in; cycle k's clock rises at (k + 1) periods."""
+    period = period_ns(lowv)
+    program_with_mode = [(*cycle, lowv) for cycle in cycles]
+    lines = [
+        "* pattern on the macro",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{trim.STDCELLS}"',
+        *harness.includes(ROOT),
+        ".options method=gear reltol=1e-3",
+        f".param vsup={vdd} per={period}n",
+        *harness.rails(str(vdd)),
+        *harness.stimulus(program_with_mode, RESET_CYCLES, code),
+        *harness.macro(),
+        ".control",
+        "save " + " ".join(SAVED + DOUTS),
+        f"tran 20p {(len(cycles) + 1) * period}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata pattern.txt " + " ".join(SAVED + DOUTS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    starts = [(index + 1) * period for index in range(len(cycles))]
+    return "\n".join(lines), starts, period
+
+
+def judge(table, cycles, starts, period, vdd):
+    """Bit errors over every read (a read with no SAE pulse loses its whole word), and the write timing."""
+    time = table["time"]
+    if time[-1] < starts[-1] + 0.99 * period:
+        raise measure.MeasureError("the pattern run stopped before its last cycle ended")
+    errors = missing_sae = 0
+    for cycle, start in zip(cycles, starts):
+        enable, write, _, _, expected = cycle
+        if not enable or write:
+            continue
+        if not measure.pulses(time, table["v(xmacro.sae)"], vdd / 2, start, start + period):
+            missing_sae += 1
+            errors += 8
+            continue
+        sample = start + 0.95 * period
+        word = sum((measure.value_at(time, table[f"v(dout{bit})"], sample) > vdd / 2) << bit for bit in range(8))
+        errors += bin(word ^ expected).count("1")
+    margins, levels = [], []
+    for cycle, start in zip(cycles, starts):
+        enable, write, row, half, data = cycle
+        if not (enable and write and row == 0 and half == 0):
+            continue
+        end = start + period / 2
+        wordline_low = measure.crossing(time, table["v(xmacro.wl0)"], 0.1 * vdd, "fall", end, start + period)
+        releases = [measure.crossing(time, table["v(xmacro.vcell0)"], 0.6, "rise", start + 0.2 * period, start + period)]
+        if data & 1:
+            releases.append(measure.crossing(time, table["v(xmacro.pre0)"], 0.1 * vdd, "rise", start + 0.2 * period, start + period))
+        margins.append(min(releases) - wordline_low)
+        if data >> 1 & 1:
+            levels.append(measure.value_at(time, table["v(xmacro.bl1)"], end - 0.05 * period))
+    return errors, missing_sae, margins, levels
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
+    vdd = float(os.environ["SIGNOFF_VLOW"] if lowv else os.environ["SIGNOFF_VDD"])
+    levels, _, code = trim.search(vdd, folder, header, netlist)
+    cycles = program()
+    text, starts, period = deck(cycles, vdd, lowv, code, header, netlist)
+    ngspice.run(text, folder, "pattern")
+    table = measure.read_table(folder / "pattern.txt", SAVED + DOUTS)
+    errors, missing_sae, margins, written = judge(table, cycles, [start * 1e-9 for start in starts], period * 1e-9, vdd)
+    print(f"trim_code = {code}")
+    print(f"bit_errors = {errors}")
+    print(f"reads_without_sae = {missing_sae}")
+    if margins:
+        print(f"wl_low_to_release_ns = {measure.worst(margins) * 1e9:.3f}")
+    if written:
+        print(f"written_level_mv = {measure.worst(written) * 1000:.1f}")
+    print(f"trim_level_mv = {levels[code] * 1000:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
+        print(f"pattern failed: {error}", file=sys.stderr)
+        sys.exit(1)
