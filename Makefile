@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 VENV := build/venv/bin/python
 CONFIG := signoff/wanfive_sram.toml
 export TMPDIR := /tmp
 
-GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp
+GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp
 
 .PHONY: all setup generated sequencer test signoff check demo clean
 
@@ -15,12 +16,14 @@ setup:
 # SEQUENCER NETLIST
 sequencer: build/sequencer.spice
 
+# Yosys scripts cannot read PDK_ROOT, so the script reads the Liberty through a link.
 build/sequencer.json: rtl/sequencer.sv synth/sequencer.ys
 	mkdir -p build
-	yosys -q -s synth/sequencer.ys
+	ln -sf "$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" build/sg13g2_stdcell_typ.lib
+	yosys -q -l build/sequencer.yosys.log -s synth/sequencer.ys
 
-build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py build/sequencer.json > $@
+build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py rtl/sequencer.sv
+	$(PYTHON) scripts/netlist_to_spice.py build/sequencer.json $@
 
 # GENERATED NETLISTS AND DECKS
 generated:

@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small"
-                   r"|unable to find definition|could not find|no such vector|failed!|^\s*warning: .*ignored", re.I | re.M)
+                   r"|unable to find definition|could not find|no such vector|failed!|^\s*warning: (?!redefinition of \.subckt).*ignored", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

@@ -62,9 +62,9 @@ def deck(vdd, header, netlist, codes=CODES):
     for code in codes:
         lines += [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(3)]
         lines += [
-            f"tran 20p {stop}n",
+            f"tran 50p {stop}n",
             f"meas tran level find v(bl0) at={wl_off - 0.05}n",
-            f"meas tran stored find v(xarray.q_0_0) at={stop}n",
+            f"meas tran stored find v(xarray.q_0_0) at={stop - 0.1}n",
             f'echo "trim level{code} = $&level"',
             f'echo "trim stored{code} = $&stored"',
             "destroy all",

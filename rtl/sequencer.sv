@@ -1,0 +1,108 @@
+// Access sequencer that turns the sampled request into the array's timed controls.
+module sequencer (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        EN,
+    input  logic        WE,
+    input  logic [4:0]  ADDR,
+    input  logic [7:0]  DIN,
+    input  logic        MODE,
+    input  logic        WL_DONE,
+    input  logic        RBL_DONE,
+    output logic [3:0]  ROW,
+    output logic        WLEN,
+    output logic [15:0] PRE,
+    output logic [1:0]  WEN_N,
+    output logic [7:0]  D_N,
+    output logic [1:0]  ASSIST,
+    output logic        COL,
+    output logic        COL_N,
+    output logic        RPRE_N,
+    output logic        SAE,
+    output logic        MODE_Q
+);
+
+  logic       write_q;      // access is a write
+  logic [7:0] data_q;
+  logic       start_q;      // toggles when an access starts
+  logic       end_q;        // follows start_q when the access ends
+  logic       wl_ok_q;      // low from RST_N until the next edge
+  logic       start;
+  logic       hold;
+  logic       clear_n;
+  logic       active;
+  logic       window;
+  logic       sense;
+
+  assign start = EN & RST_N;
+
+  // ADDRESS AND DATA
+  always_ff @(posedge CLK) begin
+    if (!RST_N) begin
+      ROW     <= '0;
+      COL     <= 1'b0;
+      write_q <= 1'b0;
+      data_q  <= '0;
+    end else if (EN) begin
+      ROW     <= ADDR[4:1];
+      COL     <= ADDR[0];
+      write_q <= WE;
+      data_q  <= DIN;
+    end
+  end
+
+  always_ff @(posedge CLK) MODE_Q <= MODE;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) wl_ok_q <= 1'b0;
+    else        wl_ok_q <= 1'b1;
+  end
+
+  // ACCESS WINDOW
+  // A write holds its columns until the dummy wordline has fallen as well as CLK.
+  assign hold = CLK | (write_q & WL_DONE);
+
+  // The access is a toggle pair so that no register falls at the CLK edge that
+  // starts the next access. The pair is cleared only once hold is low, which
+  // leaves a write that RST_N interrupts to finish its release on WL_DONE.
+  assign clear_n = RST_N | hold;
+
+  always_ff @(posedge CLK or negedge clear_n) begin
+    if (!clear_n)   start_q <= 1'b0;
+    else if (start) start_q <= ~start_q;
+  end
+
+  always_ff @(negedge hold or negedge clear_n) begin
+    if (!clear_n) end_q <= 1'b0;
+    else          end_q <= start_q;
+  end
+
+  assign active = start_q ^ end_q;
+  assign window = active & hold;
+
+  // WORDLINE AND SENSE
+  assign sense = active & CLK & ~write_q & wl_ok_q & RBL_DONE;
+  assign SAE   = sense;
+  assign WLEN  = active & CLK & wl_ok_q & ~sense;
+
+  assign RPRE_N = window;
+  assign COL_N  = ~COL;
+
+  // COLUMNS
+  for (genvar half = 0; half < 2; half++) begin : g_half
+    assign ASSIST[half] = window & write_q & (COL == half[0]);
+    assign WEN_N[half]  = ~ASSIST[half];
+  end
+
+  for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : g_data
+    assign D_N[bit_index] = ~(window & write_q & data_q[bit_index]);
+  end
+
+  // Column c sits in mux half (c div 2) mod 2 and carries data bit 2 (c div 4) + c mod 2.
+  for (genvar column = 0; column < 16; column++) begin : g_column
+    localparam int Half = (column / 2) % 2;
+    localparam int Bit  = 2 * (column / 4) + column % 2;
+    assign PRE[column] = ~(window & (~write_q | (COL != Half[0]) | data_q[Bit]));
+  end
+
+endmodule
