@@ -4,7 +4,7 @@ VENV := build/venv/bin/python
 CONFIG := signoff/wanfive_sram.toml
 export TMPDIR := /tmp
 
-GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp
+GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp
 
 .PHONY: all setup generated sequencer test signoff check demo clean
 
@@ -28,7 +28,7 @@ build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py rtl/sequ
 # GENERATED NETLISTS AND DECKS
 generated:
 	$(PYTHON) scripts/gen_top.py > spice/wanfive_sram.spice
-	$(PYTHON) scripts/gen_array.py > spice/sram_array.spice
+	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_decks.py
 	git diff --exit-code -- $(GENERATED)
 

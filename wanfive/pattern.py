@@ -53,7 +53,7 @@ def deck(cycles, vdd, lowv, code, header, netlist):
         *harness.macro(),
         ".control",
         "save " + " ".join(SAVED + DOUTS),
-        f"tran 50p {(len(cycles) + 1) * period}n 0 0.5n",
+        f"tran 50p {(len(cycles) + 1) * period}n 0 {period / 20}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pattern.txt " + " ".join(SAVED + DOUTS),
