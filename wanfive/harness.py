@@ -6,6 +6,9 @@ so one text serves a generated deck and a deck that a script fills with numbers.
 from pathlib import Path
 
 SUPPLY = "{lowv*vlow + (1-lowv)*vdd}"
+# A shunt of 1 Tohm on every node: without it the step collapsed on VREF at ss, where the feed devices
+# of ref_load sit with no voltage across them.
+OPTIONS = [".options method=gear reltol=1e-3", ".options rshunt=1e12"]
 BITS = 8
 EDGE = "0.1n"
 
@@ -37,7 +40,7 @@ def clock(cycles):
 def rails(supply=SUPPLY):
     """VDD, VDDD and the bench rail are separate sources, so each current can be read alone."""
     return [f"vdd vdd 0 {supply}", f"vddd vddd 0 {supply}", f"vbench vbench 0 {supply}",
-            "vassist vassist 0 0.55", "vref vref_src 0 0.1", "rref vref_src vref 100"]
+            "vassist vassist 0 0.55", "vref vref_src 0 0.1", "rref vref_src vref 100", "cref vref 0 1p"]
 
 
 def stimulus(cycles, reset_cycles, trim_code):
@@ -60,7 +63,7 @@ def stimulus(cycles, reset_cycles, trim_code):
 
 def macro():
     """The macro instance and one kit buffer input on each DOUT."""
-    lines = [f"xload{bit} load{bit} dout{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
+    lines = [f"xload{bit} load{bit} dout{bit} vbench 0 sg13g2_buf_1\ncload{bit} load{bit} 0 2f" for bit in range(BITS)]
     lines.append("xmacro clk rst_n en we addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{bit}" for bit in range(BITS))
                  + " mode trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(BITS))
                  + " vdd 0 vddd vassist vref wanfive_sram")

@@ -46,7 +46,7 @@ def deck(cycles, vdd, lowv, code, header, netlist):
         f'.include "{netlist}"',
         f'.include "{trim.STDCELLS}"',
         *harness.includes(ROOT),
-        ".options method=gear reltol=1e-3",
+        *harness.OPTIONS,
         f".param vsup={vdd} per={period}n",
         *harness.rails(str(vdd)),
         *harness.stimulus(program_with_mode, RESET_CYCLES, code),

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it. The table keeps each finding that held, with its fix and the run that covers it. A second review of the plan (cases C1 and C2) was taken along with the first transistor build. Every result below is from the schematic on transistors. No layout exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - A replica bitline charged from ground through an NMOS stops near 0.33 V at ss, -20 C, 0.9 V, below any static detector, so SAE never fires.
+     - serious
+     - The replica bitline is precharged high and discharged by cells that store 0, and an inverter detects it. MODE selects four cells in FAST and two in LOWV.
+     - access deck at ss, -20 C: SAE 2.12 ns after CLK in FAST (1.08 V) and 4.07 ns in LOWV (0.9 V). A stored 1 sits 139 mV (FAST) and 96 mV (LOWV) above VREFM at SAE, a stored 0 93 mV and 98 mV below it.
+   * - R2
+     - A write 0 cannot finish at fs, -20 C when the cell's PMOS bodies sit on VDD while VCELL drops to 0.55 V.
+     - serious
+     - PMOS bodies on VCELL. Two columns of one mux half share a well, a VCELL net and a header.
+     - write deck at all five corners and both modes' low supplies (table in the design notes), then pattern_fast and pattern_lowv at every corner.
+   * - R3
+     - A write 1 stalls at ss, -20 C, 0.9 V, because Q rises only to about 0.35 V and inverter B's pull-down works below threshold.
+     - serious
+     - Inverter B's pull-down sized for the write-1 flip against its leakage at ff. A project row writes both values with fixed-seed mismatch at each mode's low supply.
+     - write deck (design notes), write_mismatch_fast and write_mismatch_lowv (30 samples at ss, fs and sf), pattern_lowv at ss.
+   * - R4
+     - A level set by a PMOS stack against a saturated NMOS spreads by more than the trim can span, and a trim bench without the written cell misses its load.
+     - serious
+     - The level is the tap of a kit poly-resistor divider, with the PMOS stack as a switch. The trim bench carries the written cell with its wordline high and VCELL from the header.
+     - trim bench: write_level and write_level_untrimmed at all 25 corner and supply points. The pattern bench prints the written level for comparison.
+   * - R5
+     - A fresh 1 is written back to 0 when PRE, ASSIST and the driver release at CLK falling while the wordline is still high.
+     - serious
+     - The dummy row returns WL_DONE, and the sequencer releases the write only once CLK is low and WL_DONE has fallen. Write-0 columns keep their precharge.
+     - pattern deck: a write then a read of the same word in both phases, and the time from the wordline below 10 % of VDD to the first release (wl_low_to_release_ns).
+   * - R6
+     - The latch's kickback lifts a floating BLM by about 50 mV while VREF stays stiff, so the worst offset sample reads a stored 0 as 1.
+     - serious
+     - VREF reaches each sense amplifier through ref_load, a long feed device and a copy of a bitline with its mux legs, so the kick is common mode.
+     - offset deck, 30 samples at tt. The read_zero rows hold the stored-0 swing at SAE to the worst offset plus 20 mV. A read of a stored 0 at the worst offset sample in the macro was not run.
+   * - R7
+     - With the whole array in every macro deck CI does not fit its time.
+     - serious
+     - Only the pattern, access and power decks carry the macro. Faults go on short benches.
+     - CPU-time table in the README and the time of a whole CI run.
+   * - R8
+     - The pattern bench can pass on a stale DOUT, since every word is 0x55 or 0xAA.
+     - minor
+     - Each read expects the inverse of the read before it, and a read with no SAE pulse loses its whole word.
+     - pattern bench read order, and its tests in ``tests/test_pattern.py``.
+   * - R9
+     - The standby budget named the wrong devices.
+     - minor
+     - Inverter A's pull-up and inverter B's pull-down keep minimum width. The standby bench runs all 0s and all 1s and reports the worse.
+     - standby row at every corner.
+   * - C1
+     - Writes were never checked with mismatch, while a write 1 at ss, -20 C, 0.9 V has little reserve against threshold shifts.
+     - serious
+     - Project rows write_mismatch_fast and write_mismatch_lowv: write 1 and write 0 on a loaded column with 30 fixed-seed samples at ss, fs and sf, at 1.08 V and 0.9 V.
+     - those rows in every CI run.
+   * - C2
+     - No row checked that the swing at SAE clears the sense offset, so a heavier bitline could pass the access rows and fail in silicon.
+     - serious
+     - The access deck reads a 1 and a 0 on every bit and prints BLM - VREFM at SAE. Project rows require each to clear 60 mV, the worst offset of the mismatch run (39.3 mV at tt) plus 20 mV, rounded up.
+     - read_swing_fast, read_swing_lowv, read_zero_fast and read_zero_lowv at every corner and both temperatures.
