@@ -21,22 +21,22 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A write 0 cannot finish at fs, -20 C when the cell's PMOS bodies sit on VDD while VCELL drops to 0.55 V.
      - serious
      - PMOS bodies on VCELL. Two columns of one mux half share a well, a VCELL net and a header.
-     - write deck at all five corners and both modes' low supplies (table in the design notes), then pattern_fast and pattern_lowv at every corner.
+     - write deck with 30 samples at ss, fs and sf at 1.08 V and 0.9 V: every write 0 flipped, slowest 1.63 ns (FAST) and 2.13 ns (LOWV) at ss. The write deck at tt and ff was run without mismatch only (write 0 within 0.83 ns at tt). pattern_fast and pattern_lowv at every corner.
    * - R3
      - A write 1 stalls at ss, -20 C, 0.9 V, because Q rises only to about 0.35 V and inverter B's pull-down works below threshold.
      - serious
      - Inverter B's pull-down sized for the write-1 flip against its leakage at ff. A project row writes both values with fixed-seed mismatch at each mode's low supply.
-     - write deck (design notes), write_mismatch_fast and write_mismatch_lowv (30 samples at ss, fs and sf), pattern_lowv at ss.
+     - write_mismatch_fast and write_mismatch_lowv: at ss the write 1 fails in 2 of 30 samples in FAST and 3 of 30 in LOWV, and the slowest sample that flips takes 3.32 ns of 3.5 ns and 14.0 ns of 15 ns. Still open, on the pending list.
    * - R4
      - A level set by a PMOS stack against a saturated NMOS spreads by more than the trim can span, and a trim bench without the written cell misses its load.
      - serious
      - The level is the tap of a kit poly-resistor divider, with the PMOS stack as a switch. The trim bench carries the written cell with its wordline high and VCELL from the header.
-     - trim bench: write_level and write_level_untrimmed at all 25 corner and supply points. The pattern bench prints the written level for comparison.
+     - trim bench at all 25 corner and supply points: within 20.4 mV of 2/3 VDD after trim (limit 40 mV), 52.1 mV untrimmed, steps of 31 mV to 47 mV. The pattern bench's written level agrees with the trim bench's level within 1 mV at tt, ff and fs.
    * - R5
      - A fresh 1 is written back to 0 when PRE, ASSIST and the driver release at CLK falling while the wordline is still high.
      - serious
      - The dummy row returns WL_DONE, and the sequencer releases the write only once CLK is low and WL_DONE has fallen. Write-0 columns keep their precharge.
-     - pattern deck: a write then a read of the same word in both phases, and the time from the wordline below 10 % of VDD to the first release (wl_low_to_release_ns).
+     - pattern deck: a write then a read of the same word in both phases, read back without error. The first release follows the wordline's fall below 10 % of VDD by 0.095 ns (ff, FAST) to 0.317 ns (tt, LOWV). The margin at ff is thin.
    * - R6
      - The latch's kickback lifts a floating BLM by about 50 mV while VREF stays stiff, so the worst offset sample reads a stored 0 as 1.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - With the whole array in every macro deck CI does not fit its time.
      - serious
      - Only the pattern, access and power decks carry the macro. Faults go on short benches.
-     - CPU-time table in the README and the time of a whole CI run.
+     - CPU-time table in the README. The first whole run took 66 minutes on 8 cores shared with other simulations, over the 30-minute aim and inside the 120-minute limit. Open: on 2 cores it would not fit.
    * - R8
      - The pattern bench can pass on a stale DOUT, since every word is 0x55 or 0xAA.
      - minor

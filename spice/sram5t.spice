@@ -15,7 +15,8 @@ xna Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.
 * The long pull-up is weak at full VDD, which keeps the trip point low, but keeps
 * its strength at the 0.55 V assist level where a write 0 needs it.
 xpb QB Q VCELL VCELL sg13_lv_pmos w=0.4u l=0.52u ad=0.136p as=0.136p pd=1.48u ps=1.48u
-* The kit's NMOS gets stronger near threshold with length, so 0.39 um lets a write 1
-* flip the cell from the low Q that the access device passes at ss, -20 C.
-xnb QB Q VSS VSS sg13_lv_nmos w=0.45u l=0.39u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+* The kit's NMOS gets stronger near threshold with length, so this device can flip
+* the cell from the low Q that the access device passes in a write 1 at ss, -20 C.
+* 0.6/0.52 makes every sample of the mismatch run flip at 1.08 V.
+xnb QB Q VSS VSS sg13_lv_nmos w=0.6u l=0.52u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends

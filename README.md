@@ -18,30 +18,42 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 
 ## Results
 
-Every figure below comes from the schematic on transistors (the array is not drawn yet), from the whole `signoff run` of 2026-12-24 on a clean clone, unless the row says otherwise. Worst means the worst corner of the row's conditions.
+Every figure below comes from the schematic on transistors (the array is not drawn yet), from `signoff sim` runs of every bench at every corner of its rows on 2026-12-24, made with the files of this landing. The model, the logic bench and the flow are not built yet.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | access_fast, CLK to DOUT, FAST 1.08 V | 5 ns | 3.16 ns (ss, -20 C) | met on the schematic |
-| access_lowv, CLK to DOUT, LOWV 0.9 V | 15 ns | 6.20 ns (ss, -20 C) | met on the schematic |
-| read_margin_fast / _lowv, 30 samples at tt | 100 mV | 381 mV / 269 mV | met, stretch (150 mV) met |
+| access_lowv, CLK to DOUT, LOWV 0.9 V | 15 ns | 6.27 ns (ss, -20 C); no figure at sf, -20 C | open |
+| read_margin_fast / _lowv, 30 samples at tt | 100 mV | 427 mV / 313 mV | met, stretch (150 mV) met |
 | function_typical, pattern at tt, FAST | 0 errors | 0 | met |
-| pattern_fast / pattern_lowv, every corner | 0 errors | 0 at tt, ff and fs in FAST, ff and fs in LOWV; the runs at ss and sf stop in ngspice | open |
-| write_level, after trim, 25 points | 40 mV | 20.4 mV (fs, 1.32 V) | met |
-| write_level_untrimmed, middle code | reported | 52.1 mV (ss, 1.2 V) | reported |
-| standby, per cell | 1.5 nA | 7.79 nA (ff, 1.32 V, 85 C) | open |
-| supply_current, 100 MHz, tt | 200 uA | 115.9 uA (bench run at tt after the run, see below) | met |
+| pattern_fast / pattern_lowv, every corner | 0 errors | 0 at tt, ff and sf in both modes; no figure at ss and fs | open |
+| write_level, after trim, 25 points | 40 mV | 20.5 mV (fs, 1.32 V) | met |
+| write_level_untrimmed, middle code | reported | 51.9 mV worst | reported |
+| standby, per cell | 1.5 nA | 10.16 nA (ff, 1.32 V, 85 C) | open |
+| supply_current, 100 MHz, tt | 200 uA | 115.9 uA | met |
 | sense_offset, 30 samples at tt | reported | 39.3 mV worst | reported |
 | hold_0v8 | 0 flips | 0 at every corner | stretch met |
-| write_mismatch_fast / _lowv (project rows), 30 samples at ss, fs, sf | 0 failed writes | 1 in 2 of 90 / 3 of 90 samples at ss | open |
-| read_swing and read_zero (project rows), margin at SAE | 60 mV | 73.7 mV (stored 1, sf, LOWV, 85 C), 82.7 mV (stored 0, ff, FAST, 85 C) | met |
+| write_mismatch_fast / _lowv (project rows), 30 samples at ss, fs, sf | 0 failed writes | 0 | met |
+| read_swing and read_zero (project rows), margin at SAE | 60 mV | 73.7 mV (stored 1, sf, LOWV, 85 C), 82.8 mV (stored 0, ff, FAST, 85 C); no figure at sf, LOWV, -20 C | open in LOWV |
 | model_access, logic and flow rows | | not built yet | open |
 
-The supply current was first measured in a run that stopped in ngspice (a floating output of a DOUT load buffer). The load buffers now carry 2 fF each, and the figure is from `signoff sim signoff/wanfive_sram.toml power --corner tt` after that change.
+Where a result says "no figure", ngspice stopped with "timestep too small" on the VREF node. The design notes have the details.
 
-Bench CPU time at tt (one run, minutes, from the same CI run on 8 shared cores):
+CPU time of each bench at tt:
 
-CPU_TABLE
+| Bench | Runs in CI | CPU time of one run at tt |
+|---|---|---|
+| pattern (trim search, then the macro) | 10 | 10.9 min FAST, 10.2 min LOWV |
+| access (macro) | 20 | 2.6 min FAST |
+| power (macro) | 1 | about 3 min |
+| trim | 25 | 1.4 min |
+| read_margin | 240 (30 samples) | under 1 s |
+| write | 180 (30 samples) | about 5 s |
+| offset | 30 (samples) | 8 s |
+| standby | 5 | 19 s |
+| hold | 5 | 5 s |
+
+The pattern and trim times were taken with `time` around `signoff sim` at tt, the others from `/usr/bin/time` on single nominal runs. The first whole `signoff run` took 66 minutes on 8 cores that it shared with other simulations, so it misses the 30-minute aim of the specification. Most of it is the sequencer's 2,040 transistors and the 1,280 of the array in every macro time point.
 
 ## Running it
 

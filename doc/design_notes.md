@@ -28,6 +28,24 @@ Each entry is a failure met while designing: what failed, its cause and its fix.
 
 ## Cell and write path
 
-- **Write 1 fails in slow mismatch samples at ss, -20 C.** The write rows with 30 fixed-seed samples (first CI run) failed 2 of 30 samples at ss in FAST (1.08 V, 3.5 ns wordline) and 3 of 30 in LOWV (0.9 V, 15 ns wordline). In both, the write 1 does not flip: Q rises only to VDD less a body-affected threshold, and inverter B's pull-down then works near threshold, so its spread dominates. The slowest sample that flipped took 3.32 ns in FAST and 14.0 ns in LOWV, against the reserve of a third of the pulse that the plan asks for. fs and sf pass with the slowest write 1 at 1.20 ns (FAST) and 3.33 ns (LOWV). Inverter B's pull-down must be strengthened against its leakage at ff, or the LOWV pulse lengthened, and this is open.
-- **Standby over its limit at ff.** The standby bench gives 7.79 nA per cell at ff, 1.32 V, 85 C, against 1.5 nA, while tt gives 0.14 nA and sf 0.94 nA. The cell's devices are at 0.15 um to 0.3 um width, so the leakage comes from the ff corner's thresholds at 85 C. Longer devices in the leaking paths trade against the write-1 flip above, so both are sized together in the next step.
-- **Write level spread.** The divider sets the level within 52 mV of 2/3 VDD at the middle code over all 25 corner and supply points, and within 20.4 mV after trim (trim bench). The largest step between codes is 47 mV at 1.32 V.
+The cell in this landing has an access device of 0.2/0.39 um, inverter A at 0.3/0.13 (pull-up) and 0.15/0.13 (pull-down), and inverter B at 0.4/0.52 (pull-up) and 0.6/0.52 (pull-down).
+
+- **Write 1 stalled at ss, 1.08 V with the first cell.** Q reached only 0.33 V and QB stayed at 0.7 V, because QB lagged VCELL when the assist dropped it and the first driver's tap tree held the bitline at 0.44 V. ASSIST now rises 0.6 ns (FAST) or 1.8 ns (LOWV) ahead of the wordline, the 0.55 V header device is 8 um wide with its body on VCELL, the driver was redesigned (below), and inverter B's pull-down was lengthened. The kit's lv NMOS grows stronger near threshold with length, which is the unusual part of this choice.
+- **Write 0 took 3 ns at ss.** Q's fall pushed QB to -0.25 V through inverter B's gate capacitance, and the weak pull-up then had to recharge it. Inverter B's pull-up is now 0.4 um wide at 0.52 um, weak at full VDD (a low trip point) but strong enough at the 0.55 V assist level.
+- **Read margin fell to 4 mV at ss, 0.9 V** with a 0.3 um access device. A 0.2 um access device and a 0.3 um pull-up in inverter A give 263 mV without mismatch.
+- **Write 1 failed in mismatch samples at ss.** With inverter B's pull-down at 0.45/0.39, the first CI run failed 2 of 30 samples at ss in FAST and 3 of 30 in LOWV, where Q rises only to VDD less a body-affected threshold and the pull-down works near threshold. At 0.6/0.52 the write bench flips every sample at ss, fs and sf in both modes, but the slowest write 1 at ss takes 2.82 ns of the 3.5 ns FAST wordline and 11.9 ns of the 15 ns LOWV one, so the plan's reserve of a third of the pulse is not met.
+- **Write driver without a tap tree.** Transmission-gate tap switches measured about 8 kohm each at ss, -20 C when passing 0.75 V, and about 28 kohm for a tree and output gate. The driver output is instead one fixed node of the kit rppd divider, wired to the bitline, and each TRIM bit moves a resistor segment from the upper leg to the lower one through PMOS switches near VDD and NMOS switches near VSS. An NMOS at the foot, driven by NOR(D_N, WEN_N), leaves the divider floating when the column is not written, so it draws no current and never lifts a bitline. The divider draws 19 uA at tt and 23 uA at ff while writing, and its idle output adds about 11 fF to the bitline.
+- **Assist header returns its inverter to the global ground.** Its port list has no VSS, so its inverter uses node 0. A VSS port belongs in the next revision of the block's ports.
+- **Standby cannot meet its limit with the specified access length.** The standby bench gives 10.2 nA per cell at ff, 1.32 V, 85 C (all 0s, the worse; 6.75 nA with all 1s) against 1.5 nA, and 0.22 nA at tt. The kit's lv NMOS leaks more as it gets longer at ff and 85 C: at W 0.15 um it leaks 0.53 nA at L 0.13 um, 2.75 nA at 0.26, 4.68 nA at 0.39 and 5.64 nA at 0.52 um (leakage deck on one device). An access device of three to four times minimum length therefore leaks over 4 nA by itself into a grounded bitline, which contradicts the plan's standby budget and review finding R9. The ways out change the architecture (bitlines left floating in standby, a lower VCELL in standby, or a shorter access device) and need a review of their own.
+
+Write flip times without mismatch (write bench, wordline 3.5 ns in FAST at the corner's supply and 15 ns in LOWV at its low supply, ns from the wordline's rise to Q and QB crossing):
+
+| Corner | FAST write 1 | FAST write 0 | LOWV write 1 | LOWV write 0 |
+|---|---|---|---|---|
+| tt | 0.35 | 0.70 | 0.77 | 0.82 |
+| ss | 1.45 | 1.30 | 4.61 | 1.88 |
+| ff | 0.19 | 0.45 | 0.37 | 0.52 |
+| sf | 0.49 | 0.69 | 0.84 | 0.81 |
+| fs | 0.25 | 0.71 | 0.68 | 0.93 |
+
+Every write held after VCELL returned, and the bitline of a write-0 column rose no higher than 45 mV.
