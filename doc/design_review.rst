@@ -21,12 +21,12 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A write 0 cannot finish at fs, -20 C when the cell's PMOS bodies sit on VDD while VCELL drops to 0.55 V.
      - serious
      - PMOS bodies on VCELL. Two columns of one mux half share a well, a VCELL net and a header.
-     - write deck with 30 samples at ss, fs and sf at 1.08 V and 0.9 V: every write 0 flipped, slowest 1.63 ns (FAST) and 2.13 ns (LOWV) at ss. The write deck at tt and ff was run without mismatch only (write 0 within 0.83 ns at tt). pattern_fast and pattern_lowv at every corner.
+     - write deck at all five corners and both modes' low supplies (table in the design notes): every write 0 flips, slowest 1.30 ns (FAST) and 1.88 ns (LOWV) at ss. With 30 samples at ss, fs and sf the slowest write 0 is 1.67 ns and 2.31 ns. pattern_fast and pattern_lowv read back without error at tt, ff and sf; at ss and fs the runs stop in ngspice (design notes).
    * - R3
      - A write 1 stalls at ss, -20 C, 0.9 V, because Q rises only to about 0.35 V and inverter B's pull-down works below threshold.
      - serious
      - Inverter B's pull-down sized for the write-1 flip against its leakage at ff. A project row writes both values with fixed-seed mismatch at each mode's low supply.
-     - write_mismatch_fast and write_mismatch_lowv: at ss the write 1 fails in 2 of 30 samples in FAST and 3 of 30 in LOWV, and the slowest sample that flips takes 3.32 ns of 3.5 ns and 14.0 ns of 15 ns. Still open, on the pending list.
+     - write_mismatch_fast and write_mismatch_lowv: with inverter B's pull-down at 0.45/0.39 um the write 1 failed in 2 of 30 samples at ss in FAST and 3 of 30 in LOWV. At 0.6/0.52 um every sample flips, but the slowest write 1 at ss takes 2.82 ns of 3.5 ns and 11.9 ns of 15 ns, so the reserve of a third of the pulse is not met.
    * - R4
      - A level set by a PMOS stack against a saturated NMOS spreads by more than the trim can span, and a trim bench without the written cell misses its load.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - The standby budget named the wrong devices.
      - minor
      - Inverter A's pull-up and inverter B's pull-down keep minimum width. The standby bench runs all 0s and all 1s and reports the worse.
-     - standby row at every corner.
+     - standby row at every corner: 10.16 nA per cell at ff against 1.5 nA. The finding itself was wrong about the access device: in this kit a long lv NMOS leaks more than a short one at ff and 85 C, and the access device alone leaks over 4 nA. Open, and the fix changes the architecture.
    * - C1
      - Writes were never checked with mismatch, while a write 1 at ss, -20 C, 0.9 V has little reserve against threshold shifts.
      - serious
      - Project rows write_mismatch_fast and write_mismatch_lowv: write 1 and write 0 on a loaded column with 30 fixed-seed samples at ss, fs and sf, at 1.08 V and 0.9 V.
-     - those rows in every CI run.
+     - those rows in every CI run: no failed write in 90 samples in either mode with the final cell (2 and 3 failures with the first one).
    * - C2
      - No row checked that the swing at SAE clears the sense offset, so a heavier bitline could pass the access rows and fail in silicon.
      - serious

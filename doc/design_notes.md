@@ -24,7 +24,7 @@ Each entry is a failure met while designing: what failed, its cause and its fix.
 ## Macro benches
 
 - **Pattern bench slow.** The first macro pattern run took over 15 minutes in FAST at tt. The transient step of 20 ps was also the largest internal step, since ngspice takes the smaller of the print step and a fiftieth of the run as its limit. The decks now give the limit explicitly (a twentieth of the clock period), and a FAST pattern run takes about 11 CPU minutes.
-- **Timestep too small on VREF.** A LOWV pattern run stopped at 111 ns with the time step collapsing on the VREF node, which had only the 100 ohm bench source resistance and the feed devices' gates on it. The bench now decouples its VREF rail with 1 pF, as a reference rail on a chip would be.
+- **Timestep too small on VREF.** The macro runs at ss and fs (pattern, both modes) and at sf, LOWV, -20 C (access) stop with the time step collapsing on the VREF node. VREF reaches 16 feed devices of ref_load, long NMOS with no voltage across them while their gates switch. Attempts so far: 1 pF on the bench's VREF rail (the runs still stopped), gmin at 1e-10 (stopped earlier), trapezoidal integration (stopped at 3.5 ns), and a 1 Tohm shunt on every node, which carried one ss run past its first failure point but not the whole set. The decks keep the 1 pF and the shunt. The next step is in the circuit: a VREF distribution that does not leave 16 zero-bias channels on one net, such as one shared feed device ahead of the per-bit copies.
 
 ## Cell and write path
 
