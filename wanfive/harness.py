@@ -6,8 +6,9 @@ so one text serves a generated deck and a deck that a script fills with numbers.
 from pathlib import Path
 
 SUPPLY = "{lowv*vlow + (1-lowv)*vdd}"
-# A shunt of 1 Tohm on every node: without it the step collapsed on VREF at ss, where the feed devices
-# of ref_load sit with no voltage across them.
+# The time step collapses on VREF at some corners, where the feed devices of ref_load sit with no
+# voltage across them. A 1 Tohm shunt on every node carried one such run further, but runs at ss and
+# fs still stop there; the cure belongs in ref_load.
 OPTIONS = [".options method=gear reltol=1e-3", ".options rshunt=1e12"]
 BITS = 8
 EDGE = "0.1n"
