@@ -14,22 +14,22 @@ Rref vref_rail vref 10k
 * one turns cell leakage at ff into tens of mV of false offset.
 Vbitline bitline_src 0 {vbitline}
 Rbitline bitline_src bl1 100k
-xcell0 bl1 0 vdd 0 0 qb0 sram5t
-xcell1 bl1 0 vdd 0 0 qb1 sram5t
-xcell2 bl1 0 vdd 0 0 qb2 sram5t
-xcell3 bl1 0 vdd 0 0 qb3 sram5t
-xcell4 bl1 0 vdd 0 0 qb4 sram5t
-xcell5 bl1 0 vdd 0 0 qb5 sram5t
-xcell6 bl1 0 vdd 0 0 qb6 sram5t
-xcell7 bl1 0 vdd 0 0 qb7 sram5t
-xcell8 bl1 0 vdd 0 0 qb8 sram5t
-xcell9 bl1 0 vdd 0 0 qb9 sram5t
-xcell10 bl1 0 vdd 0 0 qb10 sram5t
-xcell11 bl1 0 vdd 0 0 qb11 sram5t
-xcell12 bl1 0 vdd 0 0 qb12 sram5t
-xcell13 bl1 0 vdd 0 0 qb13 sram5t
-xcell14 bl1 0 vdd 0 0 qb14 sram5t
-xcell15 bl1 0 vdd 0 0 qb15 sram5t
+xcell0 bl1 0 vdd 0 0 0 qb0 sram5t
+xcell1 bl1 0 vdd 0 0 0 qb1 sram5t
+xcell2 bl1 0 vdd 0 0 0 qb2 sram5t
+xcell3 bl1 0 vdd 0 0 0 qb3 sram5t
+xcell4 bl1 0 vdd 0 0 0 qb4 sram5t
+xcell5 bl1 0 vdd 0 0 0 qb5 sram5t
+xcell6 bl1 0 vdd 0 0 0 qb6 sram5t
+xcell7 bl1 0 vdd 0 0 0 qb7 sram5t
+xcell8 bl1 0 vdd 0 0 0 qb8 sram5t
+xcell9 bl1 0 vdd 0 0 0 qb9 sram5t
+xcell10 bl1 0 vdd 0 0 0 qb10 sram5t
+xcell11 bl1 0 vdd 0 0 0 qb11 sram5t
+xcell12 bl1 0 vdd 0 0 0 qb12 sram5t
+xcell13 bl1 0 vdd 0 0 0 qb13 sram5t
+xcell14 bl1 0 vdd 0 0 0 qb14 sram5t
+xcell15 bl1 0 vdd 0 0 0 qb15 sram5t
 * bitline wire estimate, as in sram_array
 cbl1 bl1 0 3.84f
 * precharge pull-down, off

@@ -31,56 +31,56 @@ xwlgate wl_in wlen vdd vdd 0 sg13g2_nand2_1
 xwldrv wl wl_in vdd 0 sg13g2_inv_4
 * wordline wire estimate, as in sram_array
 cwl wl 0 8f
-xrowload0 0 wl vdd 0 0 rowload_qb0 sram5t
-xrowload1 0 wl vdd 0 0 rowload_qb1 sram5t
-xrowload2 0 wl vdd 0 0 rowload_qb2 sram5t
-xrowload3 0 wl vdd 0 0 rowload_qb3 sram5t
-xrowload4 0 wl vdd 0 0 rowload_qb4 sram5t
-xrowload5 0 wl vdd 0 0 rowload_qb5 sram5t
-xrowload6 0 wl vdd 0 0 rowload_qb6 sram5t
-xrowload7 0 wl vdd 0 0 rowload_qb7 sram5t
-xrowload8 0 wl vdd 0 0 rowload_qb8 sram5t
-xrowload9 0 wl vdd 0 0 rowload_qb9 sram5t
-xrowload10 0 wl vdd 0 0 rowload_qb10 sram5t
-xrowload11 0 wl vdd 0 0 rowload_qb11 sram5t
-xrowload12 0 wl vdd 0 0 rowload_qb12 sram5t
-xrowload13 0 wl vdd 0 0 rowload_qb13 sram5t
+xrowload0 0 wl vdd 0 0 0 rowload_qb0 sram5t
+xrowload1 0 wl vdd 0 0 0 rowload_qb1 sram5t
+xrowload2 0 wl vdd 0 0 0 rowload_qb2 sram5t
+xrowload3 0 wl vdd 0 0 0 rowload_qb3 sram5t
+xrowload4 0 wl vdd 0 0 0 rowload_qb4 sram5t
+xrowload5 0 wl vdd 0 0 0 rowload_qb5 sram5t
+xrowload6 0 wl vdd 0 0 0 rowload_qb6 sram5t
+xrowload7 0 wl vdd 0 0 0 rowload_qb7 sram5t
+xrowload8 0 wl vdd 0 0 0 rowload_qb8 sram5t
+xrowload9 0 wl vdd 0 0 0 rowload_qb9 sram5t
+xrowload10 0 wl vdd 0 0 0 rowload_qb10 sram5t
+xrowload11 0 wl vdd 0 0 0 rowload_qb11 sram5t
+xrowload12 0 wl vdd 0 0 0 rowload_qb12 sram5t
+xrowload13 0 wl vdd 0 0 0 rowload_qb13 sram5t
 
 * COLUMNS
 * BL0 holds a 0 on the read row and 1s elsewhere, the worst leakage for a 0.
 * BL1 holds a 1 on the read row and 0s elsewhere.
-xcell0 bl0 wl vdd 0 q0_0 qb0_0 sram5t
-xcell1 bl1 wl vdd 0 q1_0 qb1_0 sram5t
-xcell0_1 bl0 0 vdd 0 q0_1 qb0_1 sram5t
-xcell1_1 bl1 0 vdd 0 q1_1 qb1_1 sram5t
-xcell0_2 bl0 0 vdd 0 q0_2 qb0_2 sram5t
-xcell1_2 bl1 0 vdd 0 q1_2 qb1_2 sram5t
-xcell0_3 bl0 0 vdd 0 q0_3 qb0_3 sram5t
-xcell1_3 bl1 0 vdd 0 q1_3 qb1_3 sram5t
-xcell0_4 bl0 0 vdd 0 q0_4 qb0_4 sram5t
-xcell1_4 bl1 0 vdd 0 q1_4 qb1_4 sram5t
-xcell0_5 bl0 0 vdd 0 q0_5 qb0_5 sram5t
-xcell1_5 bl1 0 vdd 0 q1_5 qb1_5 sram5t
-xcell0_6 bl0 0 vdd 0 q0_6 qb0_6 sram5t
-xcell1_6 bl1 0 vdd 0 q1_6 qb1_6 sram5t
-xcell0_7 bl0 0 vdd 0 q0_7 qb0_7 sram5t
-xcell1_7 bl1 0 vdd 0 q1_7 qb1_7 sram5t
-xcell0_8 bl0 0 vdd 0 q0_8 qb0_8 sram5t
-xcell1_8 bl1 0 vdd 0 q1_8 qb1_8 sram5t
-xcell0_9 bl0 0 vdd 0 q0_9 qb0_9 sram5t
-xcell1_9 bl1 0 vdd 0 q1_9 qb1_9 sram5t
-xcell0_10 bl0 0 vdd 0 q0_10 qb0_10 sram5t
-xcell1_10 bl1 0 vdd 0 q1_10 qb1_10 sram5t
-xcell0_11 bl0 0 vdd 0 q0_11 qb0_11 sram5t
-xcell1_11 bl1 0 vdd 0 q1_11 qb1_11 sram5t
-xcell0_12 bl0 0 vdd 0 q0_12 qb0_12 sram5t
-xcell1_12 bl1 0 vdd 0 q1_12 qb1_12 sram5t
-xcell0_13 bl0 0 vdd 0 q0_13 qb0_13 sram5t
-xcell1_13 bl1 0 vdd 0 q1_13 qb1_13 sram5t
-xcell0_14 bl0 0 vdd 0 q0_14 qb0_14 sram5t
-xcell1_14 bl1 0 vdd 0 q1_14 qb1_14 sram5t
-xcell0_15 bl0 0 vdd 0 q0_15 qb0_15 sram5t
-xcell1_15 bl1 0 vdd 0 q1_15 qb1_15 sram5t
+xcell0 bl0 wl vdd 0 0 q0_0 qb0_0 sram5t
+xcell1 bl1 wl vdd 0 0 q1_0 qb1_0 sram5t
+xcell0_1 bl0 0 vdd 0 0 q0_1 qb0_1 sram5t
+xcell1_1 bl1 0 vdd 0 0 q1_1 qb1_1 sram5t
+xcell0_2 bl0 0 vdd 0 0 q0_2 qb0_2 sram5t
+xcell1_2 bl1 0 vdd 0 0 q1_2 qb1_2 sram5t
+xcell0_3 bl0 0 vdd 0 0 q0_3 qb0_3 sram5t
+xcell1_3 bl1 0 vdd 0 0 q1_3 qb1_3 sram5t
+xcell0_4 bl0 0 vdd 0 0 q0_4 qb0_4 sram5t
+xcell1_4 bl1 0 vdd 0 0 q1_4 qb1_4 sram5t
+xcell0_5 bl0 0 vdd 0 0 q0_5 qb0_5 sram5t
+xcell1_5 bl1 0 vdd 0 0 q1_5 qb1_5 sram5t
+xcell0_6 bl0 0 vdd 0 0 q0_6 qb0_6 sram5t
+xcell1_6 bl1 0 vdd 0 0 q1_6 qb1_6 sram5t
+xcell0_7 bl0 0 vdd 0 0 q0_7 qb0_7 sram5t
+xcell1_7 bl1 0 vdd 0 0 q1_7 qb1_7 sram5t
+xcell0_8 bl0 0 vdd 0 0 q0_8 qb0_8 sram5t
+xcell1_8 bl1 0 vdd 0 0 q1_8 qb1_8 sram5t
+xcell0_9 bl0 0 vdd 0 0 q0_9 qb0_9 sram5t
+xcell1_9 bl1 0 vdd 0 0 q1_9 qb1_9 sram5t
+xcell0_10 bl0 0 vdd 0 0 q0_10 qb0_10 sram5t
+xcell1_10 bl1 0 vdd 0 0 q1_10 qb1_10 sram5t
+xcell0_11 bl0 0 vdd 0 0 q0_11 qb0_11 sram5t
+xcell1_11 bl1 0 vdd 0 0 q1_11 qb1_11 sram5t
+xcell0_12 bl0 0 vdd 0 0 q0_12 qb0_12 sram5t
+xcell1_12 bl1 0 vdd 0 0 q1_12 qb1_12 sram5t
+xcell0_13 bl0 0 vdd 0 0 q0_13 qb0_13 sram5t
+xcell1_13 bl1 0 vdd 0 0 q1_13 qb1_13 sram5t
+xcell0_14 bl0 0 vdd 0 0 q0_14 qb0_14 sram5t
+xcell1_14 bl1 0 vdd 0 0 q1_14 qb1_14 sram5t
+xcell0_15 bl0 0 vdd 0 0 q0_15 qb0_15 sram5t
+xcell1_15 bl1 0 vdd 0 0 q1_15 qb1_15 sram5t
 * bitline wire estimates, as in sram_array
 cbl0 bl0 0 3.84f
 cbl1 bl1 0 3.84f

@@ -52,67 +52,67 @@ vtrim0 trim0_src 0 {vsup*(trim - 2*floor(trim/2))}
 rtrim0 trim0_src trim0 1k
 
 * WRITTEN COLUMN
-xcell bl wl vcell 0 q qb sram5t
-xcell1 bl 0 vcell 0 q1 qb1 sram5t
-xcell2 bl 0 vcell 0 q2 qb2 sram5t
-xcell3 bl 0 vcell 0 q3 qb3 sram5t
-xcell4 bl 0 vcell 0 q4 qb4 sram5t
-xcell5 bl 0 vcell 0 q5 qb5 sram5t
-xcell6 bl 0 vcell 0 q6 qb6 sram5t
-xcell7 bl 0 vcell 0 q7 qb7 sram5t
-xcell8 bl 0 vcell 0 q8 qb8 sram5t
-xcell9 bl 0 vcell 0 q9 qb9 sram5t
-xcell10 bl 0 vcell 0 q10 qb10 sram5t
-xcell11 bl 0 vcell 0 q11 qb11 sram5t
-xcell12 bl 0 vcell 0 q12 qb12 sram5t
-xcell13 bl 0 vcell 0 q13 qb13 sram5t
-xcell14 bl 0 vcell 0 q14 qb14 sram5t
-xcell15 bl 0 vcell 0 q15 qb15 sram5t
+xcell bl wl vcell 0 0 q qb sram5t
+xcell1 bl 0 vcell 0 0 q1 qb1 sram5t
+xcell2 bl 0 vcell 0 0 q2 qb2 sram5t
+xcell3 bl 0 vcell 0 0 q3 qb3 sram5t
+xcell4 bl 0 vcell 0 0 q4 qb4 sram5t
+xcell5 bl 0 vcell 0 0 q5 qb5 sram5t
+xcell6 bl 0 vcell 0 0 q6 qb6 sram5t
+xcell7 bl 0 vcell 0 0 q7 qb7 sram5t
+xcell8 bl 0 vcell 0 0 q8 qb8 sram5t
+xcell9 bl 0 vcell 0 0 q9 qb9 sram5t
+xcell10 bl 0 vcell 0 0 q10 qb10 sram5t
+xcell11 bl 0 vcell 0 0 q11 qb11 sram5t
+xcell12 bl 0 vcell 0 0 q12 qb12 sram5t
+xcell13 bl 0 vcell 0 0 q13 qb13 sram5t
+xcell14 bl 0 vcell 0 0 q14 qb14 sram5t
+xcell15 bl 0 vcell 0 0 q15 qb15 sram5t
 cbl bl 0 3.84f
 xprecharge bl pre 0 precharge
 xdriver bl data_n wen_n trim0 trim1 trim2 vdd 0 write_driver
 
 * NEIGHBOUR COLUMN
 * The pair column shares VCELL and is written with a 0, so its precharge stays on.
-xpair0 bl_pair wl vcell 0 p0 pb0 sram5t
-xpair1 bl_pair 0 vcell 0 p1 pb1 sram5t
-xpair2 bl_pair 0 vcell 0 p2 pb2 sram5t
-xpair3 bl_pair 0 vcell 0 p3 pb3 sram5t
-xpair4 bl_pair 0 vcell 0 p4 pb4 sram5t
-xpair5 bl_pair 0 vcell 0 p5 pb5 sram5t
-xpair6 bl_pair 0 vcell 0 p6 pb6 sram5t
-xpair7 bl_pair 0 vcell 0 p7 pb7 sram5t
-xpair8 bl_pair 0 vcell 0 p8 pb8 sram5t
-xpair9 bl_pair 0 vcell 0 p9 pb9 sram5t
-xpair10 bl_pair 0 vcell 0 p10 pb10 sram5t
-xpair11 bl_pair 0 vcell 0 p11 pb11 sram5t
-xpair12 bl_pair 0 vcell 0 p12 pb12 sram5t
-xpair13 bl_pair 0 vcell 0 p13 pb13 sram5t
-xpair14 bl_pair 0 vcell 0 p14 pb14 sram5t
-xpair15 bl_pair 0 vcell 0 p15 pb15 sram5t
+xpair0 bl_pair wl vcell 0 0 p0 pb0 sram5t
+xpair1 bl_pair 0 vcell 0 0 p1 pb1 sram5t
+xpair2 bl_pair 0 vcell 0 0 p2 pb2 sram5t
+xpair3 bl_pair 0 vcell 0 0 p3 pb3 sram5t
+xpair4 bl_pair 0 vcell 0 0 p4 pb4 sram5t
+xpair5 bl_pair 0 vcell 0 0 p5 pb5 sram5t
+xpair6 bl_pair 0 vcell 0 0 p6 pb6 sram5t
+xpair7 bl_pair 0 vcell 0 0 p7 pb7 sram5t
+xpair8 bl_pair 0 vcell 0 0 p8 pb8 sram5t
+xpair9 bl_pair 0 vcell 0 0 p9 pb9 sram5t
+xpair10 bl_pair 0 vcell 0 0 p10 pb10 sram5t
+xpair11 bl_pair 0 vcell 0 0 p11 pb11 sram5t
+xpair12 bl_pair 0 vcell 0 0 p12 pb12 sram5t
+xpair13 bl_pair 0 vcell 0 0 p13 pb13 sram5t
+xpair14 bl_pair 0 vcell 0 0 p14 pb14 sram5t
+xpair15 bl_pair 0 vcell 0 0 p15 pb15 sram5t
 cbl_pair bl_pair 0 3.84f
 xprecharge_pair bl_pair vdd 0 precharge
 
 * REST OF THE ROW
 * Fourteen more cells load the wordline, their bitlines held at ground.
-xrow2 0 wl vdd 0 r2 rb2 sram5t
-xrow3 0 wl vdd 0 r3 rb3 sram5t
-xrow4 0 wl vdd 0 r4 rb4 sram5t
-xrow5 0 wl vdd 0 r5 rb5 sram5t
-xrow6 0 wl vdd 0 r6 rb6 sram5t
-xrow7 0 wl vdd 0 r7 rb7 sram5t
-xrow8 0 wl vdd 0 r8 rb8 sram5t
-xrow9 0 wl vdd 0 r9 rb9 sram5t
-xrow10 0 wl vdd 0 r10 rb10 sram5t
-xrow11 0 wl vdd 0 r11 rb11 sram5t
-xrow12 0 wl vdd 0 r12 rb12 sram5t
-xrow13 0 wl vdd 0 r13 rb13 sram5t
-xrow14 0 wl vdd 0 r14 rb14 sram5t
-xrow15 0 wl vdd 0 r15 rb15 sram5t
+xrow2 0 wl vdd 0 0 r2 rb2 sram5t
+xrow3 0 wl vdd 0 0 r3 rb3 sram5t
+xrow4 0 wl vdd 0 0 r4 rb4 sram5t
+xrow5 0 wl vdd 0 0 r5 rb5 sram5t
+xrow6 0 wl vdd 0 0 r6 rb6 sram5t
+xrow7 0 wl vdd 0 0 r7 rb7 sram5t
+xrow8 0 wl vdd 0 0 r8 rb8 sram5t
+xrow9 0 wl vdd 0 0 r9 rb9 sram5t
+xrow10 0 wl vdd 0 0 r10 rb10 sram5t
+xrow11 0 wl vdd 0 0 r11 rb11 sram5t
+xrow12 0 wl vdd 0 0 r12 rb12 sram5t
+xrow13 0 wl vdd 0 0 r13 rb13 sram5t
+xrow14 0 wl vdd 0 0 r14 rb14 sram5t
+xrow15 0 wl vdd 0 0 r15 rb15 sram5t
 cwl wl 0 8f
 
 * CELL SUPPLY
-xheader vcell assist vdd vassist assist_header
+xheader vcell assist vdd vassist 0 assist_header
 cvcell vcell 0 12f
 
 .ic v(q)=0 v(p0)=0

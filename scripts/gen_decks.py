@@ -110,7 +110,7 @@ def hold():
              "vcell vcell_src 0 PWL(0 {lowv*vlow + (1-lowv)*vdd} 10n {lowv*vlow + (1-lowv)*vdd} 20n 0.8 220n 0.8 230n {lowv*vlow + (1-lowv)*vdd})",
              "rcell vcell_src vcell 10",
              "xarray " + " ".join(f"bl{column}" for column in range(columns)) + " " + " ".join(["0"] * rows)
-             + " " + " ".join(["vcell"] * (columns // 2)) + " 0 sram_array"]
+             + " " + " ".join(["vcell"] * (columns // 2)) + " 0 0 sram_array"]
     lines += [f"rbl{column} bl{column} 0 1k" for column in range(columns)]
     nodes = [f"v(xarray.{'qb' if (row + column) % 2 else 'q'}_{row}_{column})=0" for row in range(rows) for column in range(columns)]
     lines += [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]

@@ -39,9 +39,9 @@ def top():
     for column in range(COLUMNS):
         lines.append(f"xprecharge{column} BL{column} PRE{column} VSS precharge")
         lines.append(f"xdriver{column} BL{column} D_N{bit(column)} WEN_N{half(column)} TRIM0 TRIM1 TRIM2 VDD VSS write_driver")
-    lines += [f"xheader{pair} VCELL{pair} ASSIST{pair % 2} VDD VASSIST assist_header" for pair in range(COLUMNS // 2)]
+    lines += [f"xheader{pair} VCELL{pair} ASSIST{pair % 2} VDD VASSIST VSS assist_header" for pair in range(COLUMNS // 2)]
     lines += ["", "* ARRAY",
-              "xarray " + names("BL", COLUMNS) + " " + names("WL", ROWS) + " " + names("VCELL", COLUMNS // 2) + " VSS sram_array",
+              "xarray " + names("BL", COLUMNS) + " " + names("WL", ROWS) + " " + names("VCELL", COLUMNS // 2) + " VSS VSS sram_array",
               "", "* READ PATH"]
     for data in range(BITS):
         first = 4 * (data // 2) + data % 2

@@ -1,10 +1,9 @@
-.subckt assist_header VCELL ASSIST VDD VASSIST
+.subckt assist_header VCELL ASSIST VDD VASSIST VSS
 
 * ASSIST INVERTER
-* The port list has no ground pin, so the inverter returns to the global ground node.
 * sized to swing the 8 um gate below in about 50 ps
 xinvp assist_n ASSIST VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xinvn assist_n ASSIST 0 0 sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xinvn assist_n ASSIST VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * HEADER PAIR
 * 2 um feeds two read cells and restores 32 cells from 0.55 V well inside the precharge phase

@@ -26,22 +26,22 @@ xdrive3n DWL DWL_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.
 * DUMMY ROW
 * Every cell holds Q at ground through its port. The first two also discharge
 * RBL in both modes, the rest only load the wordline as a real row does.
-xrow0 RBL DWL VDD VSS VSS ROW_QB0 sram5t
-xrow1 RBL DWL VDD VSS VSS ROW_QB1 sram5t
-xrow2 VSS DWL VDD VSS VSS ROW_QB2 sram5t
-xrow3 VSS DWL VDD VSS VSS ROW_QB3 sram5t
-xrow4 VSS DWL VDD VSS VSS ROW_QB4 sram5t
-xrow5 VSS DWL VDD VSS VSS ROW_QB5 sram5t
-xrow6 VSS DWL VDD VSS VSS ROW_QB6 sram5t
-xrow7 VSS DWL VDD VSS VSS ROW_QB7 sram5t
-xrow8 VSS DWL VDD VSS VSS ROW_QB8 sram5t
-xrow9 VSS DWL VDD VSS VSS ROW_QB9 sram5t
-xrow10 VSS DWL VDD VSS VSS ROW_QB10 sram5t
-xrow11 VSS DWL VDD VSS VSS ROW_QB11 sram5t
-xrow12 VSS DWL VDD VSS VSS ROW_QB12 sram5t
-xrow13 VSS DWL VDD VSS VSS ROW_QB13 sram5t
-xrow14 VSS DWL VDD VSS VSS ROW_QB14 sram5t
-xrow15 VSS DWL VDD VSS VSS ROW_QB15 sram5t
+xrow0 RBL DWL VDD VSS VSS VSS ROW_QB0 sram5t
+xrow1 RBL DWL VDD VSS VSS VSS ROW_QB1 sram5t
+xrow2 VSS DWL VDD VSS VSS VSS ROW_QB2 sram5t
+xrow3 VSS DWL VDD VSS VSS VSS ROW_QB3 sram5t
+xrow4 VSS DWL VDD VSS VSS VSS ROW_QB4 sram5t
+xrow5 VSS DWL VDD VSS VSS VSS ROW_QB5 sram5t
+xrow6 VSS DWL VDD VSS VSS VSS ROW_QB6 sram5t
+xrow7 VSS DWL VDD VSS VSS VSS ROW_QB7 sram5t
+xrow8 VSS DWL VDD VSS VSS VSS ROW_QB8 sram5t
+xrow9 VSS DWL VDD VSS VSS VSS ROW_QB9 sram5t
+xrow10 VSS DWL VDD VSS VSS VSS ROW_QB10 sram5t
+xrow11 VSS DWL VDD VSS VSS VSS ROW_QB11 sram5t
+xrow12 VSS DWL VDD VSS VSS VSS ROW_QB12 sram5t
+xrow13 VSS DWL VDD VSS VSS VSS ROW_QB13 sram5t
+xrow14 VSS DWL VDD VSS VSS VSS ROW_QB14 sram5t
+xrow15 VSS DWL VDD VSS VSS VSS ROW_QB15 sram5t
 * wordline wire estimate, as in sram_array
 cwordline DWL VSS 8f
 
@@ -67,22 +67,22 @@ xmodenb FAST_WL DWL_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd
 
 * REPLICA BITLINE
 * two more discharge cells in FAST only
-xfast0 RBL FAST_WL VDD VSS VSS FAST_QB0 sram5t
-xfast1 RBL FAST_WL VDD VSS VSS FAST_QB1 sram5t
+xfast0 RBL FAST_WL VDD VSS VSS VSS FAST_QB0 sram5t
+xfast1 RBL FAST_WL VDD VSS VSS VSS FAST_QB1 sram5t
 * Idle cells hold Q high through QB at ground, so they neither discharge RBL
 * nor leak into it, and bring the bitline to 16 cell junctions.
-xidle0 RBL VSS VDD VSS IDLE_Q0 VSS sram5t
-xidle1 RBL VSS VDD VSS IDLE_Q1 VSS sram5t
-xidle2 RBL VSS VDD VSS IDLE_Q2 VSS sram5t
-xidle3 RBL VSS VDD VSS IDLE_Q3 VSS sram5t
-xidle4 RBL VSS VDD VSS IDLE_Q4 VSS sram5t
-xidle5 RBL VSS VDD VSS IDLE_Q5 VSS sram5t
-xidle6 RBL VSS VDD VSS IDLE_Q6 VSS sram5t
-xidle7 RBL VSS VDD VSS IDLE_Q7 VSS sram5t
-xidle8 RBL VSS VDD VSS IDLE_Q8 VSS sram5t
-xidle9 RBL VSS VDD VSS IDLE_Q9 VSS sram5t
-xidle10 RBL VSS VDD VSS IDLE_Q10 VSS sram5t
-xidle11 RBL VSS VDD VSS IDLE_Q11 VSS sram5t
+xidle0 RBL VSS VDD VSS VSS IDLE_Q0 VSS sram5t
+xidle1 RBL VSS VDD VSS VSS IDLE_Q1 VSS sram5t
+xidle2 RBL VSS VDD VSS VSS IDLE_Q2 VSS sram5t
+xidle3 RBL VSS VDD VSS VSS IDLE_Q3 VSS sram5t
+xidle4 RBL VSS VDD VSS VSS IDLE_Q4 VSS sram5t
+xidle5 RBL VSS VDD VSS VSS IDLE_Q5 VSS sram5t
+xidle6 RBL VSS VDD VSS VSS IDLE_Q6 VSS sram5t
+xidle7 RBL VSS VDD VSS VSS IDLE_Q7 VSS sram5t
+xidle8 RBL VSS VDD VSS VSS IDLE_Q8 VSS sram5t
+xidle9 RBL VSS VDD VSS VSS IDLE_Q9 VSS sram5t
+xidle10 RBL VSS VDD VSS VSS IDLE_Q10 VSS sram5t
+xidle11 RBL VSS VDD VSS VSS IDLE_Q11 VSS sram5t
 * bitline wire estimate, as in sram_array
 cbitline RBL VSS 3.84f
 * restores RBL within the shortest precharge phase

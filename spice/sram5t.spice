@@ -1,4 +1,7 @@
-.subckt sram5t BL WL VCELL VSS Q QB
+.subckt sram5t BL WL VCELL VSSC VSS Q QB
+
+* Pull-down sources sit on the array ground VSSC, which rises in sleep; every
+* NMOS body stays on VSS.
 
 * ACCESS
 * 0.39 um is the shortest length allowed. Width 0.2 um is the widest that keeps the
@@ -9,7 +12,7 @@ xaccess BL WL Q VSS sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=
 * pull-up at minimum length, 0.3 um to hold Q against the access device in a read
 xpa Q QB VCELL VCELL sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * minimum device, weakest near threshold, so a write 1 can lift Q against it
-xna Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xna Q QB VSSC VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * INVERTER B
 * The long pull-up is weak at full VDD, which keeps the trip point low, but keeps
@@ -18,5 +21,5 @@ xpb QB Q VCELL VCELL sg13_lv_pmos w=0.4u l=0.52u ad=0.136p as=0.136p pd=1.48u ps
 * The kit's NMOS gets stronger near threshold with length, so this device can flip
 * the cell from the low Q that the access device passes in a write 1 at ss, -20 C.
 * 0.6/0.52 makes every sample of the mismatch run flip at 1.08 V.
-xnb QB Q VSS VSS sg13_lv_nmos w=0.6u l=0.52u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xnb QB Q VSSC VSS sg13_lv_nmos w=0.6u l=0.52u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends
