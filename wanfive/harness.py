@@ -6,10 +6,9 @@ so one text serves a generated deck and a deck that a script fills with numbers.
 from pathlib import Path
 
 SUPPLY = "{lowv*vlow + (1-lowv)*vdd}"
-# The time step collapses on VREF at some corners, where the feed devices of ref_load sit with no
-# voltage across them. A 1 Tohm shunt on every node carried one such run further, but runs at ss and
-# fs still stop there; the cure belongs in ref_load.
-OPTIONS = [".options method=gear reltol=1e-3", ".options rshunt=1e12"]
+# The configuration's gear and reltol 1e-4 apply. A deck override to reltol 1e-3 let the time step
+# collapse on VREF at ss and fs; the 1 Tohm shunt on every node stays as a convergence aid.
+OPTIONS = [".options rshunt=1e12"]
 BITS = 8
 EDGE = "0.1n"
 
