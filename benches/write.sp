@@ -1,11 +1,11 @@
-write: flip times of one cell on a loaded column, write 1 then write 0
+write: one cell and its VCELL neighbour written the opposite way in the same cycle, both ways round
 .param lowv=0 vlow=0.95 trim=4
 .param vsup={lowv*vlow + (1-lowv)*vdd}
 .param phase={lowv*20n + (1-lowv)*5n}
-.param wl_on={lowv*1.8n + (1-lowv)*0.6n}
-.param wl_width={lowv*15n + (1-lowv)*3.5n}
-.param release={lowv*1.5n + (1-lowv)*0.5n}
+.param wlen_width={phase-0.3n}
+.param release={lowv*2.5n + (1-lowv)*1n}
 .param edge=100p
+.param first={phase} second={3*phase}
 
 * SUPPLIES
 vdd vdd 0 {lowv*vlow + (1-lowv)*vdd}
@@ -13,35 +13,44 @@ vassist vassist_src 0 0.55
 rassist vassist_src vassist 20
 
 * CONTROLS
-* Phases: precharge, write 1, precharge, write 0, precharge, idle. The wordline rises
-* 0.6 ns (FAST) or 1.8 ns (LOWV) after ASSIST, the decoder and driver delay of the
-* budget, and everything is released only after it has fallen.
-vpre pre_src 0 PWL(0 {vsup} {phase} {vsup} {phase+edge} 0
-+ {phase+wl_on+wl_width+release} 0 {phase+wl_on+wl_width+release+edge} {vsup})
-rpre pre_src pre_in 200
-xbuf_pre pre pre_in vdd 0 sg13g2_buf_1
-vassist_ctl assist_src 0 PWL(0 0 {phase} 0 {phase+edge} {vsup}
-+ {phase+wl_on+wl_width+release} {vsup} {phase+wl_on+wl_width+release+edge} 0
-+ {3*phase} 0 {3*phase+edge} {vsup}
-+ {3*phase+wl_on+wl_width+release} {vsup} {3*phase+wl_on+wl_width+release+edge} 0)
+* WLEN, ASSIST and the column controls switch together, as the sequencer's
+* outputs do, so the wordline trails ASSIST by the real decoder and driver
+* delay. WLEN is as wide as the access phase less 0.3 ns of sequencer skew, and
+* the columns are released only once the wordline is down.
+* Cycle 1: cell A writes 1 and its neighbour B writes 0. Cycle 2: the reverse.
+vwlen wlen_src 0 PWL(0 0 {first} 0 {first+edge} {vsup} {first+wlen_width} {vsup} {first+wlen_width+edge} 0
++ {second} 0 {second+edge} {vsup} {second+wlen_width} {vsup} {second+wlen_width+edge} 0)
+rwlen wlen_src wlen_in 200
+xbuf_wlen wlen wlen_in vdd 0 sg13g2_buf_1
+vassist_ctl assist_src 0 PWL(0 0 {first} 0 {first+edge} {vsup}
++ {first+wlen_width+release} {vsup} {first+wlen_width+release+edge} 0
++ {second} 0 {second+edge} {vsup}
++ {second+wlen_width+release} {vsup} {second+wlen_width+release+edge} 0)
 rassist_ctl assist_src assist_in 200
 xbuf_assist assist assist_in vdd 0 sg13g2_buf_1
-vdata_n data_src 0 PWL(0 {vsup} {phase} {vsup} {phase+edge} 0
-+ {phase+wl_on+wl_width+release} 0 {phase+wl_on+wl_width+release+edge} {vsup})
-rdata_n data_src data_in 200
-xbuf_data data_n data_in vdd 0 sg13g2_buf_1
-vwen_n wen_src 0 PWL(0 {vsup} {phase} {vsup} {phase+edge} 0
-+ {phase+wl_on+wl_width+release} 0 {phase+wl_on+wl_width+release+edge} {vsup}
-+ {3*phase} {vsup} {3*phase+edge} 0
-+ {3*phase+wl_on+wl_width+release} 0 {3*phase+wl_on+wl_width+release+edge} {vsup})
+vwen_n wen_src 0 PWL(0 {vsup} {first} {vsup} {first+edge} 0
++ {first+wlen_width+release} 0 {first+wlen_width+release+edge} {vsup}
++ {second} {vsup} {second+edge} 0
++ {second+wlen_width+release} 0 {second+wlen_width+release+edge} {vsup})
 rwen_n wen_src wen_in 200
 xbuf_wen wen_n wen_in vdd 0 sg13g2_buf_1
-vwl wl_src 0 PWL(0 0 {phase+wl_on} 0 {phase+wl_on+edge} {vsup}
-+ {phase+wl_on+wl_width} {vsup} {phase+wl_on+wl_width+edge} 0
-+ {3*phase+wl_on} 0 {3*phase+wl_on+edge} {vsup}
-+ {3*phase+wl_on+wl_width} {vsup} {3*phase+wl_on+wl_width+edge} 0)
-rwl wl_src wl_in 200
-xbuf_wl wl wl_in vdd 0 sg13g2_buf_4
+* a column writing 1 drops its precharge and drives; a column writing 0 keeps its precharge
+vpre_a pre_a_src 0 PWL(0 {vsup} {first} {vsup} {first+edge} 0
++ {first+wlen_width+release} 0 {first+wlen_width+release+edge} {vsup})
+rpre_a pre_a_src pre_a_in 200
+xbuf_pre_a pre_a pre_a_in vdd 0 sg13g2_buf_1
+vdata_a data_a_src 0 PWL(0 {vsup} {first} {vsup} {first+edge} 0
++ {first+wlen_width+release} 0 {first+wlen_width+release+edge} {vsup})
+rdata_a data_a_src data_a_in 200
+xbuf_data_a data_a data_a_in vdd 0 sg13g2_buf_1
+vpre_b pre_b_src 0 PWL(0 {vsup} {second} {vsup} {second+edge} 0
++ {second+wlen_width+release} 0 {second+wlen_width+release+edge} {vsup})
+rpre_b pre_b_src pre_b_in 200
+xbuf_pre_b pre_b pre_b_in vdd 0 sg13g2_buf_1
+vdata_b data_b_src 0 PWL(0 {vsup} {second} {vsup} {second+edge} 0
++ {second+wlen_width+release} 0 {second+wlen_width+release+edge} {vsup})
+rdata_b data_b_src data_b_in 200
+xbuf_data_b data_b data_b_in vdd 0 sg13g2_buf_1
 
 * TRIM PINS
 vtrim2 trim2_src 0 {vsup*floor(trim/4)}
@@ -51,30 +60,36 @@ rtrim1 trim1_src trim1 1k
 vtrim0 trim0_src 0 {vsup*(trim - 2*floor(trim/2))}
 rtrim0 trim0_src trim0 1k
 
-* WRITTEN COLUMN
-xcell bl wl vcell 0 0 q qb sram5t
-xcell1 bl 0 vcell 0 0 q1 qb1 sram5t
-xcell2 bl 0 vcell 0 0 q2 qb2 sram5t
-xcell3 bl 0 vcell 0 0 q3 qb3 sram5t
-xcell4 bl 0 vcell 0 0 q4 qb4 sram5t
-xcell5 bl 0 vcell 0 0 q5 qb5 sram5t
-xcell6 bl 0 vcell 0 0 q6 qb6 sram5t
-xcell7 bl 0 vcell 0 0 q7 qb7 sram5t
-xcell8 bl 0 vcell 0 0 q8 qb8 sram5t
-xcell9 bl 0 vcell 0 0 q9 qb9 sram5t
-xcell10 bl 0 vcell 0 0 q10 qb10 sram5t
-xcell11 bl 0 vcell 0 0 q11 qb11 sram5t
-xcell12 bl 0 vcell 0 0 q12 qb12 sram5t
-xcell13 bl 0 vcell 0 0 q13 qb13 sram5t
-xcell14 bl 0 vcell 0 0 q14 qb14 sram5t
-xcell15 bl 0 vcell 0 0 q15 qb15 sram5t
-cbl bl 0 3.84f
-xprecharge bl pre 0 precharge
-xdriver bl data_n wen_n trim0 trim1 trim2 vdd 0 write_driver
+* ROW 0 DECODE PATH
+radd add 0 1k
+xdecoder add add add add wlen wl wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8 wlin9 wlin10
++ wlin11 wlin12 wlin13 wlin14 wlin15 vdd 0 row_decoder
+xwordline wl wl0 vdd 0 wl_driver
 
-* NEIGHBOUR COLUMN
-* The pair column shares VCELL and is written with a 0, so its precharge stays on.
-xpair0 bl_pair wl vcell 0 0 p0 pb0 sram5t
+* COLUMN A
+xcell bl_a wl0 vcell 0 0 q qb sram5t
+xcell1 bl_a 0 vcell 0 0 q1 qb1 sram5t
+xcell2 bl_a 0 vcell 0 0 q2 qb2 sram5t
+xcell3 bl_a 0 vcell 0 0 q3 qb3 sram5t
+xcell4 bl_a 0 vcell 0 0 q4 qb4 sram5t
+xcell5 bl_a 0 vcell 0 0 q5 qb5 sram5t
+xcell6 bl_a 0 vcell 0 0 q6 qb6 sram5t
+xcell7 bl_a 0 vcell 0 0 q7 qb7 sram5t
+xcell8 bl_a 0 vcell 0 0 q8 qb8 sram5t
+xcell9 bl_a 0 vcell 0 0 q9 qb9 sram5t
+xcell10 bl_a 0 vcell 0 0 q10 qb10 sram5t
+xcell11 bl_a 0 vcell 0 0 q11 qb11 sram5t
+xcell12 bl_a 0 vcell 0 0 q12 qb12 sram5t
+xcell13 bl_a 0 vcell 0 0 q13 qb13 sram5t
+xcell14 bl_a 0 vcell 0 0 q14 qb14 sram5t
+xcell15 bl_a 0 vcell 0 0 q15 qb15 sram5t
+cbl_a bl_a 0 3.84f
+xprecharge_a bl_a pre_a 0 precharge
+xdriver_a bl_a data_a wen_n trim0 trim1 trim2 vdd 0 write_driver
+
+* COLUMN B
+* the VCELL neighbour, on the same wordline and header
+xpair bl_pair wl0 vcell 0 0 p pb sram5t
 xpair1 bl_pair 0 vcell 0 0 p1 pb1 sram5t
 xpair2 bl_pair 0 vcell 0 0 p2 pb2 sram5t
 xpair3 bl_pair 0 vcell 0 0 p3 pb3 sram5t
@@ -91,80 +106,123 @@ xpair13 bl_pair 0 vcell 0 0 p13 pb13 sram5t
 xpair14 bl_pair 0 vcell 0 0 p14 pb14 sram5t
 xpair15 bl_pair 0 vcell 0 0 p15 pb15 sram5t
 cbl_pair bl_pair 0 3.84f
-xprecharge_pair bl_pair vdd 0 precharge
+xprecharge_b bl_pair pre_b 0 precharge
+xdriver_b bl_pair data_b wen_n trim0 trim1 trim2 vdd 0 write_driver
 
 * REST OF THE ROW
-* Fourteen more cells load the wordline, their bitlines held at ground.
-xrow2 0 wl vdd 0 0 r2 rb2 sram5t
-xrow3 0 wl vdd 0 0 r3 rb3 sram5t
-xrow4 0 wl vdd 0 0 r4 rb4 sram5t
-xrow5 0 wl vdd 0 0 r5 rb5 sram5t
-xrow6 0 wl vdd 0 0 r6 rb6 sram5t
-xrow7 0 wl vdd 0 0 r7 rb7 sram5t
-xrow8 0 wl vdd 0 0 r8 rb8 sram5t
-xrow9 0 wl vdd 0 0 r9 rb9 sram5t
-xrow10 0 wl vdd 0 0 r10 rb10 sram5t
-xrow11 0 wl vdd 0 0 r11 rb11 sram5t
-xrow12 0 wl vdd 0 0 r12 rb12 sram5t
-xrow13 0 wl vdd 0 0 r13 rb13 sram5t
-xrow14 0 wl vdd 0 0 r14 rb14 sram5t
-xrow15 0 wl vdd 0 0 r15 rb15 sram5t
-cwl wl 0 8f
+* fourteen more cells load the wordline, their bitlines held at ground
+xrow2 0 wl0 vdd 0 0 r2 rb2 sram5t
+xrow3 0 wl0 vdd 0 0 r3 rb3 sram5t
+xrow4 0 wl0 vdd 0 0 r4 rb4 sram5t
+xrow5 0 wl0 vdd 0 0 r5 rb5 sram5t
+xrow6 0 wl0 vdd 0 0 r6 rb6 sram5t
+xrow7 0 wl0 vdd 0 0 r7 rb7 sram5t
+xrow8 0 wl0 vdd 0 0 r8 rb8 sram5t
+xrow9 0 wl0 vdd 0 0 r9 rb9 sram5t
+xrow10 0 wl0 vdd 0 0 r10 rb10 sram5t
+xrow11 0 wl0 vdd 0 0 r11 rb11 sram5t
+xrow12 0 wl0 vdd 0 0 r12 rb12 sram5t
+xrow13 0 wl0 vdd 0 0 r13 rb13 sram5t
+xrow14 0 wl0 vdd 0 0 r14 rb14 sram5t
+xrow15 0 wl0 vdd 0 0 r15 rb15 sram5t
+cwl wl0 0 8f
 
 * CELL SUPPLY
 xheader vcell assist vdd vassist 0 assist_header
 cvcell vcell 0 12f
 
-.ic v(q)=0 v(p0)=0
+* A starts at 0 and B at 1; the idle cells of both columns alternate.
+.ic v(q)=0 v(pb)=0
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0
 .ic v(qb9)=0 v(qb10)=0 v(qb11)=0 v(qb12)=0 v(qb13)=0 v(qb14)=0 v(qb15)=0
+.ic v(pb1)=0 v(pb2)=0 v(pb3)=0 v(pb4)=0 v(pb5)=0 v(pb6)=0 v(pb7)=0 v(pb8)=0
+.ic v(p9)=0 v(p10)=0 v(p11)=0 v(p12)=0 v(p13)=0 v(p14)=0 v(p15)=0
 .csparam phase={phase}
+.csparam tstop={5*phase}
+* A step limit of a hundredth of the phase moves the slowest flip by under 1 % of a 10 ps limit run.
+.csparam tmax={phase/100}
 .options method=gear reltol=1e-4
-.tran 10p {6*phase}
-.save v(vdd) v(wl) v(q) v(qb) v(bl) v(vcell) v(pre)
+.save v(vdd) v(wl0) v(q) v(qb) v(p) v(pb) v(bl_a) v(vcell)
 
 .control
-run
+tran 20p $&tstop 0 $&tmax
 meas tran vsup find v(vdd) at=1n
 let half = vsup/2
-meas tran wl_rise1 when v(wl)=$&half rise=1
-meas tran wl_rise2 when v(wl)=$&half rise=2
-let cross1 = -1
-let cross2 = -1
-meas tran cross1 when v(q)=v(qb) rise=1
-meas tran cross2 when v(qb)=v(q) rise=1 td=$&wl_rise2
-meas tran wl_fall1 when v(wl)=$&half fall=1
-let t_level = wl_fall1 - 100p
-meas tran bl_level find v(bl) at=$&t_level
+meas tran wl_rise1 when v(wl0)=$&half rise=1
+meas tran wl_fall1 when v(wl0)=$&half fall=1
+meas tran wl_rise2 when v(wl0)=$&half rise=2
+meas tran wl_fall2 when v(wl0)=$&half fall=2
+let a_up = -1
+let b_down = -1
+let a_down = -1
+let b_up = -1
+meas tran a_up when v(q)=v(qb) rise=1 td=$&wl_rise1
+meas tran b_down when v(pb)=v(p) rise=1 td=$&wl_rise1
+meas tran a_down when v(qb)=v(q) rise=1 td=$&wl_rise2
+meas tran b_up when v(p)=v(pb) rise=1 td=$&wl_rise2
 let t_hold1 = 3*phase - 100p
-let t_hold0 = 6*phase - 100p
-meas tran held1 find v(q) at=$&t_hold1
-meas tran held1b find v(qb) at=$&t_hold1
-meas tran held0 find v(q) at=$&t_hold0
-meas tran held0b find v(qb) at=$&t_hold0
-let write1_ok = (held1 - held1b) gt vsup/2
-let write0_ok = (held0b - held0) gt vsup/2
-if cross1 > 0
-  let write1_flip_ns = (cross1 - wl_rise1)*1e9
-  echo "write1_flip_ns = $&write1_flip_ns"
+let t_hold2 = 5*phase - 100p
+meas tran a1 find v(q) at=$&t_hold1
+meas tran a1b find v(qb) at=$&t_hold1
+meas tran b1 find v(p) at=$&t_hold1
+meas tran b1b find v(pb) at=$&t_hold1
+meas tran a2 find v(q) at=$&t_hold2
+meas tran a2b find v(qb) at=$&t_hold2
+meas tran b2 find v(p) at=$&t_hold2
+meas tran b2b find v(pb) at=$&t_hold2
+let held = ((a1 - a1b) gt vsup/2) + ((b1b - b1) gt vsup/2) + ((a2b - a2) gt vsup/2) + ((b2 - b2b) gt vsup/2)
+let write_failures = 4 - held
+let pulse1 = wl_fall1 - wl_rise1
+let pulse2 = wl_fall2 - wl_rise2
+* A flip that never came counts as the whole pulse, which still fails the reserve.
+let share = 1
+let a_up_share = 1
+let b_down_share = 1
+let a_down_share = 1
+let b_up_share = 1
+if a_up gt 0
+  let a_up_share = (a_up - wl_rise1)/pulse1
 end
-if cross2 > 0
-  let write0_flip_ns = (cross2 - wl_rise2)*1e9
-  echo "write0_flip_ns = $&write0_flip_ns"
+if b_down gt 0
+  let b_down_share = (b_down - wl_rise1)/pulse1
 end
-echo "write1_ok = $&write1_ok"
-echo "write0_ok = $&write0_ok"
-let write_failures = 2 - write1_ok - write0_ok
+if a_down gt 0
+  let a_down_share = (a_down - wl_rise2)/pulse2
+end
+if b_up gt 0
+  let b_up_share = (b_up - wl_rise2)/pulse2
+end
+let share = a_up_share
+if b_down_share gt share
+  let share = b_down_share
+end
+if a_down_share gt share
+  let share = a_down_share
+end
+if b_up_share gt share
+  let share = b_up_share
+end
+let flip_share_pct = share*100
+meas tran vcell_high1 max v(vcell) from=$&wl_rise1 to=$&wl_fall1
+meas tran vcell_high2 max v(vcell) from=$&wl_rise2 to=$&wl_fall2
+meas tran bl_level find v(bl_a) at=$&wl_fall1
+let vcell_write_mv = 1000*vcell_high1
+if vcell_high2 gt vcell_high1
+  let vcell_write_mv = 1000*vcell_high2
+end
+let wl_pulse_ns = pulse1*1e9
 echo "write_failures = $&write_failures"
-meas tran wl_fall2 when v(wl)=$&half fall=2
-meas tran bl_write0 max v(bl) from=$&wl_rise2 to=$&wl_fall2
-meas tran pre_rise when v(pre)=$&half rise=1
-let tenth = vsup/10
-meas tran bl_low when v(bl)=$&tenth fall=1 td=$&pre_rise
-let bl_write0_mv = bl_write0*1000
-let bl_discharge_ns = (bl_low - pre_rise)*1e9
+echo "flip_share_pct = $&flip_share_pct"
+echo "wl_pulse_ns = $&wl_pulse_ns"
+echo "vcell_write_mv = $&vcell_write_mv"
 echo "bl_level_v = $&bl_level"
-echo "bl_write0_mv = $&bl_write0_mv"
-echo "bl_discharge_ns = $&bl_discharge_ns"
+let a_up_ns = (a_up - wl_rise1)*1e9
+let b_down_ns = (b_down - wl_rise1)*1e9
+let a_down_ns = (a_down - wl_rise2)*1e9
+let b_up_ns = (b_up - wl_rise2)*1e9
+echo "a_write1_ns = $&a_up_ns"
+echo "b_write0_ns = $&b_down_ns"
+echo "a_write0_ns = $&a_down_ns"
+echo "b_write1_ns = $&b_up_ns"
 .endc
 .end

@@ -9,6 +9,7 @@ from wanfive import harness  # noqa: E402
 
 RESET = 3
 FAST_PERIOD, LOWV_PERIOD = "10n", "40n"
+TRIM_CODE = 3
 
 
 def column(bit, half):
@@ -16,12 +17,16 @@ def column(bit, half):
 
 
 def preset(words):
-    """Initial cell states: a stored 1 starts with QB at ground, a stored 0 with Q at ground."""
+    """Initial cell states of the read columns: each read cell holds its bit and the other 15 cells
+    of its column the opposite, so a stored 0 reads against the leakage of 15 stored 1s."""
     nodes = []
     for (row, half), data in words.items():
         for bit in range(harness.BITS):
-            side = "qb" if data >> bit & 1 else "q"
-            nodes.append(f"v(xmacro.xarray.{side}_{row}_{column(bit, half)})=0")
+            stored = data >> bit & 1
+            for other in range(16):
+                value = stored if other == row else 1 - stored
+                side = "qb" if value else "q"
+                nodes.append(f"v(xmacro.xarray.{side}_{other}_{column(bit, half)})=0")
     return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
 
 
@@ -85,19 +90,29 @@ def access():
 
 
 def power():
-    """Four cycles at 100 MHz: write, read, write, read of words whose bits all differ."""
+    """Four cycles at 100 MHz: write, read, write, read of words whose bits all differ, with the data read checked."""
     cycles = [(0, 0, 0, 0, 0, "lowv")] * RESET
     cycles += [(1, 1, 5, 0, 0x55, "lowv"), (1, 0, 5, 0, 0x55, "lowv"), (1, 1, 10, 1, 0xAA, "lowv"),
                (1, 0, 10, 1, 0xAA, "lowv"), (0, 0, 0, 0, 0, "lowv")]
     lines = head("power: 100 MHz alternating read and write")
-    lines += harness.stimulus(cycles, RESET, 4) + harness.macro()
+    # TRIM_CODE is the trim bench's pick at tt, 1.2 V, the only point of the supply-current row.
+    lines += harness.stimulus(cycles, RESET, TRIM_CODE) + harness.macro()
     first, last = RESET + 1, RESET + 5
     lines += [f".csparam stop={{{len(cycles) + 1}*per}}", f".csparam first={{{first}*per}}", f".csparam last={{{last}*per}}",
-              ".control", "save i(vdd) v(dout0)", "tran 20p $&stop 0 0.5n",
+              ".csparam vhalf={vsup/2}"]
+    reads = [(RESET + 1, 0x55), (RESET + 3, 0xAA)]
+    lines += [f".csparam sample{index}={{{index + 1}*per + 0.45*per}}" for index, _ in reads]
+    lines += [".control", "save i(vdd) " + " ".join(f"v(dout{bit})" for bit in range(harness.BITS)),
+              "tran 20p $&stop 0 0.5n",
               "meas tran ivdd avg i(vdd) from=$&first to=$&last",
               "let i_avg_ua = -ivdd*1e6",
-              'echo "i_avg_ua = $&i_avg_ua"',
-              ".endc", ".end", ""]
+              "let read_errors = 0"]
+    for index, data in reads:
+        for bit in range(harness.BITS):
+            test = "lt" if data >> bit & 1 else "gt"
+            lines += [f"meas tran dout{index}_{bit} find v(dout{bit}) at=$&sample{index}",
+                      f"if dout{index}_{bit} {test} vhalf", "let read_errors = read_errors + 1", "end"]
+    lines += ['echo "i_avg_ua = $&i_avg_ua"', 'echo "read_errors = $&read_errors"', ".endc", ".end", ""]
     return "\n".join(lines)
 
 

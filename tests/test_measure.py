@@ -59,15 +59,41 @@ def test_worst_margin_and_error_in_both_orders():
     assert measure.worst([12.0, 7.0, 3.0], lowest=False) == 12.0
 
 
+def echoing_run(levels):
+    """A stand-in for ngspice.run that echoes the level of the code named in the run's name."""
+    def run(text, folder, name, **kwargs):
+        code = int(name.removeprefix("trim_code"))
+        return f"trim level{code} = {levels[code]}\ntrim stored{code} = 1.2\n"
+    return run
+
+
 def test_trim_search_picks_from_echoed_levels(monkeypatch, tmp_path):
     levels = [0.60, 0.66, 0.72, 0.78, 0.84, 0.90, 0.96, 1.02]
-    echoed = "".join(f"trim level{code} = {level}\ntrim stored{code} = 1.2\n" for code, level in enumerate(levels))
-    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: echoed)
-    found, _, code = trim.search(1.2, tmp_path, "h", "n")
-    assert found == levels and code == 3
-    reverse = "".join(f"trim level{code} = {level}\ntrim stored{code} = 1.2\n" for code, level in enumerate(reversed(levels)))
-    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: reverse)
-    assert trim.search(1.2, tmp_path, "h", "n")[2] == 4
+    monkeypatch.setattr(ngspice, "run", echoing_run(levels))
+    found, stored, code = trim.search(1.2, tmp_path, "h", "n")
+    assert code == 3
+    assert found[3] == 0.78 and found[4] == 0.84 and len(found) <= 4
+    assert stored[3] == 1.2
+
+
+def test_bisection_picks_the_nearer_of_its_bracket_either_way():
+    levels = [0.60, 0.66, 0.72, 0.78, 0.84, 0.90, 0.96, 1.02]
+    assert measure.rising_nearest(lambda code: levels[code], 8, 0.79)[0] == 3
+    assert measure.rising_nearest(lambda code: levels[code], 8, 0.83)[0] == 4
+    assert measure.rising_nearest(lambda code: levels[code], 8, 0.50)[0] == 0
+    assert measure.rising_nearest(lambda code: levels[code], 8, 1.50)[0] == 7
+
+
+def test_bisection_simulates_the_middle_code_and_few_others():
+    visited = []
+    levels = [0.60, 0.66, 0.72, 0.78, 0.84, 0.90, 0.96, 1.02]
+
+    def level_of(code):
+        visited.append(code)
+        return levels[code]
+
+    measure.rising_nearest(level_of, 8, 0.70)
+    assert visited[0] == 4 and len(visited) == len(set(visited)) <= 4
 
 
 # MISSING AND GARBLED INPUTS FAIL
@@ -102,11 +128,18 @@ def test_not_a_number_fails():
         measure.worst([])
 
 
-def test_trim_run_missing_a_code_fails(monkeypatch, tmp_path):
-    echoed = "".join(f"trim level{code} = 0.8\ntrim stored{code} = 1.2\n" for code in range(7))
-    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: echoed)
+def test_trim_run_missing_a_level_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: "trim stored4 = 1.2\n")
     with pytest.raises(ngspice.SimulationError):
         trim.search(1.2, tmp_path, "h", "n")
+
+
+def test_levels_that_fall_with_the_code_fail():
+    levels = [1.02, 0.96, 0.90, 0.84, 0.78, 0.72, 0.66, 0.60]
+    with pytest.raises(measure.MeasureError):
+        measure.rising_nearest(lambda code: levels[code], 8, 0.80)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_nearest(lambda code: math.nan, 8, 0.80)
 
 
 def test_garbled_echo_fails():

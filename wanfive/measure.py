@@ -100,6 +100,40 @@ def nearest(levels, target):
     return min(range(len(levels)), key=lambda index: (abs(levels[index] - target), index))
 
 
+def rising_nearest(level_of, count, target):
+    """Code whose level is nearest the target, for levels that rise with the code.
+
+    A bisection finds the first code at or above the target and the code below it, so only the
+    codes it visits are simulated (the middle code always is). Returns the code and the levels
+    that were simulated, by code."""
+    if count < 1:
+        raise MeasureError("no codes to choose from")
+    levels = {}
+
+    def level(code):
+        if code not in levels:
+            value = level_of(code)
+            if not math.isfinite(value):
+                raise MeasureError(f"the level of code {code} is not a number")
+            levels[code] = value
+        return levels[code]
+
+    low, high = 0, count
+    while low < high:
+        middle = (low + high) // 2
+        if level(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    candidates = [code for code in (low - 1, low) if 0 <= code < count]
+    for code in candidates:
+        level(code)
+    seen = sorted(levels)
+    if any(levels[upper] <= levels[lower] for lower, upper in zip(seen, seen[1:])):
+        raise MeasureError("the levels do not rise with the code")
+    return min(candidates, key=lambda code: (abs(levels[code] - target), code)), levels
+
+
 def worst(values, lowest=True):
     """The worst of several figures: the lowest for a margin, the highest for an error."""
     if not values:
