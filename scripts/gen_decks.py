@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from wanfive import harness  # noqa: E402
 
-RESET = 3
+RESET = 2
 FAST_PERIOD, LOWV_PERIOD = "10n", "40n"
 TRIM_CODE = 3
 
@@ -52,11 +52,13 @@ def access():
     far, near = (15, 1), (0, 0)
     words = {far: 0x55, near: 0xAA}
     cycles = [(0, 0, 0, 0, 0, "lowv")] * RESET
-    cycles += [(1, 0, *far, 0, "lowv"), (1, 0, *near, 0, "lowv"), (1, 0, *far, 0, "lowv"), (0, 0, 0, 0, 0, "lowv")]
+    # The first read only sets DOUT, so that every bit of the two measured reads toggles.
+    cycles += [(1, 0, *far, 0, "lowv"), (1, 0, *near, 0, "lowv"), (1, 0, *far, 0, "lowv")]
     lines = head("access: clock to data out, critical column and row")
     lines += harness.stimulus(cycles, RESET, 4)
     lines += harness.macro() + preset(words)
-    lines += [f".csparam stop={{{len(cycles) + 1}*per}}", ".csparam tmax={per/20}", ".control",
+    # The run ends three quarters of a period after the last clock edge, room for any read within its limit.
+    lines += [f".csparam stop={{{len(cycles)}.75*per}}", ".csparam tmax={per/20}", ".control",
               "save v(clk) v(xmacro.sae) " + " ".join(f"v(dout{bit}) v(xmacro.blm{bit}) v(xmacro.vrefm{bit})" for bit in range(8)),
               "tran 20p $&stop 0 $&tmax"]
     control = lines.index(".control")
