@@ -3,11 +3,6 @@
 ROWS = 16
 COLUMNS = 16
 
-# Wire loads until the array is drawn. Cell pitch 2.5 um along a row and 1.2 um along a column.
-BITLINE_FF = 3.84  # 16 x 1.2 um of Metal2 at 0.2 fF/um
-WORDLINE_FF = 8.0  # 16 x 2.5 um of poly strapped in Metal1 at 0.2 fF/um
-VCELL_FF = 12.0  # 19.2 um of Metal2 at 0.2 fF/um plus about 8 fF of n-well under a column pair
-
 
 def names(stem, count):
     return " ".join(f"{stem}{index}" for index in range(count))
@@ -24,10 +19,6 @@ def array():
         for column in range(COLUMNS):
             lines.append(f"xcell_{row}_{column} BL{column} WL{row} VCELL{column // 2} VSSC VSS "
                          f"q_{row}_{column} qb_{row}_{column} sram5t")
-    lines += ["", "* WIRE LOADS"]
-    lines += [f"cbl{column} BL{column} VSS {BITLINE_FF}f" for column in range(COLUMNS)]
-    lines += [f"cwl{row} WL{row} VSS {WORDLINE_FF}f" for row in range(ROWS)]
-    lines += [f"cvcell{pair} VCELL{pair} VSS {VCELL_FF}f" for pair in range(COLUMNS // 2)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
