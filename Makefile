@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp
 
-.PHONY: all setup generated sequencer test signoff check demo clean
+.PHONY: all setup generated sequencer layout picture test signoff check demo clean
 
 all: sequencer
 
@@ -25,6 +25,15 @@ build/sequencer.json: rtl/sequencer.sv synth/sequencer.ys
 build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py rtl/sequencer.sv
 	$(PYTHON) scripts/netlist_to_spice.py build/sequencer.json $@
 
+# ARRAY LAYOUT
+# The script takes seconds, so it always runs; a patched copy then never keeps an old GDS.
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_array.py -rd output=build/gds/sram_array.gds
+
+picture: layout
+	klayout -zz -r scripts/picture_array.py -rd gds=build/gds/sram_array.gds -rd output=doc/sram_array.png
+
 # GENERATED NETLISTS AND DECKS
 generated:
 	$(PYTHON) scripts/gen_top.py > spice/wanfive_sram.spice
@@ -36,8 +45,9 @@ generated:
 test: setup
 	$(VENV) -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer layout
 	signoff run $(CONFIG)
+	signoff run signoff/sram_array.toml
 
 check: generated sequencer test signoff
 

@@ -1,6 +1,7 @@
 """Draws sram_array, 16 by 16 sram5t cells from the kit's PCells, into the GDS named by -rd output=PATH."""
 
 import re
+import sys
 
 import pya
 
@@ -41,11 +42,13 @@ METAL3_PIN = layout.layer(30, 2)
 sizes = device_sizes()
 
 
-# KLayout carries on after a PCell error with an empty cell, so each variant is checked.
+# KLayout carries on after a PCell error with an empty cell, and exits 0 on SystemExit
+# with a message, so each variant is checked and a failure leaves by sys.exit(1).
 def pcell(name, **parameters):
     variant = layout.create_cell(name, "SG13_dev", parameters)
     if variant is None or variant.bbox_per_layer(ACTIV).empty():
-        raise SystemExit(f"draw_array: PCell {name} {parameters} drew nothing")
+        print(f"draw_array: PCell {name} {parameters} drew nothing", file=sys.stderr)
+        sys.exit(1)
     return variant
 
 
