@@ -9,6 +9,12 @@ def stored(row, column):
     return one if row == READ_ROW else not one
 
 
+def junctions(width):
+    area = width * 0.34
+    perimeter = 2 * width + 0.68
+    return f"ad={area:.3g}p as={area:.3g}p pd={perimeter:.3g}u ps={perimeter:.3g}u"
+
+
 def mux_columns(bit):
     first = 4 * (bit // 2) + bit % 2
     return first, first + 2
@@ -29,47 +35,46 @@ def deck():
         "",
         "* SUPPLIES",
         "vdd vdd 0 {lowv*vlow + (1-lowv)*vdd}",
-        "vassist vassist_src 0 0.55",
-        "rassist vassist_src vassist 20",
-        "vref vref_src 0 0.1",
-        "rref vref_src vref 100",
-        "cref vref 0 1p",
         "* VSSC stands on the awake footer's on resistance",
         "rfooter vssc 0 20",
         "",
         "* CONTROLS",
-        "* Precharge releases at 1 ns and the row's driver input falls at 1.5 ns.",
+        "* Precharge releases at 1 ns and the wordline rises at 1.5 ns, both from kit buffers.",
         "vpre pre_src 0 PWL(0 {vsup} 1n {vsup} {1n+edge} 0)",
         "rpre pre_src pre_in 200",
         "xbuf_pre pre pre_in vdd 0 sg13g2_buf_4",
-        "vrow row_src 0 PWL(0 {vsup} 1.5n {vsup} {1.5n+edge} 0)",
+        "vrow row_src 0 PWL(0 0 1.5n 0 {1.5n+edge} {vsup})",
         "rrow row_src row_in 200",
-        "xbuf_row row_n row_in vdd 0 sg13g2_buf_1",
-        "xdriver_row row_n wl0 vdd 0 wl_driver",
-        "* the other rows' drivers hold their wordlines low",
-    ]
-    for row in range(ROWS):
-        if row != READ_ROW:
-            lines.append(f"xdriver_off{row} vdd wl_off{row} vdd 0 wl_driver")
-    lines += [
+        "xbuf_row wl0 row_in vdd 0 sg13g2_buf_8",
         "rhigh vdd idle_high 200",
         "rlow idle_low 0 200",
+    ]
+    lines += [f"xbuf_off{row} wl_off{row} idle_low vdd 0 sg13g2_buf_1" for row in range(ROWS) if row != READ_ROW]
+    lines += [
         "",
         "* ARRAY",
         f"xarray {bitlines} {wordlines} {vcells} vssc 0 sram_array",
         "",
         "* CELL SUPPLIES",
+        "* the assist header's full-supply device, on",
     ]
-    lines += [f"xheader{pair} vcell{pair} idle_low vdd vassist 0 assist_header" for pair in range(COLUMNS // 2)]
-    lines += ["", "* COLUMNS"]
+    lines += [f"xheader{pair} vcell{pair} idle_low vdd vdd sg13_lv_pmos w=2u l=0.13u {junctions(2.0)}"
+              for pair in range(COLUMNS // 2)]
+    lines += [
+        "",
+        "* COLUMN LOADS",
+        "* Kit devices at the macro's sizes: the precharge device, the mux pass device and the",
+        "* sense amplifier's input gate. The idle write driver is a schematic block, which a",
+        "* configuration of drawn blocks refuses, so it is left out. Its divider adds 36 fF at",
+        "* 100 MHz and 10 fF at 1 GHz (tt), and the read-swing rows of the macro hold that load.",
+    ]
     for column in range(COLUMNS):
-        lines.append(f"xprecharge{column} bl{column} pre 0 precharge")
-        lines.append(f"xwrite{column} bl{column} idle_high idle_high idle_low idle_low idle_low vdd 0 write_driver")
-    lines += ["", "* READ PATH", "* the mux selects half 0, and each sense amplifier waits with SAE low"]
+        lines.append(f"xprecharge{column} bl{column} pre 0 0 sg13_lv_nmos w=0.6u l=0.13u {junctions(0.6)}")
     for bit in range(COLUMNS // 2):
         first, second = mux_columns(bit)
-        lines.append(f"xmux{bit} bl{first} bl{second} idle_low idle_high blm{bit} 0 col_mux")
-        lines.append(f"xsense{bit} blm{bit} vref idle_low out{bit} out_n{bit} vdd 0 sense_amp")
+        lines.append(f"xpass{first} bl{first} idle_high blm{bit} 0 sg13_lv_nmos w=0.6u l=0.13u {junctions(0.6)}")
+        lines.append(f"xpass{second} bl{second} idle_low blm{bit} 0 sg13_lv_nmos w=0.6u l=0.13u {junctions(0.6)}")
+        lines.append(f"xinput{bit} vdd blm{bit} vdd vdd sg13_lv_pmos w=4u l=0.13u {junctions(4.0)}")
     lines += ["", "* STORED DATA", f"* Row {READ_ROW} holds 1 in even columns; every other cell holds the opposite."]
     for row in range(ROWS):
         entries = []
