@@ -4,7 +4,8 @@ VENV := build/venv/bin/python
 CONFIG := signoff/wanfive_sram.toml
 export TMPDIR := /tmp
 
-GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp
+GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp \
+             benches/array_read.sp
 
 .PHONY: all setup generated sequencer layout picture test signoff check demo clean
 
@@ -38,6 +39,7 @@ picture: layout
 generated:
 	$(PYTHON) scripts/gen_top.py > spice/wanfive_sram.spice
 	$(PYTHON) scripts/gen_array.py
+	$(PYTHON) scripts/gen_array_bench.py
 	$(PYTHON) scripts/gen_decks.py
 	git diff --exit-code -- $(GENERATED)
 

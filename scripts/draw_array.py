@@ -1,5 +1,3 @@
-"""Draws sram_array, 16 by 16 sram5t cells from the kit's PCells, into the GDS named by -rd output=PATH."""
-
 import re
 import sys
 
@@ -20,6 +18,11 @@ def device_sizes(path="spice/sram5t.spice"):
 
 def nm(microns):
     return int(round(microns * 1000))
+
+
+def overhang(device):
+    width = nm(sizes[device][0])
+    return 180 - (max(width, 300) - width) // 2
 
 
 layout = pya.Layout()
@@ -94,7 +97,7 @@ def via1(x, y, pad=True):
 TIE_X = 0
 WORDLINE_X = 450
 ACCESS_LEFT = 710
-N_LEFT = max(1425, ACCESS_LEFT + access_pad + 210)
+N_LEFT = ACCESS_LEFT + access_pad + overhang("access") + 180 + overhang("na")
 N_RIGHT = N_LEFT + max(n_pad_a, n_pad_b)
 GAP = 1000
 FINGER_B_X = N_RIGHT + 250
@@ -109,7 +112,7 @@ FINGER_A_Y = 950
 VSSC_X = N_LEFT + 150
 
 # DEVICES
-# R90 puts the source at the bottom and R270 at the top; the width runs along x.
+# R90 puts a device's source at the bottom and R270 puts it at the top. Widths run along x.
 def place_up(device, pad, left):
     trans = pya.Trans(pya.Trans.R90, left + pad, -150)
     cell.insert(pya.CellInstArray(device.cell_index(), trans))

@@ -1,5 +1,3 @@
-"""Writes a PNG of the array layout, run as klayout -zz -r scripts/picture_array.py -rd gds=GDS -rd output=PNG."""
-
 import struct
 import zlib
 

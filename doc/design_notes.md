@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing: what failed, its cause and its fix. Figures name the run that gave them. Every figure here comes from the schematic (no layout is drawn yet).
+Each entry is a failure met while designing: what failed, its cause and its fix. Figures name the run that gave them. Figures come from the schematic unless they say that they come from the extracted array.
 
 ## Sequencer and rows
 
@@ -49,3 +49,40 @@ Write flip times without mismatch (write bench, wordline 3.5 ns in FAST at the c
 | fs | 0.25 | 0.71 | 0.68 | 0.93 |
 
 Every write held after VCELL returned, and the bitline of a write-0 column rose no higher than 45 mV.
+
+## Layout
+
+The array is drawn by `scripts/draw_array.py` (`make layout`) from the kit's PCells: nmos and pmos for the five devices, whose sizes the script reads from `spice/sram5t.spice`, and ptap1 for the substrate ties. Every gate runs along the rows. Across an even column, from its left edge, a cell holds the substrate tie under the VSS line, the wordline contact, the access device under its bitline, the n devices under the VSSC line, a 1 um gap with the two gate fingers that cross-couple the inverters, and the p devices, with the VCELL line and an n-well tie on the right edge. Odd columns are mirrored, so a column pair shares one n-well, one VCELL line and its well ties, and neighbouring pairs share a VSS line and substrate tie. Odd rows are mirrored, so the sources of both inverters and the bitline contact sit on the row edges and are shared with the next row. The bitlines, VSSC, VCELL and VSS run on Metal2 along the columns, and each wordline on Metal3 along its row. VSSC lines join in a Metal3 bar below the array and VSS lines in one above it, where the port labels are.
+
+The kit's ntap1 carries nBuLay, so the well tie is drawn from plain layers. Inverter B's NMOS can widen to 1.0 um without any other change (DRC and LVS clean at 4.475 um pitch).
+
+| Figure (extracted array, signoff/sram_array.toml) | Result | Schematic estimate |
+|---|---|---|
+| Cell pitch | 4.075 um along a row, 2.2 um along a column | 2.5 and 1.2 um |
+| Array size, with the VSSC and VSS bars | 65.8 um by 37.8 um, 2487.2 um2 (array_area) | |
+| DRC, kit KLayout deck (antenna and density rules not run) | 0 errors | |
+| LVS, Magic and netgen | circuits match uniquely, 1280 devices | |
+| Wiring capacitance, whole array | 648.7 fF | |
+| One bitline | 9.05 fF (3.26 fF to VSSC, 2.13 fF to VSS, 2.9 fF to the wordlines) | 3.84 fF |
+| One wordline | 13.2 fF at rows 0 and 15, 15.7 fF inside | 8 fF |
+| One VCELL net | 14.6 fF, with no well junction in the extraction | 12 fF |
+| drc, lvs, pex time | 17.3, 2.9 and 2.6 s of CPU; 9, 2.4 and 2.1 s of wall time on an idle machine | |
+
+The capacitances are sums over every capacitor on the net in `build/extracted/sram_array.spice` (`signoff extract signoff/sram_array.toml`), which carries capacitance only. The bitline's figure is more than twice the estimate because each bitline runs 0.5 um from its VSSC line and under 16 wordlines.
+
+The configuration of kind analog, `signoff/sram_array.toml`, holds the array at the five corners of the macro's lock. Its bench reads row 0 with a checkerboard in the row and the opposite values in the other 15 rows. A kit buffer drives the wordline, and each bitline carries the kit devices of its precharge device, its mux leg and the sense amplifier's input gate. The row asks for 160 mV on a stored 1's bitline 1.5 ns after the wordline crosses half supply, the budget for a 1 at SAE in FAST.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| bl_one_mv, worst of 8 columns (limit 160 mV) | 688.8 | 502.5 | 869.5 | 556.0 | 824.2 |
+| bl_zero_mv, worst of 8 columns | 0.36 | 0.39 | 1.11 | 0.56 | 0.25 |
+
+These come from `signoff run signoff/sram_array.toml --only spec` on the extracted array, FAST at each corner's supply. The planted fault `tests/faults/bitline_via_dropped.patch` drops the bitline via from the cell, and lvs catches it (every bitline lacks its 16 access devices). DRC also fails on it, since the bitline's Metal1 pad is then under the minimum area.
+
+Failures met on the way:
+
+- **Empty PCells.** The pmos PCell divided by zero when the finger count was given as '1u', and KLayout wrote the GDS with an empty device and exited 0. `SystemExit` with a message also leaves `klayout -zz` with status 0. The script passes the count as '1', checks that every variant drew an active area, and leaves with `sys.exit(1)` otherwise.
+- **First DRC run, eight rules.** Act.d (ties of 0.3 by 0.3 um under 0.122 um2), pSD.b (0.13 um between the implants of the two p devices), pSD.k (the tie's implant under 0.25 um2), M1.d and M2.d (via pads of 0.061 and 0.058 um2), M2.c1 and M3.c1 (no endcap on the last vias of the VSSC lines and the VSS bar) and Gat.b (0.16 um between the two gate-finger pads). The ties are 0.36 um square with 0.6 um of pSD, one pSD shape covers both p devices, the via pads meet the area rules, the edge lines and bars run 0.05 um past their vias, and the fingers sit 0.5 um apart.
+- **Schematic blocks in the analog bench.** The first bench loaded the array with the precharge, write driver, mux, sense amplifier, assist header and wordline driver blocks. signoff failed the row because those blocks have no layout ("met on the schematic"), so the bench now uses kit devices only. It leaves out the idle write driver, whose divider loads a bitline with 36 fF at 100 MHz and 10 fF at 1 GHz (AC run of the schematic driver, tt). With the schematic blocks the swing at tt was 505 mV, and 704 mV with the write drivers removed (direct ngspice runs of the first bench, tt). The earlier note of about 11 fF for the idle driver is low, and ref_load and the benches that copy a bitline must follow both this load and the extracted 9.05 fF of wire.
+- **Slow extracted bench.** The first run took 3 min 47 s of CPU at tt with ngspice's default solver. With KLU (`.options klu`) the same deck took 28 s and gave the same figures (bl_one_mv 504.759 mV in both).
+- **The layout fault in the models configuration.** A `[[fault]]` with fails = "lvs" in `signoff/wanfive_sram.toml` is refused, because kind models has no drawn checks. The fault stands in `signoff/sram_array.toml`.
