@@ -84,5 +84,6 @@ Failures met on the way:
 - **Empty PCells.** The pmos PCell divided by zero when the finger count was given as '1u', and KLayout wrote the GDS with an empty device and exited 0. `SystemExit` with a message also leaves `klayout -zz` with status 0. The script passes the count as '1', checks that every variant drew an active area, and leaves with `sys.exit(1)` otherwise.
 - **First DRC run, eight rules.** Act.d (ties of 0.3 by 0.3 um under 0.122 um2), pSD.b (0.13 um between the implants of the two p devices), pSD.k (the tie's implant under 0.25 um2), M1.d and M2.d (via pads of 0.061 and 0.058 um2), M2.c1 and M3.c1 (no endcap on the last vias of the VSSC lines and the VSS bar) and Gat.b (0.16 um between the two gate-finger pads). The ties are 0.36 um square with 0.6 um of pSD, one pSD shape covers both p devices, the via pads meet the area rules, the edge lines and bars run 0.05 um past their vias, and the fingers sit 0.5 um apart.
 - **Schematic blocks in the analog bench.** The first bench loaded the array with the precharge, write driver, mux, sense amplifier, assist header and wordline driver blocks. signoff failed the row because those blocks have no layout ("met on the schematic"), so the bench now uses kit devices only. It leaves out the idle write driver, whose divider loads a bitline with 36 fF at 100 MHz and 10 fF at 1 GHz (AC run of the schematic driver, tt). With the schematic blocks the swing at tt was 505 mV, and 704 mV with the write drivers removed (direct ngspice runs of the first bench, tt). The earlier note of about 11 fF for the idle driver is low, and ref_load and the benches that copy a bitline must follow both this load and the extracted 9.05 fF of wire.
-- **Slow extracted bench.** The first run took 3 min 47 s of CPU at tt with ngspice's default solver. With KLU (`.options klu`) the same deck took 28 s and gave the same figures (bl_one_mv 504.759 mV in both).
+- **Slow extracted bench.** The first run took 3 min 47 s of CPU at tt with ngspice's default solver. With KLU (`.options klu`) the same deck took 28 s and gave the same figures (bl_one_mv 504.759 mV in both). KLU is no cure for the macro decks, though: the access run at tt, FAST, 85 C with the extracted array stopped on VREF at 10.7 ns with KLU, where the default solver finished.
+- **Access bench on the extracted array.** At tt (access bench, `signoff sim --corner tt`) the schematic array gave 2.39 and 2.35 ns in FAST at -20 and 85 C, and 3.76 ns in LOWV at 85 C, while LOWV at -20 C stopped on VREF. With the extracted array only FAST at 85 C finished (2.34 ns, 123.8 mV for a 1 and 84.5 mV for a 0 at SAE, against 160.3 and 85.9 mV on the schematic), and the other three points stopped on VREF. The heavier bitline lowers the swing of a 1 by about a quarter, and the VREF stop of the macro decks now reaches tt.
 - **The layout fault in the models configuration.** A `[[fault]]` with fails = "lvs" in `signoff/wanfive_sram.toml` is refused, because kind models has no drawn checks. The fault stands in `signoff/sram_array.toml`.
