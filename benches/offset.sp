@@ -4,12 +4,13 @@ offset: sense amplifier input offset through the column mux and ref_load
 
 * SUPPLIES
 V1 vdd 0 {lowv*vlow + (1-lowv)*vdd}
-Vref vref_rail 0 0.1
-* VREF pin source resistance
-Rref vref_rail vref 10k
+* VREF pin as the macro benches drive it
+Vref vref_src 0 0.1
+Rref vref_src vref 100
+Cref vref 0 1p
 
-* BITLINE
-* A 100 kOhm feed holds the level searched for and leaves the bitline nearly
+* COLUMN
+* A 100 kohm feed holds the level searched for and leaves the bitline nearly
 * floating while the latch decides. A stiffer feed hides kickback, and a weaker
 * one turns cell leakage at ff into tens of mV of false offset.
 Vbitline bitline_src 0 {vbitline}
@@ -32,8 +33,9 @@ xcell14 bl1 0 vdd 0 0 0 qb14 sram5t
 xcell15 bl1 0 vdd 0 0 0 qb15 sram5t
 * bitline wire estimate, as in sram_array
 cbl1 bl1 0 3.84f
-* precharge pull-down, off
-xpre1 bl1 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xprecharge bl1 0 0 precharge
+* idle driver at code 4, as inside ref_load
+xdriver bl1 vdd vdd 0 0 vdd vdd 0 write_driver
 
 * CONTROLS
 Vcol col_src 0 {lowv*vlow + (1-lowv)*vdd}
@@ -42,12 +44,13 @@ xbcol col col_src vdd 0 sg13g2_buf_1
 xicol col_n col vdd 0 sg13g2_inv_1
 xbsae sae_in sae_src vdd 0 sg13g2_buf_1
 xsaebuf sae sae_in vdd 0 sg13g2_buf_2
-* SAE inputs of seven more sense amplifiers and the wire along them
-csae sae 0 15f
+* enable inverters of the seven other sense amplifiers
+xsaeloadp vdd sae vdd vdd sg13_lv_pmos w=14u l=0.13u ad=4.76p as=4.76p pd=28.68u ps=28.68u
+xsaeloadn 0 sae 0 0 sg13_lv_nmos w=7u l=0.13u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
 * READ PATH
 xmux 0 bl1 col col_n blm 0 col_mux
-xref vref col col_n vrefm 0 ref_load
+xref vref col col_n vrefm vdd 0 ref_load
 xsense blm vrefm sae out out_n vdd 0 sense_amp
 xlatch out out_n dout vdd 0 dout_latch
 xdload dout_load dout vdd 0 sg13g2_buf_1
@@ -59,8 +62,8 @@ set num_threads=1
 save v(vdd) v(out)
 * Binary search on the bitline level, one fresh transient a step; the
 * mismatch draw stays the same through alterparam and reset.
-let low = 0.04
-let high = 0.16
+let low = 0.02
+let high = 0.18
 let step = 0
 while step lt 9
   let middle = (low + high)/2

@@ -47,7 +47,7 @@ def top():
         first = 4 * (data // 2) + data % 2
         lines += [
             f"xmux{data} BL{first} BL{first + 2} COL COL_N BLM{data} VSS col_mux",
-            f"xreference{data} VREF COL COL_N VREFM{data} VSS ref_load",
+            f"xreference{data} VREF COL COL_N VREFM{data} VDD VSS ref_load",
             f"xsense{data} BLM{data} VREFM{data} SAE OUT{data} OUT_N{data} VDD VSS sense_amp",
             f"xlatch{data} OUT{data} OUT_N{data} DOUT{data} VDD VSS dout_latch",
         ]

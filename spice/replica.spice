@@ -1,69 +1,72 @@
 .subckt replica WLEN MODE RPRE_N WL_DONE RBL_DONE VDD VSS
-* DECODER GATE COPY
-* a two-input row NAND with its address input tied high
-xnandpa GATE WLEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* tied off, kept for the output capacitance of a real NAND
-xnandpb GATE VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* series pair, wider than the pull-up for an even fall
-xnandna GATE WLEN STACK VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* as xnandna
-xnandnb STACK VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* WLEN DELAY COPY
+* stage for stage as in row_decoder
+xdly1p WLEN_1 WLEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xdly1n WLEN_1 WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdly2p WLEN_2 WLEN_1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xdly2n WLEN_2 WLEN_1 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdly3p WLEN_3 WLEN_2 VDD VDD sg13_lv_pmos w=1.2u l=0.2u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xdly3n WLEN_3 WLEN_2 VSS VSS sg13_lv_nmos w=0.6u l=0.2u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xdly4p WLEN_D WLEN_3 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xdly4n WLEN_D WLEN_3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
-* WORDLINE DRIVER COPY
-* sizes follow wl_driver stage for stage
-xdrive1p STAGE1 GATE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* as wl_driver
-xdrive1n STAGE1 GATE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* as wl_driver
-xdrive2p DWL_N STAGE1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* as wl_driver
-xdrive2n DWL_N STAGE1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* as wl_driver
-xdrive3p DWL DWL_N VDD VDD sg13_lv_pmos w=3.0u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* as wl_driver
-xdrive3n DWL DWL_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* The decoder's last delay stage drives the enable input of 16 row gates. The
+* other 15 are one device pair here, with the gate area of 15 NAND3 inputs.
+xfanoutp VDD WLEN_D VDD VDD sg13_lv_pmos w=4.5u l=0.13u ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xfanoutn VSS WLEN_D VSS VSS sg13_lv_nmos w=9u l=0.13u ad=3.06p as=3.06p pd=18.68u ps=18.68u
+
+* ROW GATE COPY
+* a row_decoder NAND3 with both predecoded inputs held on
+xgatepa GATE WLEN_D VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xgatepb GATE VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xgatepc GATE VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xgatena GATE WLEN_D STACK1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xgatenb STACK1 VDD STACK2 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xgatenc STACK2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* WORDLINE DRIVER
+xdriver GATE DWL VDD VSS wl_driver
 
 * DUMMY ROW
-* Every cell holds Q at ground through its port. The first two also discharge
-* RBL in both modes, the rest only load the wordline as a real row does.
-xrow0 RBL DWL VDD VSS VSS VSS ROW_QB0 sram5t
-xrow1 RBL DWL VDD VSS VSS VSS ROW_QB1 sram5t
+* Sixteen cells and the wordline wire estimate of sram_array, split around the
+* wire resistance so that WL_DONE comes from the far end. Every cell holds Q at
+* ground, the gate load of a stored 0. The two far cells discharge RBL in both modes.
+xrow0 VSS DWL VDD VSS VSS VSS ROW_QB0 sram5t
+xrow1 VSS DWL VDD VSS VSS VSS ROW_QB1 sram5t
 xrow2 VSS DWL VDD VSS VSS VSS ROW_QB2 sram5t
 xrow3 VSS DWL VDD VSS VSS VSS ROW_QB3 sram5t
 xrow4 VSS DWL VDD VSS VSS VSS ROW_QB4 sram5t
 xrow5 VSS DWL VDD VSS VSS VSS ROW_QB5 sram5t
 xrow6 VSS DWL VDD VSS VSS VSS ROW_QB6 sram5t
 xrow7 VSS DWL VDD VSS VSS VSS ROW_QB7 sram5t
-xrow8 VSS DWL VDD VSS VSS VSS ROW_QB8 sram5t
-xrow9 VSS DWL VDD VSS VSS VSS ROW_QB9 sram5t
-xrow10 VSS DWL VDD VSS VSS VSS ROW_QB10 sram5t
-xrow11 VSS DWL VDD VSS VSS VSS ROW_QB11 sram5t
-xrow12 VSS DWL VDD VSS VSS VSS ROW_QB12 sram5t
-xrow13 VSS DWL VDD VSS VSS VSS ROW_QB13 sram5t
-xrow14 VSS DWL VDD VSS VSS VSS ROW_QB14 sram5t
-xrow15 VSS DWL VDD VSS VSS VSS ROW_QB15 sram5t
-* wordline wire estimate, as in sram_array
-cwordline DWL VSS 8f
+cnear DWL VSS 4f
+* poly strapped in Metal1 along 40 um
+rwire DWL DWL_FAR 100
+cfar DWL_FAR VSS 4f
+xrow8 VSS DWL_FAR VDD VSS VSS VSS ROW_QB8 sram5t
+xrow9 VSS DWL_FAR VDD VSS VSS VSS ROW_QB9 sram5t
+xrow10 VSS DWL_FAR VDD VSS VSS VSS ROW_QB10 sram5t
+xrow11 VSS DWL_FAR VDD VSS VSS VSS ROW_QB11 sram5t
+xrow12 VSS DWL_FAR VDD VSS VSS VSS ROW_QB12 sram5t
+xrow13 VSS DWL_FAR VDD VSS VSS VSS ROW_QB13 sram5t
+xrow14 RBL DWL_FAR VDD VSS VSS VSS ROW_QB14 sram5t
+xrow15 RBL DWL_FAR VDD VSS VSS VSS ROW_QB15 sram5t
 
-* WL_DONE BUFFER
-* minimum, so the far end of the dummy wordline sees one small gate
-xdone1p DONE_N DWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* minimum
-xdone1n DONE_N DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* WL_DONE DETECTOR
+* The first inverter trips low, near 0.3 VDD, so WL_DONE falls only once the far
+* end is well down. Its long pull-up adds delay on that edge, which is on the safe side.
+xdone1p DONE_N DWL_FAR VDD VDD sg13_lv_pmos w=0.3u l=0.26u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdone1n DONE_N DWL_FAR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * drives one sequencer input
 xdone2p WL_DONE DONE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* drives one sequencer input
 xdone2n WL_DONE DONE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * MODE GATE
-* FAST_WL follows the dummy wordline while MODE is low; series PMOS for a rise near DWL
+* FAST_WL is the NOR of MODE and DONE_N, so it follows the far end in FAST only
 xmodepa MODE_PULL MODE VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* as xmodepa
-xmodepb FAST_WL DWL_N MODE_PULL VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* holds FAST_WL low in LOWV
+xmodepb FAST_WL DONE_N MODE_PULL VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmodena FAST_WL MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* as xmodena
-xmodenb FAST_WL DWL_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmodenb FAST_WL DONE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * REPLICA BITLINE
 * two more discharge cells in FAST only
@@ -88,7 +91,7 @@ cbitline RBL VSS 3.84f
 * restores RBL within the shortest precharge phase
 xprecharge RBL RPRE_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* DETECTOR
+* RBL DETECTOR
 * PMOS twice the NMOS for a trip near VDD/2
 xdetectp RBL_DONE RBL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * small, a light load on RBL
