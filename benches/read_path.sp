@@ -1,0 +1,162 @@
+read_path: a stored 1 and a stored 0 read through column, mux, ref_load and sense amplifier, SAE from the replica
+.param lowv=0 vlow=0.95
+.param vs={lowv*vlow + (1-lowv)*vdd}
+.param start=30n
+.param tstop={start + 5n + 5n*lowv}
+
+* SUPPLIES
+* The supply ramps and the run skips the operating point, which fails at ss in
+* LOWV. The cells and output latches start from their initial conditions, and
+* the access waits 30 ns for the ramp's kick on the reference line to decay
+* through its feed (time constant about 4 ns at ss, LOWV).
+V1 vdd 0 PWL(0 0 0.3n {lowv*vlow + (1-lowv)*vdd})
+* VREF pin as the macro benches drive it
+Vref vref_src 0 0.1
+Rref vref_src vref 100
+Cref vref 0 1p
+
+* CONTROLS
+* Precharge and the replica precharge release first, and the enables follow
+* 0.3 ns later as they leave the sequencer's gates.
+Vpre pre_src 0 PWL(0 {vs} {start} {vs} {start+50p} 0)
+Vrpre rpre_src 0 PWL(0 0 {start} 0 {start+50p} {vs})
+* The enable reaches the gates through 200 ohm rather than a buffer, so that it
+* holds SAE low while the supply ramps.
+Vstart start_src 0 PWL(0 {vs} {start+0.3n} {vs} {start+0.35n} 0)
+Rstart start_src start_n 200
+Vmode mode_src 0 {lowv*vs}
+xbpre pre pre_src vdd 0 sg13g2_buf_1
+xbrpre rpre_n rpre_src vdd 0 sg13g2_buf_1
+xbmode mode mode_src vdd 0 sg13g2_buf_1
+
+* SENSE ENABLE
+* the sequencer's own gates: SAE is the NOR of a write, RBL_DONE inverted and
+* the access enable, and WLEN falls once SAE rises
+xrbldone rbl_done_n rbl_done vdd 0 sg13g2_inv_1
+xsaegate sae 0 rbl_done_n start_n vdd 0 sg13g2_nor3_1
+xwlengate wlen start_n sae vdd 0 sg13g2_nor2_1
+* WL_DONE input of the sequencer
+xdoneload done_load wl_done vdd 0 sg13g2_buf_1
+* enable inverters of the six other sense amplifiers
+xsaeloadp vdd sae vdd vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xsaeloadn 0 sae 0 0 sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* ROW
+* Row 0 selected. Its wordline carries the wire estimate of sram_array split
+* around 100 ohm, and the two read cells sit at the far end.
+xdecoder 0 0 0 0 wlen wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8
++ wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 vdd 0 row_decoder
+xdriver0 wlin0 wl vdd 0 wl_driver
+* gate area of eight access devices
+xgatenear 0 wl 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
+cnear wl 0 4f
+rwire wl wlf 100
+cfar wlf 0 4f
+* gate area of six access devices
+xgatefar 0 wlf 0 0 sg13_lv_nmos w=1.2u l=0.39u ad=0.408p as=0.408p pd=6.48u ps=6.48u
+
+* COLUMN A
+* a stored 1 on the read row, 0s elsewhere, the worst leakage for a 1
+xcella0 bla wlf vdd 0 0 qa0 qba0 sram5t
+xcella1 bla 0 vdd 0 0 qa1 qba1 sram5t
+xcella2 bla 0 vdd 0 0 qa2 qba2 sram5t
+xcella3 bla 0 vdd 0 0 qa3 qba3 sram5t
+xcella4 bla 0 vdd 0 0 qa4 qba4 sram5t
+xcella5 bla 0 vdd 0 0 qa5 qba5 sram5t
+xcella6 bla 0 vdd 0 0 qa6 qba6 sram5t
+xcella7 bla 0 vdd 0 0 qa7 qba7 sram5t
+xcella8 bla 0 vdd 0 0 qa8 qba8 sram5t
+xcella9 bla 0 vdd 0 0 qa9 qba9 sram5t
+xcella10 bla 0 vdd 0 0 qa10 qba10 sram5t
+xcella11 bla 0 vdd 0 0 qa11 qba11 sram5t
+xcella12 bla 0 vdd 0 0 qa12 qba12 sram5t
+xcella13 bla 0 vdd 0 0 qa13 qba13 sram5t
+xcella14 bla 0 vdd 0 0 qa14 qba14 sram5t
+xcella15 bla 0 vdd 0 0 qa15 qba15 sram5t
+cbla bla 0 3.84f
+xprea bla pre 0 precharge
+xdrva bla vdd vdd 0 0 vdd vdd 0 write_driver
+
+* COLUMN B
+* a stored 0 on the read row, 1s elsewhere, the worst leakage for a 0
+xcellb0 blb wlf vdd 0 0 qb0 qbb0 sram5t
+xcellb1 blb 0 vdd 0 0 qb1 qbb1 sram5t
+xcellb2 blb 0 vdd 0 0 qb2 qbb2 sram5t
+xcellb3 blb 0 vdd 0 0 qb3 qbb3 sram5t
+xcellb4 blb 0 vdd 0 0 qb4 qbb4 sram5t
+xcellb5 blb 0 vdd 0 0 qb5 qbb5 sram5t
+xcellb6 blb 0 vdd 0 0 qb6 qbb6 sram5t
+xcellb7 blb 0 vdd 0 0 qb7 qbb7 sram5t
+xcellb8 blb 0 vdd 0 0 qb8 qbb8 sram5t
+xcellb9 blb 0 vdd 0 0 qb9 qbb9 sram5t
+xcellb10 blb 0 vdd 0 0 qb10 qbb10 sram5t
+xcellb11 blb 0 vdd 0 0 qb11 qbb11 sram5t
+xcellb12 blb 0 vdd 0 0 qb12 qbb12 sram5t
+xcellb13 blb 0 vdd 0 0 qb13 qbb13 sram5t
+xcellb14 blb 0 vdd 0 0 qb14 qbb14 sram5t
+xcellb15 blb 0 vdd 0 0 qb15 qbb15 sram5t
+cblb blb 0 3.84f
+xpreb blb pre 0 precharge
+xdrvb blb vdd vdd 0 0 vdd vdd 0 write_driver
+
+* READ PATHS
+* half 0 selected, the other leg on a grounded neighbour
+Vcol col_src 0 0
+xbcol col col_src vdd 0 sg13g2_buf_1
+xicol col_n col vdd 0 sg13g2_inv_1
+xmuxa bla 0 col col_n blma 0 col_mux
+xrefa vref col col_n vrefma vdd 0 ref_load
+xsensea blma vrefma sae outa outa_n vdd 0 sense_amp
+xlatcha outa outa_n douta vdd 0 dout_latch
+xloada douta_load douta vdd 0 sg13g2_buf_1
+xmuxb blb 0 col col_n blmb 0 col_mux
+xrefb vref col col_n vrefmb vdd 0 ref_load
+xsenseb blmb vrefmb sae outb outb_n vdd 0 sense_amp
+xlatchb outb outb_n doutb vdd 0 dout_latch
+xloadb doutb_load doutb vdd 0 sg13g2_buf_1
+
+* REPLICA
+xreplica wlen mode rpre_n wl_done rbl_done vdd 0 replica
+
+* STORED DATA
+* Each output latch starts on the wrong value, so a read that never decides counts.
+.ic v(qba0)=0 v(qa1)=0 v(qa2)=0 v(qa3)=0 v(qa4)=0 v(qa5)=0 v(qa6)=0 v(qa7)=0
+.ic v(qa8)=0 v(qa9)=0 v(qa10)=0 v(qa11)=0 v(qa12)=0 v(qa13)=0 v(qa14)=0 v(qa15)=0
+.ic v(qb0)=0 v(qbb1)=0 v(qbb2)=0 v(qbb3)=0 v(qbb4)=0 v(qbb5)=0 v(qbb6)=0 v(qbb7)=0
+.ic v(qbb8)=0 v(qbb9)=0 v(qbb10)=0 v(qbb11)=0 v(qbb12)=0 v(qbb13)=0 v(qbb14)=0 v(qbb15)=0
+.ic v(qa0)={vs} v(qba1)={vs} v(qba2)={vs} v(qba3)={vs} v(qba4)={vs} v(qba5)={vs} v(qba6)={vs} v(qba7)={vs}
+.ic v(qba8)={vs} v(qba9)={vs} v(qba10)={vs} v(qba11)={vs} v(qba12)={vs} v(qba13)={vs} v(qba14)={vs} v(qba15)={vs}
+.ic v(qbb0)={vs} v(qb1)={vs} v(qb2)={vs} v(qb3)={vs} v(qb4)={vs} v(qb5)={vs} v(qb6)={vs} v(qb7)={vs}
+.ic v(qb8)={vs} v(qb9)={vs} v(qb10)={vs} v(qb11)={vs} v(qb12)={vs} v(qb13)={vs} v(qb14)={vs} v(qb15)={vs}
+.ic v(xlatcha.state)=0 v(xlatcha.state_n)={vs} v(xlatchb.state)={vs} v(xlatchb.state_n)=0
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(wlen) v(sae) v(blma) v(vrefma) v(blmb) v(vrefmb) v(douta) v(doutb)
+.tran 10p {tstop} 0 {0.5n} uic
+
+.csparam start={start}
+.control
+set num_threads=1
+run
+meas tran supply find v(vdd) at=0.9n
+let half = supply/2
+meas tran wlenon when v(wlen)=$&half rise=1 td=$&start
+meas tran saeon when v(sae)=$&half rise=1 td=$&start
+let one_gap = v(blma) - v(vrefma)
+let zero_gap = v(vrefmb) - v(blmb)
+meas tran one find one_gap at=$&saeon
+meas tran zero find zero_gap at=$&saeon
+let last = length(v(douta)) - 1
+let wrong_decisions = (v(douta)[$&last] lt half) + (v(doutb)[$&last] gt half)
+let one_margin_mv = one*1e3
+let zero_margin_mv = zero*1e3
+let wlen_to_sae_ns = (saeon - wlenon)*1e9
+meas tran settle find v(vrefma) at=$&start
+let vrefm_start_mv = settle*1e3
+echo "wrong_decisions = $&wrong_decisions"
+echo "one_margin_mv = $&one_margin_mv"
+echo "zero_margin_mv = $&zero_margin_mv"
+echo "wlen_to_sae_ns = $&wlen_to_sae_ns"
+echo "vrefm_start_mv = $&vrefm_start_mv"
+.endc
+.end
