@@ -17,9 +17,50 @@ Each entry is a failure met while designing: what failed, its cause and its fix.
 - **Kickback on a stiff reference.** A sizing bench that fed BLM through 1 kohm and VREFM straight from ref_load decided the wrong way with 20 mV of overdrive. The kick of about 170 mV, common to both inputs, decayed at once on the stiff side only. Both inputs must see the same floating impedance, so ref_load feeds VREF through long NMOS devices into a copy of a bitline with both mux legs.
 - **Slow StrongARM decision.** The first latch took 0.73 ns at ss with 20 mV of overdrive. Wide latch NMOS held both latch nodes near threshold and high-trip output inverters waited for nearly full swing. Smaller latch devices, a wider enable inverter and input pair, and minimum output inverters gave 0.50 ns (sense amplifier bench, FAST ss).
 - **False offset from leakage.** The offset bench showed 38 mV at ff with no mismatch. Cell leakage flowed through a 1 Mohm bitline feed, and the junction device of ref_load leaked through its channel. The bench feed is now 100 kohm and the junction device has both ends on the reference line. The offset at ff without mismatch is now +0.6 mV.
-- **Offset over its budget.** The offset run at tt gives a worst of 39.3 mV over 30 samples (seed 3), against the 35 mV budgeted. Most of the sigma of 10.7 mV comes from the input pair. The read swing rows use the measured 39.3 mV, and the input pair is the place to look when this is tightened.
-- **Systematic offset follows capacitance balance.** It moved by about 10 mV when the wire load on both sides went from 6 fF to 3.84 fF. The bitline copy in ref_load does not yet carry the precharge and write-driver junctions, and must follow the drawn bitline once it is extracted.
+- **Offset over its budget.** The offset run at tt gives a worst of 39.3 mV over 30 samples (seed 3), against the 35 mV budgeted. Most of the sigma of 10.7 mV comes from the input pair. The read swing rows use the measured 39.3 mV, and the input pair is the place to look when this is tightened. With the reference line matched to the bitline (below), the worst of 30 samples is 32.7 mV at tt and 34.5 mV at fs, within the 35 mV budget. A systematic part of -4 to -8 mV remains, negative meaning that the amplifier reads a 1 with BLM slightly below VREFM.
+
+Offset bench, schematic, FAST at each corner's supply, 30 samples with the configuration's fixed seeds:
+
+| Corner | Worst (mV) | Mean (mV) | Sigma (mV) |
+|---|---|---|---|
+| tt | -32.7 | -6.6 | 13.3 |
+| ss | -20.5 | -5.7 | 8.7 |
+| sf | -30.5 | -4.2 | 13.1 |
+| fs | -34.5 | -8.4 | 13.3 |
+
+- **Systematic offset follows capacitance balance.** It moved by about 10 mV when the wire load on both sides went from 6 fF to 3.84 fF. The reference line was also lighter than a bitline by the precharge device and the idle write driver (about 11 fF), and the offset bench's bitline had no driver. ref_load now carries a precharge block held off, an idle write_driver at code 4 (the middle of the trim range) and a junction device sized to the 16 access drains exactly, and the offset bench builds its column from the same blocks. The driver needs its supply, so ref_load gained a VDD port. The copy must follow the drawn bitline once it is extracted.
+- **WL_DONE fell before the real wordline.** The dummy row's gate was a NAND2 fed straight from WLEN, while every real row passes the decoder's four-stage WLEN delay and a NAND3, so WL_DONE fell that chain's delay before any real wordline (0.095 ns of release margin at ff in FAST and none at ss and fs in the first landing). The replica now copies the path stage for stage: the delay chain with the gate load of the other 15 row gates on its last stage, a NAND3 with both predecoded inputs tied on, a wl_driver instance, and 16 cells on the wordline wire estimate split around 100 ohm. WL_DONE comes from the far end through an inverter that trips near 0.3 VDD. The replica bitline keeps two discharge cells in LOWV and four in FAST. The decode bench now gives a release margin of 0.28 ns at ff in FAST, the smallest of the ten points (table below).
+- **Read margins low from a kick on the reference line.** The first read_path runs gave stored-1 margins of 36 to 83 mV at sf, about 100 mV below the final figures. The bench skips the operating point, which failed at ss in LOWV with gmin and source stepping, and ramps the supply instead. The ramp coupled about 0.2 V onto the reference line through the idle write driver's junctions, and it decays through the feed devices with a time constant of about 4 ns at ss in LOWV, so VREFM still sat near 0.2 V at SAE. The access now starts 30 ns after the ramp, and VREFM at the access start is within 1.3 mV of VREF at every corner and mode. Before the kick was found, a replica with three discharge cells in FAST and one in LOWV was run. It was dropped, because the margins with two and four cells clear the offset by far.
+- **SAE fired during the supply ramp.** With the operating point skipped, a kit buffer on the bench's enable left every input of SAE's NOR low for the first 0.25 ns, so the latch fired on grounded inputs and could set DOUT before the read. The enable now reaches the gates through 200 ohm from its source, which holds SAE low from the start.
 - **ngspice control traps.** `meas` in a control block takes no `v(a,b)`, `<` and `>` inside `let` and `if` are read as redirection (use `lt` and `gt`), `compose` reads a list of negative numbers as one subtraction, and a failed `meas` voids the run until the transient end time covers every sample point.
+
+Decode bench, schematic, a write of 0xA5 to row 15 then a read of row 0, at each corner's FAST supply and LOWV supply. The release margin runs from the written wordline's far end falling below 10 % of VDD to the first tenth of the earliest release edge (ASSIST, WEN_N, D_N or PRE). The WL_DONE lag runs from the same far-end point to WL_DONE at half VDD.
+
+| Corner | Mode | Precharge lead (ns) | Release margin (ns) | WL_DONE lag (ns) | CLK to SAE (ns) |
+|---|---|---|---|---|---|
+| tt | FAST | 0.18 | 0.39 | 0.21 | 1.46 |
+| tt | LOWV | 0.33 | 0.62 | 0.31 | 2.59 |
+| ss | FAST | 0.29 | 0.59 | 0.30 | 2.34 |
+| ss | LOWV | 0.57 | 1.00 | 0.46 | 4.40 |
+| ff | FAST | 0.13 | 0.28 | 0.16 | 1.04 |
+| ff | LOWV | 0.22 | 0.41 | 0.22 | 1.72 |
+| sf | FAST | 0.24 | 0.48 | 0.26 | 1.81 |
+| sf | LOWV | 0.38 | 0.66 | 0.34 | 2.85 |
+| fs | FAST | 0.14 | 0.31 | 0.16 | 1.19 |
+| fs | LOWV | 0.28 | 0.56 | 0.27 | 2.33 |
+
+Read path deck, schematic, 30 samples at each corner and mode, both read cells at the far end of the wordline. The margins are BLM above VREFM for the stored 1 and VREFM above BLM for the stored 0, at SAE.
+
+| Corner | Mode | Wrong decisions | Smallest 1 margin (mV) | Smallest 0 margin (mV) | Slowest WLEN to SAE (ns) |
+|---|---|---|---|---|---|
+| ss | FAST | 0 | 179.7 | 100.4 | 1.57 |
+| sf | FAST | 0 | 167.2 | 100.4 | 1.21 |
+| fs | FAST | 0 | 342.6 | 99.9 | 0.87 |
+| ss | LOWV | 0 | 113.1 | 100.5 | 2.81 |
+| sf | LOWV | 0 | 107.4 | 100.8 | 1.83 |
+| fs | LOWV | 0 | 213.2 | 100.1 | 1.62 |
+
+One decode run takes about 40 s of CPU, one read_path run about 6 s and one offset run about 10 s, each counted over the whole signoff run.
 
 ## Macro benches
 
