@@ -29,7 +29,7 @@ Offset bench, schematic, FAST at each corner's supply, 30 samples with the confi
 | fs | -34.5 | -8.4 | 13.3 |
 
 - **Systematic offset follows capacitance balance.** It moved by about 10 mV when the wire load on both sides went from 6 fF to 3.84 fF. The reference line was also lighter than a bitline by the precharge device and the idle write driver (about 11 fF), and the offset bench's bitline had no driver. ref_load now carries a precharge block held off, an idle write_driver at code 4 (the middle of the trim range) and a junction device sized to the 16 access drains exactly, and the offset bench builds its column from the same blocks. The driver needs its supply, so ref_load gained a VDD port. The copy must follow the drawn bitline once it is extracted.
-- **WL_DONE fell before the real wordline.** The dummy row's gate was a NAND2 fed straight from WLEN, while every real row passes the decoder's four-stage WLEN delay and a NAND3, so WL_DONE fell that chain's delay before any real wordline (0.095 ns of release margin at ff in FAST and none at ss and fs in the first landing). The replica now copies the path stage for stage: the delay chain with the gate load of the other 15 row gates on its last stage, a NAND3 with both predecoded inputs tied on, a wl_driver instance, and 16 cells on the wordline wire estimate split around 100 ohm. WL_DONE comes from the far end through an inverter that trips near 0.3 VDD. The replica bitline keeps two discharge cells in LOWV and four in FAST. The decode bench now gives a release margin of 0.28 ns at ff in FAST, the smallest of the ten points (table below).
+- **WL_DONE fell before the real wordline.** The dummy row's gate was a NAND2 fed straight from WLEN, while every real row passes the decoder's four-stage WLEN delay and a NAND3, so WL_DONE fell that chain's delay before any real wordline (0.095 ns of release margin at ff in FAST and none at ss and fs in the first landing). The replica now copies the path stage for stage: the delay chain with the gate load of the other 15 row gates on its last stage, a NAND3 with both predecoded inputs tied on, a wl_driver instance, and 16 cells on the wordline wire estimate split around 100 ohm. WL_DONE comes from the far end through an inverter with a weak pull-up, which delays its fall. The replica bitline keeps two discharge cells in LOWV and four in FAST. The decode bench now gives a release margin of 0.28 ns at ff in FAST, the smallest of the ten points (table below).
 - **Read margins low from a kick on the reference line.** The first read_path runs gave stored-1 margins of 36 to 83 mV at sf, about 100 mV below the final figures. The bench skips the operating point, which failed at ss in LOWV with gmin and source stepping, and ramps the supply instead. The ramp coupled about 0.2 V onto the reference line through the idle write driver's junctions, and it decays through the feed devices with a time constant of about 4 ns at ss in LOWV, so VREFM still sat near 0.2 V at SAE. The access now starts 30 ns after the ramp, and VREFM at the access start is within 1.3 mV of VREF at every corner and mode. Before the kick was found, a replica with three discharge cells in FAST and one in LOWV was run. It was dropped, because the margins with two and four cells clear the offset by far.
 - **SAE fired during the supply ramp.** With the operating point skipped, a kit buffer on the bench's enable left every input of SAE's NOR low for the first 0.25 ns, so the latch fired on grounded inputs and could set DOUT before the read. The enable now reaches the gates through 200 ohm from its source, which holds SAE low from the start.
 - **ngspice control traps.** `meas` in a control block takes no `v(a,b)`, `<` and `>` inside `let` and `if` are read as redirection (use `lt` and `gt`), `compose` reads a list of negative numbers as one subtraction, and a failed `meas` voids the run until the transient end time covers every sample point.
