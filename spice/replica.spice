@@ -54,7 +54,7 @@ xrow15 RBL DWL_FAR VDD VSS VSS VSS ROW_QB15 sram5t
 
 * WL_DONE DETECTOR
 * The first inverter's narrow, long pull-up delays the fall of WL_DONE, the safe
-* side for the write release. It trips at 0.43 to 0.51 VDD over the corners.
+* side for the write release. It trips at 0.43 to 0.51 VDD over the corners at 27 C.
 xdone1p DONE_N DWL_FAR VDD VDD sg13_lv_pmos w=0.3u l=0.26u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xdone1n DONE_N DWL_FAR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * drives one sequencer input
