@@ -60,7 +60,9 @@ Read path deck, schematic, 30 samples at each corner and mode, both read cells a
 | sf | LOWV | 0 | 107.4 | 100.8 | 1.83 |
 | fs | LOWV | 0 | 213.2 | 100.1 | 1.62 |
 
-One decode run takes about 40 s of CPU, one read_path run about 6 s and one offset run about 10 s, each counted over the whole signoff run.
+The access deck with the new replica and ref_load, schematic, runs to its end at both points tried. At ss, FAST, 1.08 V, -20 C it gives an access time of 3.48 ns, a stored 1 213.6 mV above VREFM and a stored 0 94.6 mV below it at SAE. At sf, LOWV, 0.9 V, -20 C, the point that stopped on VREF in the first landing, it gives 4.56 ns, 137.3 mV and 98.5 mV.
+
+One decode run takes about 40 s of CPU, one read_path run about 6 s and one offset run about 10 s, each counted over the whole signoff run. One access run took 330 to 375 s.
 
 ## Macro benches
 
