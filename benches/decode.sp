@@ -87,103 +87,103 @@ Cmodeq mode_q 0 3f
 xdec row0 row1 row2 row3 wlen wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8
 + wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 vdd 0 row_decoder
 
-* Each wordline carries the wire estimate of sram_array split around 100 ohm, as
+* Each wordline carries the extracted array's heaviest wordline wire (15.7 fF) split around 100 ohm, as
 * the replica's dummy row does, and the gate area of eight access devices per half.
 xwl0 wlin0 wl0 vdd 0 wl_driver
 xgnear0 0 wl0 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear0 wl0 0 4f
+cnear0 wl0 0 7.85f
 rwire0 wl0 wlf0 100
-cfar0 wlf0 0 4f
+cfar0 wlf0 0 7.85f
 xgfar0 0 wlf0 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl1 wlin1 wl1 vdd 0 wl_driver
 xgnear1 0 wl1 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear1 wl1 0 4f
+cnear1 wl1 0 7.85f
 rwire1 wl1 wlf1 100
-cfar1 wlf1 0 4f
+cfar1 wlf1 0 7.85f
 xgfar1 0 wlf1 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl2 wlin2 wl2 vdd 0 wl_driver
 xgnear2 0 wl2 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear2 wl2 0 4f
+cnear2 wl2 0 7.85f
 rwire2 wl2 wlf2 100
-cfar2 wlf2 0 4f
+cfar2 wlf2 0 7.85f
 xgfar2 0 wlf2 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl3 wlin3 wl3 vdd 0 wl_driver
 xgnear3 0 wl3 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear3 wl3 0 4f
+cnear3 wl3 0 7.85f
 rwire3 wl3 wlf3 100
-cfar3 wlf3 0 4f
+cfar3 wlf3 0 7.85f
 xgfar3 0 wlf3 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl4 wlin4 wl4 vdd 0 wl_driver
 xgnear4 0 wl4 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear4 wl4 0 4f
+cnear4 wl4 0 7.85f
 rwire4 wl4 wlf4 100
-cfar4 wlf4 0 4f
+cfar4 wlf4 0 7.85f
 xgfar4 0 wlf4 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl5 wlin5 wl5 vdd 0 wl_driver
 xgnear5 0 wl5 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear5 wl5 0 4f
+cnear5 wl5 0 7.85f
 rwire5 wl5 wlf5 100
-cfar5 wlf5 0 4f
+cfar5 wlf5 0 7.85f
 xgfar5 0 wlf5 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl6 wlin6 wl6 vdd 0 wl_driver
 xgnear6 0 wl6 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear6 wl6 0 4f
+cnear6 wl6 0 7.85f
 rwire6 wl6 wlf6 100
-cfar6 wlf6 0 4f
+cfar6 wlf6 0 7.85f
 xgfar6 0 wlf6 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl7 wlin7 wl7 vdd 0 wl_driver
 xgnear7 0 wl7 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear7 wl7 0 4f
+cnear7 wl7 0 7.85f
 rwire7 wl7 wlf7 100
-cfar7 wlf7 0 4f
+cfar7 wlf7 0 7.85f
 xgfar7 0 wlf7 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl8 wlin8 wl8 vdd 0 wl_driver
 xgnear8 0 wl8 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear8 wl8 0 4f
+cnear8 wl8 0 7.85f
 rwire8 wl8 wlf8 100
-cfar8 wlf8 0 4f
+cfar8 wlf8 0 7.85f
 xgfar8 0 wlf8 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl9 wlin9 wl9 vdd 0 wl_driver
 xgnear9 0 wl9 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear9 wl9 0 4f
+cnear9 wl9 0 7.85f
 rwire9 wl9 wlf9 100
-cfar9 wlf9 0 4f
+cfar9 wlf9 0 7.85f
 xgfar9 0 wlf9 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl10 wlin10 wl10 vdd 0 wl_driver
 xgnear10 0 wl10 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear10 wl10 0 4f
+cnear10 wl10 0 7.85f
 rwire10 wl10 wlf10 100
-cfar10 wlf10 0 4f
+cfar10 wlf10 0 7.85f
 xgfar10 0 wlf10 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl11 wlin11 wl11 vdd 0 wl_driver
 xgnear11 0 wl11 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear11 wl11 0 4f
+cnear11 wl11 0 7.85f
 rwire11 wl11 wlf11 100
-cfar11 wlf11 0 4f
+cfar11 wlf11 0 7.85f
 xgfar11 0 wlf11 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl12 wlin12 wl12 vdd 0 wl_driver
 xgnear12 0 wl12 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear12 wl12 0 4f
+cnear12 wl12 0 7.85f
 rwire12 wl12 wlf12 100
-cfar12 wlf12 0 4f
+cfar12 wlf12 0 7.85f
 xgfar12 0 wlf12 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl13 wlin13 wl13 vdd 0 wl_driver
 xgnear13 0 wl13 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear13 wl13 0 4f
+cnear13 wl13 0 7.85f
 rwire13 wl13 wlf13 100
-cfar13 wlf13 0 4f
+cfar13 wlf13 0 7.85f
 xgfar13 0 wlf13 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl14 wlin14 wl14 vdd 0 wl_driver
 xgnear14 0 wl14 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear14 wl14 0 4f
+cnear14 wl14 0 7.85f
 rwire14 wl14 wlf14 100
-cfar14 wlf14 0 4f
+cfar14 wlf14 0 7.85f
 xgfar14 0 wlf14 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 xwl15 wlin15 wl15 vdd 0 wl_driver
 xgnear15 0 wl15 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear15 wl15 0 4f
+cnear15 wl15 0 7.85f
 rwire15 wl15 wlf15 100
-cfar15 wlf15 0 4f
+cfar15 wlf15 0 7.85f
 xgfar15 0 wlf15 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
 
 * REPLICA

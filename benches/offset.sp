@@ -31,8 +31,8 @@ xcell12 bl1 0 vdd 0 0 0 qb12 sram5t
 xcell13 bl1 0 vdd 0 0 0 qb13 sram5t
 xcell14 bl1 0 vdd 0 0 0 qb14 sram5t
 xcell15 bl1 0 vdd 0 0 0 qb15 sram5t
-* bitline wire estimate, as in sram_array
-cbl1 bl1 0 3.84f
+* bitline wire of the extracted array
+cbl1 bl1 0 9.05f
 xprecharge bl1 0 0 precharge
 * idle driver at code 4, as inside ref_load
 xdriver bl1 vdd vdd 0 0 vdd vdd 0 write_driver

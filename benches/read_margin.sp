@@ -39,7 +39,8 @@ xcell12 bl 0 vcell 0 0 q12 qb12 sram5t
 xcell13 bl 0 vcell 0 0 q13 qb13 sram5t
 xcell14 bl 0 vcell 0 0 q14 qb14 sram5t
 xcell15 bl 0 vcell 0 0 q15 qb15 sram5t
-cbl bl 0 3.84f
+* wire loads of the extracted array (bitline 9.05 fF, wordline 15.7 fF, VCELL 14.6 fF)
+cbl bl 0 9.05f
 xprecharge bl pre 0 precharge
 xdriver bl driver_off driver_off 0 0 0 vdd 0 write_driver
 
@@ -61,7 +62,7 @@ xpair12 bl_pair 0 vcell 0 0 p12 pb12 sram5t
 xpair13 bl_pair 0 vcell 0 0 p13 pb13 sram5t
 xpair14 bl_pair 0 vcell 0 0 p14 pb14 sram5t
 xpair15 bl_pair 0 vcell 0 0 p15 pb15 sram5t
-cbl_pair bl_pair 0 3.84f
+cbl_pair bl_pair 0 9.05f
 xprecharge_pair bl_pair pre 0 precharge
 xdriver_pair bl_pair driver_off driver_off 0 0 0 vdd 0 write_driver
 
@@ -80,11 +81,11 @@ xrow12 0 wl vdd 0 0 r12 rb12 sram5t
 xrow13 0 wl vdd 0 0 r13 rb13 sram5t
 xrow14 0 wl vdd 0 0 r14 rb14 sram5t
 xrow15 0 wl vdd 0 0 r15 rb15 sram5t
-cwl wl 0 8f
+cwl wl 0 15.7f
 
 * CELL SUPPLY
 xheader vcell assist vdd vassist 0 assist_header
-cvcell vcell 0 12f
+cvcell vcell 0 14.6f
 
 * TRIP POINT FORCING
 * Open during the read. The second analysis lowers it to 1 ohm and sweeps Q.

@@ -42,16 +42,16 @@ xsaeloadp vdd sae vdd vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u
 xsaeloadn 0 sae 0 0 sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * ROW
-* Row 0 selected. Its wordline carries the wire estimate of sram_array split
+* Row 0 selected. Its wordline carries the extracted array's heaviest wordline wire split
 * around 100 ohm, and the two read cells sit at the far end.
 xdecoder 0 0 0 0 wlen wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8
 + wlin9 wlin10 wlin11 wlin12 wlin13 wlin14 wlin15 vdd 0 row_decoder
 xdriver0 wlin0 wl vdd 0 wl_driver
 * gate area of eight access devices
 xgatenear 0 wl 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-cnear wl 0 4f
+cnear wl 0 7.85f
 rwire wl wlf 100
-cfar wlf 0 4f
+cfar wlf 0 7.85f
 * gate area of six access devices
 xgatefar 0 wlf 0 0 sg13_lv_nmos w=1.2u l=0.39u ad=0.408p as=0.408p pd=6.48u ps=6.48u
 
@@ -73,7 +73,7 @@ xcella12 bla 0 vdd 0 0 qa12 qba12 sram5t
 xcella13 bla 0 vdd 0 0 qa13 qba13 sram5t
 xcella14 bla 0 vdd 0 0 qa14 qba14 sram5t
 xcella15 bla 0 vdd 0 0 qa15 qba15 sram5t
-cbla bla 0 3.84f
+cbla bla 0 9.05f
 xprea bla pre 0 precharge
 xdrva bla vdd vdd 0 0 vdd vdd 0 write_driver
 
@@ -95,7 +95,7 @@ xcellb12 blb 0 vdd 0 0 qb12 qbb12 sram5t
 xcellb13 blb 0 vdd 0 0 qb13 qbb13 sram5t
 xcellb14 blb 0 vdd 0 0 qb14 qbb14 sram5t
 xcellb15 blb 0 vdd 0 0 qb15 qbb15 sram5t
-cblb blb 0 3.84f
+cblb blb 0 9.05f
 xpreb blb pre 0 precharge
 xdrvb blb vdd vdd 0 0 vdd vdd 0 write_driver
 

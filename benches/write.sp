@@ -83,7 +83,8 @@ xcell12 bl_a 0 vcell 0 0 q12 qb12 sram5t
 xcell13 bl_a 0 vcell 0 0 q13 qb13 sram5t
 xcell14 bl_a 0 vcell 0 0 q14 qb14 sram5t
 xcell15 bl_a 0 vcell 0 0 q15 qb15 sram5t
-cbl_a bl_a 0 3.84f
+* wire loads of the extracted array (bitline 9.05 fF, wordline 15.7 fF, VCELL 14.6 fF)
+cbl_a bl_a 0 9.05f
 xprecharge_a bl_a pre_a 0 precharge
 xdriver_a bl_a data_a wen_n trim0 trim1 trim2 vdd 0 write_driver
 
@@ -105,7 +106,7 @@ xpair12 bl_pair 0 vcell 0 0 p12 pb12 sram5t
 xpair13 bl_pair 0 vcell 0 0 p13 pb13 sram5t
 xpair14 bl_pair 0 vcell 0 0 p14 pb14 sram5t
 xpair15 bl_pair 0 vcell 0 0 p15 pb15 sram5t
-cbl_pair bl_pair 0 3.84f
+cbl_pair bl_pair 0 9.05f
 xprecharge_b bl_pair pre_b 0 precharge
 xdriver_b bl_pair data_b wen_n trim0 trim1 trim2 vdd 0 write_driver
 
@@ -125,11 +126,11 @@ xrow12 0 wl0 vdd 0 0 r12 rb12 sram5t
 xrow13 0 wl0 vdd 0 0 r13 rb13 sram5t
 xrow14 0 wl0 vdd 0 0 r14 rb14 sram5t
 xrow15 0 wl0 vdd 0 0 r15 rb15 sram5t
-cwl wl0 0 8f
+cwl wl0 0 15.7f
 
 * CELL SUPPLY
 xheader vcell assist vdd vassist 0 assist_header
-cvcell vcell 0 12f
+cvcell vcell 0 14.6f
 
 * A starts at 0 and B at 1; the idle cells of both columns alternate.
 .ic v(q)=0 v(pb)=0

@@ -28,7 +28,7 @@ xgatenc STACK2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.
 xdriver GATE DWL VDD VSS wl_driver
 
 * DUMMY ROW
-* Sixteen cells and the wordline wire estimate of sram_array, split around the
+* Sixteen cells and the wire of the extracted array's heaviest wordline (15.7 fF), split around the
 * wire resistance so that WL_DONE comes from the far end. Every cell holds Q at
 * ground, the gate load of a stored 0. The two far cells discharge RBL in both modes.
 xrow0 VSS DWL VDD VSS VSS VSS ROW_QB0 sram5t
@@ -39,10 +39,10 @@ xrow4 VSS DWL VDD VSS VSS VSS ROW_QB4 sram5t
 xrow5 VSS DWL VDD VSS VSS VSS ROW_QB5 sram5t
 xrow6 VSS DWL VDD VSS VSS VSS ROW_QB6 sram5t
 xrow7 VSS DWL VDD VSS VSS VSS ROW_QB7 sram5t
-cnear DWL VSS 4f
+cnear DWL VSS 7.85f
 * poly strapped in Metal1 along 40 um
 rwire DWL DWL_FAR 100
-cfar DWL_FAR VSS 4f
+cfar DWL_FAR VSS 7.85f
 xrow8 VSS DWL_FAR VDD VSS VSS VSS ROW_QB8 sram5t
 xrow9 VSS DWL_FAR VDD VSS VSS VSS ROW_QB9 sram5t
 xrow10 VSS DWL_FAR VDD VSS VSS VSS ROW_QB10 sram5t
@@ -86,8 +86,8 @@ xidle8 RBL VSS VDD VSS VSS IDLE_Q8 VSS sram5t
 xidle9 RBL VSS VDD VSS VSS IDLE_Q9 VSS sram5t
 xidle10 RBL VSS VDD VSS VSS IDLE_Q10 VSS sram5t
 xidle11 RBL VSS VDD VSS VSS IDLE_Q11 VSS sram5t
-* bitline wire estimate, as in sram_array
-cbitline RBL VSS 3.84f
+* bitline wire of the extracted array
+cbitline RBL VSS 9.05f
 * restores RBL within the shortest precharge phase
 xprecharge RBL RPRE_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
