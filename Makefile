@@ -4,7 +4,7 @@ VENV := build/venv/bin/python
 CONFIG := signoff/wanfive_sram.toml
 export TMPDIR := /tmp
 
-GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp
+GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp benches/retention.sp
 
 .PHONY: all setup generated sequencer test signoff check demo clean
 
@@ -30,6 +30,7 @@ generated:
 	$(PYTHON) scripts/gen_top.py > spice/wanfive_sram.spice
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_decks.py
+	$(PYTHON) scripts/gen_sleep.py
 	git diff --exit-code -- $(GENERATED)
 
 # TESTS
