@@ -35,6 +35,7 @@ xbclk clk clk_src vddd 0 sg13g2_buf_1
 xbrst rst_n rst_src vddd 0 sg13g2_buf_1
 xben en en_src vddd 0 sg13g2_buf_1
 xbwe we we_src vddd 0 sg13g2_buf_1
+xbsleep sleep 0 vddd 0 sg13g2_buf_1
 xba0 a0 a0_src vddd 0 sg13g2_buf_1
 xba1 a1 a1_src vddd 0 sg13g2_buf_1
 xba2 a2 a2_src vddd 0 sg13g2_buf_1
@@ -52,10 +53,10 @@ xbd6 d6 0 vddd 0 sg13g2_buf_1
 xbd7 d7 hi_src vddd 0 sg13g2_buf_1
 
 * SEQUENCER
-xseq clk rst_n en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 mode wl_done rbl_done
+xseq clk rst_n en we sleep a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 mode wl_done rbl_done
 + row0 row1 row2 row3 wlen pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10
 + pre11 pre12 pre13 pre14 pre15 wen_n0 wen_n1 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7
-+ assist0 assist1 col col_n rpre_n sae mode_q vddd 0 sequencer
++ assist0 assist1 col col_n rpre_n sae mode_q sleep_n vddd 0 sequencer
 
 * Column loads: precharge gate, two write drivers a bit, eight a half, four
 * headers a half, eight muxes with the reference load, eight sense amplifiers.

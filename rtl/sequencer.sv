@@ -4,6 +4,7 @@ module sequencer (
     input  logic        RST_N,
     input  logic        EN,
     input  logic        WE,
+    input  logic        SLEEP,
     input  logic [4:0]  ADDR,
     input  logic [7:0]  DIN,
     input  logic        MODE,
@@ -19,7 +20,8 @@ module sequencer (
     output logic        COL_N,
     output logic        RPRE_N,
     output logic        SAE,
-    output logic        MODE_Q
+    output logic        MODE_Q,
+    output logic        SLEEP_N
 );
 
   logic       write_q;      // access is a write
@@ -33,8 +35,15 @@ module sequencer (
   logic       active;
   logic       window;
   logic       sense;
+  logic       sleep_entry_n;
+  logic       pre_off_q;    // high from the wake edge until CLK falls
+  logic [1:0] assist_set_q; // write window of each half, a toggle pair as for the access
+  logic [1:0] assist_clear_q;
+  logic [7:0] data_set_q;   // write window of each data bit that drives a 1
+  logic [7:0] data_clear_q;
 
-  assign start = EN & RST_N;
+  // No access starts while SLEEP is high or in the cycle after it falls.
+  assign start = EN & RST_N & ~SLEEP & SLEEP_N;
 
   // ADDRESS AND DATA
   always_ff @(posedge CLK) begin
@@ -56,6 +65,22 @@ module sequencer (
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) wl_ok_q <= 1'b0;
     else        wl_ok_q <= 1'b1;
+  end
+
+  // SLEEP
+  // SLEEP_N is sampled from SLEEP at CLK rising. With CLK low and no access under way it is
+  // cleared at once, so that a stopped clock does not hold off the sleep.
+  assign sleep_entry_n = ~(SLEEP & ~CLK & ~active);
+
+  always_ff @(posedge CLK or negedge sleep_entry_n) begin
+    if (!sleep_entry_n) SLEEP_N <= 1'b0;
+    else                SLEEP_N <= ~SLEEP;
+  end
+
+  // The precharge returns at CLK falling of the wake cycle, after VSSC has had the high phase.
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) pre_off_q <= 1'b0;
+    else        pre_off_q <= ~SLEEP_N;
   end
 
   // ACCESS WINDOW
@@ -88,21 +113,39 @@ module sequencer (
   assign RPRE_N = window;
   assign COL_N  = ~COL;
 
+  // WRITE WINDOW
+  // ASSIST, WEN_N and D_N each come from their own toggle pair, set at CLK rising and released
+  // with the access, so no output combines signals that switch on the same edge.
+  always_ff @(posedge CLK or negedge clear_n) begin
+    if (!clear_n) begin
+      assist_set_q <= '0;
+      data_set_q   <= '0;
+    end else if (start & WE) begin
+      assist_set_q <= assist_set_q ^ {ADDR[0], ~ADDR[0]};
+      data_set_q   <= data_set_q ^ DIN;
+    end
+  end
+
+  always_ff @(negedge hold or negedge clear_n) begin
+    if (!clear_n) begin
+      assist_clear_q <= '0;
+      data_clear_q   <= '0;
+    end else begin
+      assist_clear_q <= assist_set_q;
+      data_clear_q   <= data_set_q;
+    end
+  end
+
+  assign ASSIST = assist_set_q ^ assist_clear_q;
+  assign WEN_N  = ~(assist_set_q ^ assist_clear_q);
+  assign D_N    = ~(data_set_q ^ data_clear_q);
+
   // COLUMNS
-  for (genvar half = 0; half < 2; half++) begin : g_half
-    assign ASSIST[half] = window & write_q & (COL == half[0]);
-    assign WEN_N[half]  = ~ASSIST[half];
-  end
-
-  for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : g_data
-    assign D_N[bit_index] = ~(window & write_q & data_q[bit_index]);
-  end
-
   // Column c sits in mux half (c div 2) mod 2 and carries data bit 2 (c div 4) + c mod 2.
   for (genvar column = 0; column < 16; column++) begin : g_column
     localparam int Half = (column / 2) % 2;
     localparam int Bit  = 2 * (column / 4) + column % 2;
-    assign PRE[column] = ~(window & (~write_q | (COL != Half[0]) | data_q[Bit]));
+    assign PRE[column] = ~(window & (~write_q | (COL != Half[0]) | data_q[Bit])) & SLEEP_N & ~pre_off_q;
   end
 
 endmodule

@@ -43,13 +43,15 @@ def rails(supply=SUPPLY):
             "vassist vassist 0 0.55", "vref vref_src 0 0.1", "rref vref_src vref 100", "cref vref 0 1p"]
 
 
-def stimulus(cycles, reset_cycles, trim_code):
-    """cycles: (enable, write, row, half, data, mode). RST_N is low through all but the last reset cycle."""
+def stimulus(cycles, reset_cycles, trim_code, sleep=None):
+    """cycles: (enable, write, row, half, data, mode). RST_N is low through all but the last reset cycle.
+    sleep holds SLEEP for each cycle, low throughout if it is left out."""
     times = edge_times(cycles)
     lines = clock(cycles)
     lines += pwl("rst_n", [0 if index < reset_cycles - 1 else 1 for index in range(len(cycles))], times, "rst_n")
     lines += pwl("en", [cycle[0] for cycle in cycles], times, "en")
     lines += pwl("we", [cycle[1] for cycle in cycles], times, "we")
+    lines += pwl("sleep", sleep or [0] * len(cycles), times, "sleep")
     lines += pwl("addr0", [cycle[3] for cycle in cycles], times, "addr0")
     for bit in range(4):
         lines += pwl(f"addr{bit + 1}", [cycle[2] >> bit & 1 for cycle in cycles], times, f"addr{bit + 1}")
@@ -64,7 +66,7 @@ def stimulus(cycles, reset_cycles, trim_code):
 def macro():
     """The macro instance and one kit buffer input on each DOUT."""
     lines = [f"xload{bit} load{bit} dout{bit} vbench 0 sg13g2_buf_1\ncload{bit} load{bit} 0 2f" for bit in range(BITS)]
-    lines.append("xmacro clk rst_n en we addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{bit}" for bit in range(BITS))
+    lines.append("xmacro clk rst_n en we sleep addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{bit}" for bit in range(BITS))
                  + " mode trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(BITS))
                  + " vdd 0 vddd vassist vref wanfive_sram")
     return lines
