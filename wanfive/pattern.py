@@ -9,8 +9,10 @@ from . import harness, measure, ngspice, trim
 ROOT = Path.cwd()
 WORDS = [(0, 0), (0, 1), (15, 0), (15, 1), (7, 0), (8, 1)]
 RESET_CYCLES = 3
+SLEEP_CYCLES = 3
 DOUTS = [f"v(dout{bit})" for bit in range(8)]
-SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl1)"]
+SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl1)",
+         "v(xmacro.vssc)"]
 
 
 def checkerboard(row, inverse=False):
@@ -19,24 +21,33 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFF if inverse else word
 
 
-def program():
-    """(enable, write, row, half, data) per cycle. Each read expects the inverse of the read before it,
-    and each phase ends with a write of the word that is read next."""
+def schedule():
+    """(enable, write, row, half, data) per cycle, and SLEEP per cycle. Each read expects the inverse
+    of the read before it, and each phase ends with a write of the word that is read next. Between
+    the writes and the reads the macro sleeps, then idles for the wake cycle."""
     reads = [(0, 0), (15, 0), (0, 1), (15, 1), (8, 1), (7, 0)]
     inverse_reads = [(7, 0), (8, 1), (15, 1), (0, 1), (15, 0), (0, 0)]
-    cycles = [(0, 0, 0, 0, 0)] * RESET_CYCLES
+    idle = (0, 0, 0, 0, 0)
+    cycles = [idle] * RESET_CYCLES
+    sleep = [0] * RESET_CYCLES
     for order, inverse in ((reads, False), (inverse_reads, True)):
         writes = [word for word in WORDS if word != order[0]] + [order[0]]
         cycles += [(1, 1, row, half, checkerboard(row, inverse)) for row, half in writes]
+        cycles += [idle] * (SLEEP_CYCLES + 1)
         cycles += [(1, 0, row, half, checkerboard(row, inverse)) for row, half in order]
-    return cycles + [(0, 0, 0, 0, 0)]
+        sleep += [0] * len(writes) + [1] * SLEEP_CYCLES + [0] * (1 + len(order))
+    return cycles + [idle], sleep + [0]
+
+
+def program():
+    return schedule()[0]
 
 
 def period_ns(lowv):
     return 40.0 if lowv else 10.0
 
 
-def deck(cycles, vdd, lowv, code, header, netlist):
+def deck(cycles, sleep, vdd, lowv, code, header, netlist):
     """The macro deck with numbers filled in; cycle k's clock rises at (k + 1) periods."""
     period = period_ns(lowv)
     program_with_mode = [(*cycle, lowv) for cycle in cycles]
@@ -49,7 +60,7 @@ def deck(cycles, vdd, lowv, code, header, netlist):
         *harness.OPTIONS,
         f".param vsup={vdd} per={period}n",
         *harness.rails(str(vdd)),
-        *harness.stimulus(program_with_mode, RESET_CYCLES, code),
+        *harness.stimulus(program_with_mode, RESET_CYCLES, code, sleep),
         *harness.macro(),
         ".control",
         "save " + " ".join(SAVED + DOUTS),
@@ -98,16 +109,29 @@ def judge(table, cycles, starts, period, vdd):
     return errors, missing_sae, margins, levels
 
 
+def vssc_levels(table, cycles, sleep, starts, period):
+    """Highest VSSC in sleep, and highest VSSC during any access."""
+    time, vssc = table["time"], table["v(xmacro.vssc)"]
+    below = [value * -1 for value in vssc]
+    asleep = [-measure.window_min(time, below, start, start + period)
+              for start, flag in zip(starts, sleep) if flag]
+    accesses = [-measure.window_min(time, below, start, start + period)
+                for start, cycle in zip(starts, cycles) if cycle[0]]
+    return measure.worst(asleep, lowest=False), measure.worst(accesses, lowest=False)
+
+
 def main():
     header, netlist, folder = ngspice.environment()
     lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
     vdd = float(os.environ["SIGNOFF_VLOW"] if lowv else os.environ["SIGNOFF_VDD"])
     levels, _, code = trim.search(vdd, folder, header, netlist)
-    cycles = program()
-    text, starts, period = deck(cycles, vdd, lowv, code, header, netlist)
+    cycles, sleep = schedule()
+    text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist)
     ngspice.run(text, folder, "pattern")
     table = measure.read_table(folder / "pattern.txt", SAVED + DOUTS)
-    errors, missing_sae, margins, written = judge(table, cycles, [start * 1e-9 for start in starts], period * 1e-9, vdd)
+    seconds = [start * 1e-9 for start in starts]
+    errors, missing_sae, margins, written = judge(table, cycles, seconds, period * 1e-9, vdd)
+    vssc_sleep, vssc_access = vssc_levels(table, cycles, sleep, seconds, period * 1e-9)
     print(f"trim_code = {code}")
     print(f"bit_errors = {errors}")
     print(f"reads_without_sae = {missing_sae}")
@@ -116,6 +140,8 @@ def main():
     if written:
         print(f"written_level_mv = {measure.worst(written) * 1000:.1f}")
     print(f"trim_level_mv = {levels[code] * 1000:.1f}")
+    print(f"vssc_sleep_mv = {vssc_sleep * 1000:.1f}")
+    print(f"vssc_access_mv = {vssc_access * 1000:.2f}")
 
 
 if __name__ == "__main__":
