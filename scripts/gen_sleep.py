@@ -32,11 +32,14 @@ def column_blocks(name):
 
 
 def initial_state():
+    """Both nodes of every cell, which spares the operating point its gmin stepping."""
     lines = []
-    for name, node in ARRAYS:
+    for name, low in ARRAYS:
+        high = "q" if low == "qb" else "qb"
         for row in range(ROWS):
-            entries = " ".join(f"v(xarray_{name}.{node}_{row}_{column})=0" for column in range(COLUMNS))
-            lines.append(f".ic {entries}")
+            for node, level in ((low, "0"), (high, "{vs}")):
+                entries = " ".join(f"v(xarray_{name}.{node}_{row}_{column})={level}" for column in range(COLUMNS))
+                lines.append(f".ic {entries}")
     return lines
 
 
@@ -87,16 +90,46 @@ def standby():
     return "\n".join(lines)
 
 
+def retention():
+    """Sleep from 2 ns, wake 10 ns before the end, and count the cells that lost their data."""
+    lines = circuit("retention: array, footer and column blocks in sleep, all 0s and all 1s",
+                    ".param lowv=1 vlow=0.9", "0 {vs} 2n {vs} 2.1n 0 {stop-10n} 0 {stop-9.9n} {vs}")
+    stored = [f"v(xarray_{name}.q_{row}_{column})" for name, _ in ARRAYS for row in range(ROWS) for column in range(COLUMNS)]
+    lines += [".options method=gear reltol=1e-4",
+              f".param stop={STOP}",
+              ".csparam stop={stop}",
+              ".csparam asleep={stop-1u}",
+              ".csparam last={0.9*(stop-1u)}",
+              ".csparam tmax={stop/50}",
+              ".csparam half={vs/2}",
+              ".csparam vsupply={vs}",
+              ".control",
+              "save zeros_vssc ones_vssc " + " ".join(stored),
+              "tran 1n $&stop 0 $&tmax"]
+    lines += drift_check("$&asleep")
+    lines += larger("vssc_high", "zeros_end", "ones_end")
+    lines += ["let vddc_mv = (vsupply - vssc_high)*1000", 'echo "vddc_mv = $&vddc_mv"',
+              "let flipped_cells = 0", "let final = length(time) - 1"]
+    for name, _ in ARRAYS:
+        test = "gt" if name == "zeros" else "lt"
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                lines += [f"if v(xarray_{name}.q_{row}_{column})[final] {test} half",
+                          "let flipped_cells = flipped_cells + 1", "end"]
+    lines += ['echo "flipped_cells = $&flipped_cells"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def larger(name, first, second):
     return [f"let {name} = {first}", f"if {second} gt {first}", f"let {name} = {second}", "end"]
 
 
-def drift_check():
+def drift_check(end="$&stop"):
     """VSSC of each array at the end and its drift over the last tenth of the run. An unsettled VSSC
     runs a measure that cannot succeed, which voids the run."""
     lines = []
     for name, _ in ARRAYS:
-        lines += [f"meas tran {name}_end find v({name}_vssc) at=$&stop",
+        lines += [f"meas tran {name}_end find v({name}_vssc) at={end}",
                   f"meas tran {name}_tenth find v({name}_vssc) at=$&last",
                   f"let {name}_drift_mv = abs({name}_end-{name}_tenth)*1000",
                   f"let {name}_vssc_mv = {name}_end*1000",
@@ -127,3 +160,4 @@ def currents(state, start, end):
 if __name__ == "__main__":
     root = Path(__file__).resolve().parent.parent
     (root / "benches" / "standby.sp").write_text(standby())
+    (root / "benches" / "retention.sp").write_text(retention())
