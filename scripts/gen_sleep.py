@@ -54,8 +54,9 @@ def circuit(title, defaults, sleep_points):
              f"vbench vbench 0 {SUPPLY}",
              "",
              "* CONTROLS",
-             "* precharge off, write drivers idle at code 0, assist off, wordlines grounded"]
-    for net, level in (("pre", "0"), ("d_n", "{vs}"), ("wen_n", "{vs}"), ("trim0", "0"), ("trim1", "0"),
+             "* Write drivers idle at code 0, assist off, wordlines grounded. The precharge is off in",
+             "* sleep and on when awake with the clock stopped."]
+    for net, level in (("pre", "{awake*vs}"), ("d_n", "{vs}"), ("wen_n", "{vs}"), ("trim0", "0"), ("trim1", "0"),
                        ("trim2", "0"), ("assist", "0")):
         lines += [f"v{net} {net}_src 0 {level}", f"r{net} {net}_src {net} 1k"]
     lines += [f"vsleep sleep_src 0 PWL({sleep_points})",
@@ -93,7 +94,7 @@ def standby():
 def retention():
     """Sleep from 2 ns, wake 10 ns before the end, and count the cells that lost their data."""
     lines = circuit("retention: array, footer and column blocks in sleep, all 0s and all 1s",
-                    ".param lowv=1 vlow=0.9", "0 {vs} 2n {vs} 2.1n 0 {stop-10n} 0 {stop-9.9n} {vs}")
+                    ".param lowv=1 vlow=0.9 awake=0", "0 {vs} 2n {vs} 2.1n 0 {stop-10n} 0 {stop-9.9n} {vs}")
     stored = [f"v(xarray_{name}.q_{row}_{column})" for name, _ in ARRAYS for row in range(ROWS) for column in range(COLUMNS)]
     lines += [".options method=gear reltol=1e-4",
               f".param stop={STOP}",
