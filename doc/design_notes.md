@@ -49,3 +49,28 @@ Write flip times without mismatch (write bench, wordline 3.5 ns in FAST at the c
 | fs | 0.25 | 0.71 | 0.68 | 0.93 |
 
 Every write held after VCELL returned, and the bitline of a write-0 column rose no higher than 45 mV.
+
+## Sleep
+
+In sleep the sequencer opens array_footer and the array ground VSSC rises until the array's leakage into it balances the clamp. The footer is a 24 um NMOS in 8 fingers, about 60 ohm at ss, 0.9 V, -20 C. The clamp is one minimum NMOS wired as a diode. We use no bias current, because the level then follows the leakage, so VSSC is highest at ff, 85 C where leakage must be cut and lowest at the cold corners where the cell supply is lowest. The price is settling time at ss, -20 C, about 3 ms from nothing to a settled VSSC, since a few hundred pA charge the whole VSSC net. Nothing switches during that time, so the sleep testbenches run 20 ms in about 160 time points, and they print the drift of VSSC over the last tenth of the sleep. A drift above 1 mV runs a measure that cannot succeed, which voids the run.
+
+The sequencer samples SLEEP at CLK rising. With CLK low and no access under way it enters sleep at once, which covers a stopped clock. In sleep every PRE, wordline, ASSIST and SAE is low, so the bitlines float. The first edge after SLEEP falls closes the footer and takes no access, the precharge returns at CLK falling of that cycle, and the next edge takes the first access. ASSIST, WEN_N and D_N now each come from a toggle pair that is set at CLK rising and released with the write, as the access window is.
+
+Standby per cell in sleep (standby bench, schematic, every current from VDD and from the assist rail where it sources, VSSC settled):
+
+| Corner | All 0s | All 1s | VSSC, all 0s | VSSC, all 1s | Awake, clock stopped |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.058 nA | 0.048 nA | 315 mV | 307 mV | 0.24 nA |
+| ss, 1.08 V, -20 C | 0.001 nA | 0.002 nA | 340 mV | 365 mV | 0.02 nA |
+| ff, 1.32 V, 85 C | 4.12 nA | 1.62 nA | 362 mV | 282 mV | 11.19 nA |
+| sf, 1.08 V, 85 C | 0.72 nA | 0.31 nA | 396 mV | 325 mV | 1.54 nA |
+| fs, 1.32 V, -20 C | 0.014 nA | 0.081 nA | 277 mV | 336 mV | 0.46 nA |
+
+Retention in sleep at 0.9 V (retention bench, schematic, 30 fixed-seed samples at each corner, VSSC settled, then woken and read from the cell nodes): no cell of either array lost its data at ss or fs, -20 C. VDD - VSSC was at least 508.7 mV at ss (VSSC up to 391 mV) and 573.4 mV at fs (VSSC up to 327 mV). A run takes about 27 s of CPU.
+
+- **Standby misses its limit at ff.** Sleep brings the worst case from 11.19 nA to 4.12 nA per cell (all 0s), against 1.5 nA. A source 0.35 V above the body cuts the off current of an NMOS with its gate on the source only about four times in this kit (single device at ff, 85 C, Vds 0.97 V: 1.88 to 0.49 nA per um at L 0.13 um, 13.2 to 3.2 nA per um at L 0.52 um). The fortyfold cut holds only where the gate also sits below the source, as for the access devices. In a cell that stores 0, Q sits on VSSC, so inverter B's pull-down (0.6/0.52 um) still leaks 2.0 nA. Inverter A's pull-up (0.3/0.13 um) leaks 1.26 nA whatever VSSC is, because the kit's lv PMOS leaks 4.3 nA per um at L 0.13 um and 0.32 nA per um at L 0.52 um at ff. The assist headers' 0.55 V devices (8 um) leak 135 nA from VCELL into the assist rail, 0.53 nA per cell, and the rest (idle write drivers, precharge devices) is about 0.3 nA.
+- **A higher VSSC does not close it.** With VSSC held by a source at ff, the cells alone draw 3.3 nA per cell at 0.35 V, 2.3 nA at 0.5 V, 1.85 nA at 0.6 V, 1.52 nA at 0.7 V and 1.28 nA at 0.8 V (all 0s, operating points of the array with floating bitlines), before the headers' 0.53 nA. Without the clamp VSSC rose to 0.93 V at ff and the bench read 1.07 nA, with 0.39 V left across the cells and both arrays at the same VSSC, which suggests that the data did not hold. The row needs a longer pull-up in inverter A, less leakage in inverter B's pull-down, and a less leaky 0.55 V header device.
+- **The operating point took gmin stepping.** The first retention runs spent 55 s of CPU, most of it in the operating point. Setting both nodes of every cell at the start cut a run to about 21 s.
+- **VSSC read after the wake.** The first retention deck read VSSC at the instant SLEEP_N rose, and ngspice's interpolation returned the woken level. The benches now read it 1 us before the wake.
+- **Awake current with the precharge off.** The first standby deck kept PRE low in its awake run, which left the bitlines floating. With the clock stopped the precharge is on, and the deck now raises PRE for that run.
+- **ngspice control traps.** `max(a, b)` with two vectors is an error, vectors of the first transient are out of reach after `reset` and the second `tran`, and an `avg` measure over the last tenth failed until the step limit was a fiftieth of the run.
