@@ -70,7 +70,7 @@ Retention in sleep at 0.9 V (retention bench, schematic, 30 fixed-seed samples a
 
 The pattern bench now sleeps for three cycles after the writes of each phase and idles for the wake cycle before its reads. At tt it read back without error in both modes (FAST: trim code 3, no read without SAE, 2304 s of CPU; LOWV: trim code 3, 2004 s of CPU, both on a machine shared with other simulations at a load of 8 to 10). In three cycles at tt the leakage lifts VSSC only a few mV from where the footer's gate edge leaves it, so the printed sleep level is -7.7 mV (FAST) and -4.6 mV (LOWV). The footer holds VSSC within 2.3 mV above and 4.1 mV below ground in every read.
 
-- **VSSC moves 22 mV in a write.** In every write cycle of the FAST pattern at tt VSSC rises to 21.8 mV about 1.3 ns after CLK falls and dips to -32 mV earlier in the cycle. Both coincide with the assist edges, when four VCELL pairs of 32 cells each swing between 1.2 V and 0.55 V and their cells' stored-0 nodes pass the displacement current through the footer. Reads, which move no VCELL, stay within a few mV. A wider footer cuts the excursion in proportion, at 0.8 nA per um of extra leakage at ff in sleep. The pattern reads back without error with 24 um, so the width is kept and the excursion is recorded here.
+- **VSSC moves 22 mV in a write.** In every write cycle of the FAST pattern at tt VSSC rises to 21.8 mV about 1.3 ns after CLK falls and dips to -31 mV about 0.9 ns after CLK rises. Both coincide with the assist edges, when four VCELL pairs of 32 cells each swing between 1.2 V and 0.55 V and their cells' stored-0 nodes pass the displacement current through the footer. Reads, which move no VCELL, stay within a few mV. A wider footer cuts the excursion in proportion, at 0.8 nA per um of extra leakage at ff in sleep. The pattern reads back without error with 24 um, so the width is kept and the excursion is recorded here.
 - **Standby misses its limit at ff.** Sleep brings the worst case from 11.19 nA to 4.12 nA per cell (all 0s), against 1.5 nA. A source 0.35 V above the body cuts the off current of an NMOS with its gate on the source only about four times in this kit (single device at ff, 85 C, Vds 0.97 V: 1.88 to 0.49 nA per um at L 0.13 um, 13.2 to 3.2 nA per um at L 0.52 um). The fortyfold cut holds only where the gate also sits below the source, as for the access devices. In a cell that stores 0, Q sits on VSSC, so inverter B's pull-down (0.6/0.52 um) still leaks 2.0 nA. Inverter A's pull-up (0.3/0.13 um) leaks 1.26 nA whatever VSSC is, because the kit's lv PMOS leaks 4.3 nA per um at L 0.13 um and 0.32 nA per um at L 0.52 um at ff. The assist headers' 0.55 V devices (8 um) leak 135 nA from VCELL into the assist rail, 0.53 nA per cell, and the rest (idle write drivers, precharge devices) is about 0.3 nA.
 - **A higher VSSC does not close it.** With VSSC held by a source at ff, the cells alone draw 3.3 nA per cell at 0.35 V, 2.3 nA at 0.5 V, 1.85 nA at 0.6 V, 1.52 nA at 0.7 V and 1.28 nA at 0.8 V (all 0s, operating points of the array with floating bitlines), before the headers' 0.53 nA. Without the clamp VSSC rose to 0.93 V at ff and the bench read 1.07 nA, with 0.39 V left across the cells and both arrays at the same VSSC, which suggests that the data did not hold. The row needs a longer pull-up in inverter A, less leakage in inverter B's pull-down, and a less leaky 0.55 V header device.
 - **The operating point took gmin stepping.** The first retention runs spent 55 s of CPU, most of it in the operating point. Setting both nodes of every cell at the start cut a run to about 21 s.
