@@ -1,6 +1,5 @@
 """Types out the sleep testbenches benches/standby.sp and benches/retention.sp."""
 
-import sys
 from pathlib import Path
 
 ROWS = 16
