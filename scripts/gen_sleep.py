@@ -91,7 +91,8 @@ def standby():
 
 
 def retention():
-    """Sleep from 2 ns, wake 10 ns before the end, and count the cells that lost their data."""
+    """Sleep from 2 ns, wake 10 ns before the end, and count the cells that lost their data. VSSC
+    must be back within 10 mV of ground by the end, and the time it takes from SLEEP_N is printed."""
     lines = circuit("retention: array, footer and column blocks in sleep, all 0s and all 1s",
                     ".param lowv=1 vlow=0.9 awake=0", "0 {vs} 2n {vs} 2.1n 0 {stop-10n} 0 {stop-9.9n} {vs}")
     stored = [f"v(xarray_{name}.q_{row}_{column})" for name, _ in ARRAYS for row in range(ROWS) for column in range(COLUMNS)]
@@ -104,10 +105,14 @@ def retention():
               ".csparam half={vs/2}",
               ".csparam vsupply={vs}",
               ".control",
-              "save zeros_vssc ones_vssc " + " ".join(stored),
+              "save sleep_n zeros_vssc ones_vssc " + " ".join(stored),
               "tran 1n $&stop 0 $&tmax"]
     lines += drift_check("$&asleep")
     lines += larger("vssc_high", "zeros_end", "ones_end")
+    for name, _ in ARRAYS:
+        lines.append(f"meas tran {name}_return trig v(sleep_n) val=$&half rise=last targ v({name}_vssc) val=10m fall=last")
+    lines += larger("vssc_return", "zeros_return", "ones_return")
+    lines += ["let wake_ns = vssc_return*1e9", 'echo "wake_ns = $&wake_ns"']
     lines += ["let vddc_mv = (vsupply - vssc_high)*1000", 'echo "vddc_mv = $&vddc_mv"',
               "let flipped_cells = 0", "let final = length(time) - 1"]
     for name, _ in ARRAYS:
