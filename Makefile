@@ -5,7 +5,7 @@ CONFIG := signoff/wanfive_sram.toml
 export TMPDIR := /tmp
 
 GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp \
-             benches/array_read.sp
+             benches/retention.sp benches/array_read.sp
 
 .PHONY: all setup generated sequencer layout picture test signoff check demo clean
 
@@ -41,6 +41,7 @@ generated:
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_array_bench.py
 	$(PYTHON) scripts/gen_decks.py
+	$(PYTHON) scripts/gen_sleep.py
 	git diff --exit-code -- $(GENERATED)
 
 # TESTS
