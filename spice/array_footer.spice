@@ -1,9 +1,9 @@
 .subckt array_footer VSSC SLEEP_N VSS
 
 * FOOTER
-* 24 um in 8 fingers is about 60 ohm at ss, 0.9 V, -20 C, which keeps VSSC within a few mV
+* 96 um in 32 fingers is about 15 ohm at ss, 0.9 V, -20 C, which keeps VSSC within a few mV
 * of VSS while a whole row is written or read. Its own leakage in sleep is part of the clamp.
-xfoot VSSC SLEEP_N VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=3.04u ps=10.8u
+xfoot VSSC SLEEP_N VSS VSS sg13_lv_nmos w=96u l=0.13u ng=32 ad=18.24p as=18.9p pd=12.16u ps=26u
 
 * CLAMP
 * The array's leakage charges VSSC once the footer opens, and this diode sets where it stops.

@@ -52,28 +52,30 @@ Every write held after VCELL returned, and the bitline of a write-0 column rose 
 
 ## Sleep
 
-In sleep the sequencer opens array_footer and the array ground VSSC rises until the array's leakage into it balances the clamp. The footer is a 24 um NMOS in 8 fingers, about 60 ohm at ss, 0.9 V, -20 C. The clamp is one minimum NMOS wired as a diode. We use no bias current, because the level then follows the leakage, so VSSC is highest at ff, 85 C where leakage must be cut and lowest at the cold corners where the cell supply is lowest. The price is settling time at ss, -20 C, about 3 ms from nothing to a settled VSSC, since a few hundred pA charge the whole VSSC net. Nothing switches during that time, so the sleep testbenches run 20 ms in about 160 time points, and they print the drift of VSSC over the last tenth of the sleep. A drift above 1 mV runs a measure that cannot succeed, which voids the run.
+In sleep the sequencer opens array_footer and the array ground VSSC rises until the array's leakage into it balances the clamp. The footer is a 96 um NMOS in 32 fingers, about 15 ohm at ss, 0.9 V, -20 C. The clamp is one minimum NMOS wired as a diode. We use no bias current, because the level then follows the leakage, so VSSC is highest at ff, 85 C where leakage must be cut and lowest at the cold corners where the cell supply is lowest. The price is settling time at ss, -20 C, about 3 ms from nothing to a settled VSSC, since a few hundred pA charge the whole VSSC net. Nothing switches during that time, so the sleep testbenches run 20 ms in about 160 time points, and they print the drift of VSSC over the last tenth of the sleep. A drift above 1 mV runs a measure that cannot succeed, which voids the run.
 
-The sequencer samples SLEEP at CLK rising. With CLK low and no access under way it enters sleep at once, which covers a stopped clock. In sleep every PRE, wordline, ASSIST and SAE is low, so the bitlines float. The first edge after SLEEP falls closes the footer and takes no access, the precharge returns at CLK falling of that cycle, and the next edge takes the first access. ASSIST, WEN_N and D_N now each come from a toggle pair that is set at CLK rising and released with the write, as the access window is.
+The sequencer samples SLEEP at CLK rising. With CLK low and no access under way it enters sleep at once, which covers a stopped clock. In sleep every PRE, wordline, ASSIST and SAE is low, so the bitlines float. The first edge after SLEEP falls closes the footer and takes no access, the precharge returns at CLK falling of that cycle, and the next edge takes the first access. RST_N does not change the sleep state. ASSIST, WEN_N and D_N now each come from a toggle pair that is set at CLK rising and released with the write, as the access window is. The synthesised sequencer grew from 108 to 190 kit cells, 40 of them flip-flops.
 
 Standby per cell in sleep (standby bench, schematic, every current from VDD and from the assist rail where it sources, VSSC settled):
 
 | Corner | All 0s | All 1s | VSSC, all 0s | VSSC, all 1s | Awake, clock stopped |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.058 nA | 0.048 nA | 315 mV | 307 mV | 0.24 nA |
-| ss, 1.08 V, -20 C | 0.001 nA | 0.002 nA | 340 mV | 365 mV | 0.02 nA |
-| ff, 1.32 V, 85 C | 4.12 nA | 1.62 nA | 362 mV | 282 mV | 11.19 nA |
-| sf, 1.08 V, 85 C | 0.72 nA | 0.31 nA | 396 mV | 325 mV | 1.54 nA |
-| fs, 1.32 V, -20 C | 0.014 nA | 0.081 nA | 277 mV | 336 mV | 0.46 nA |
+| tt, 1.2 V, 27 C | 0.058 nA | 0.049 nA | 312 mV | 303 mV | 0.24 nA |
+| ss, 1.08 V, -20 C | 0.001 nA | 0.002 nA | 340 mV | 364 mV | 0.02 nA |
+| ff, 1.32 V, 85 C | 4.16 nA | 1.67 nA | 357 mV | 266 mV | 11.20 nA |
+| sf, 1.08 V, 85 C | 0.72 nA | 0.31 nA | 395 mV | 316 mV | 1.54 nA |
+| fs, 1.32 V, -20 C | 0.014 nA | 0.082 nA | 275 mV | 335 mV | 0.46 nA |
 
-Retention in sleep at 0.9 V (retention bench, schematic, 30 fixed-seed samples at each corner, VSSC settled, then woken and read from the cell nodes): no cell of either array lost its data at ss or fs, -20 C. VDD - VSSC was at least 508.7 mV at ss (VSSC up to 391 mV) and 573.4 mV at fs (VSSC up to 327 mV). A run takes about 27 s of CPU.
+A standby run takes about 27 s of CPU. The planted fault that puts the cell's pull-down sources back on VSS reads 1.54 nA at sf (0.72 nA without it) and 11.19 nA at ff, so the row catches it at sf.
 
-The pattern bench now sleeps for three cycles after the writes of each phase and idles for the wake cycle before its reads. At tt it read back without error in both modes (FAST: trim code 3, no read without SAE, 2304 s of CPU; LOWV: trim code 3, 2004 s of CPU, both on a machine shared with other simulations at a load of 8 to 10). In three cycles at tt the leakage lifts VSSC only a few mV from where the footer's gate edge leaves it, so the printed sleep level is -7.7 mV (FAST) and -4.6 mV (LOWV). The footer holds VSSC within 2.3 mV above and 4.1 mV below ground in every read.
+Retention in sleep at 0.9 V (retention bench, schematic, 30 fixed-seed samples at each corner, VSSC settled, then woken and read from the cell nodes): no cell of either array lost its data at ss or fs, -20 C. VDD - VSSC was at least 509.2 mV at ss (VSSC up to 391 mV) and 577.3 mV at fs (VSSC up to 323 mV). After SLEEP_N rises VSSC is within 10 mV of ground in 1.7 ns at ss (two samples). A run takes about 25 s of CPU.
 
-- **VSSC moves 22 mV in a write.** In every write cycle of the FAST pattern at tt VSSC rises to 21.8 mV about 1.3 ns after CLK falls and dips to -31 mV about 0.9 ns after CLK rises. Both coincide with the assist edges, when four VCELL pairs of 32 cells each swing between 1.2 V and 0.55 V and their cells' stored-0 nodes pass the displacement current through the footer. Reads, which move no VCELL, stay within a few mV. A wider footer cuts the excursion in proportion, at 0.8 nA per um of extra leakage at ff in sleep. The pattern reads back without error with 24 um, so the width is kept and the excursion is recorded here.
-- **Standby misses its limit at ff.** Sleep brings the worst case from 11.19 nA to 4.12 nA per cell (all 0s), against 1.5 nA. A source 0.35 V above the body cuts the off current of an NMOS with its gate on the source only about four times in this kit (single device at ff, 85 C, Vds 0.97 V: 1.88 to 0.49 nA per um at L 0.13 um, 13.2 to 3.2 nA per um at L 0.52 um). The fortyfold cut holds only where the gate also sits below the source, as for the access devices. In a cell that stores 0, Q sits on VSSC, so inverter B's pull-down (0.6/0.52 um) still leaks 2.0 nA. Inverter A's pull-up (0.3/0.13 um) leaks 1.26 nA whatever VSSC is, because the kit's lv PMOS leaks 4.3 nA per um at L 0.13 um and 0.32 nA per um at L 0.52 um at ff. The assist headers' 0.55 V devices (8 um) leak 135 nA from VCELL into the assist rail, 0.53 nA per cell, and the rest (idle write drivers, precharge devices) is about 0.3 nA.
+The pattern bench now sleeps for three cycles after the writes of each phase and idles for the wake cycle before its reads. At tt it read back without error in both modes (trim code 3, no read without SAE). In three cycles at tt the leakage barely lifts VSSC from where the footer's gate edge leaves it, so the printed sleep level is -18.6 mV (FAST) and -13.2 mV (LOWV). VSSC stays within 1.2 mV of ground in every read, and within 5.8 mV above and 21.2 mV below it in the writes (FAST). One pattern run took 2336 s of CPU in FAST and 1854 s in LOWV, against about 11 minutes before the sleep cycles and the larger sequencer.
+
+- **VSSC moved 22 mV in a write with a 24 um footer.** The first footer was 24 um (about 60 ohm at ss). In every write cycle of the FAST pattern at tt VSSC rose to 21.8 mV about 1.3 ns after CLK fell and dipped to -31 mV about 0.9 ns after CLK rose (15.1 mV peak in LOWV). Both coincide with the assist edges, when four VCELL pairs of 32 cells each swing between 1.2 V and 0.55 V and their cells pass the displacement current through the footer. Reads stayed within 4 mV. At 96 um the peak fell to 5.8 mV (FAST) and 4.0 mV (LOWV), while the dip only fell to -21.2 mV. The wider footer costs 0.04 nA per cell at ff in sleep (4.12 to 4.16 nA) and leaves retention unchanged.
+- **Standby misses its limit at ff.** Sleep brings the worst case from 11.20 nA to 4.16 nA per cell (all 0s), against 1.5 nA. A source 0.35 V above the body cuts the off current of an NMOS with its gate on the source only about four times in this kit (single device at ff, 85 C, Vds 0.97 V: 1.88 to 0.49 nA per um at L 0.13 um, 13.2 to 3.2 nA per um at L 0.52 um). The fortyfold cut holds only where the gate also sits below the source, as for the access devices. In a cell that stores 0, Q sits on VSSC, so inverter B's pull-down (0.6/0.52 um) still leaks 2.0 nA. Inverter A's pull-up (0.3/0.13 um) leaks 1.26 nA whatever VSSC is, because the kit's lv PMOS leaks 4.3 nA per um at L 0.13 um and 0.32 nA per um at L 0.52 um at ff. The assist headers' 0.55 V devices (8 um) leak 135 nA from VCELL into the assist rail, 0.53 nA per cell, and the rest (idle write drivers, precharge devices) is about 0.3 nA.
 - **A higher VSSC does not close it.** With VSSC held by a source at ff, the cells alone draw 3.3 nA per cell at 0.35 V, 2.3 nA at 0.5 V, 1.85 nA at 0.6 V, 1.52 nA at 0.7 V and 1.28 nA at 0.8 V (all 0s, operating points of the array with floating bitlines), before the headers' 0.53 nA. Without the clamp VSSC rose to 0.93 V at ff and the bench read 1.07 nA, with 0.39 V left across the cells and both arrays at the same VSSC, which suggests that the data did not hold. The row needs a longer pull-up in inverter A, less leakage in inverter B's pull-down, and a less leaky 0.55 V header device.
 - **The operating point took gmin stepping.** The first retention runs spent 55 s of CPU, most of it in the operating point. Setting both nodes of every cell at the start cut a run to about 21 s.
 - **VSSC read after the wake.** The first retention deck read VSSC at the instant SLEEP_N rose, and ngspice's interpolation returned the woken level. The benches now read it 1 us before the wake.
 - **Awake current with the precharge off.** The first standby deck kept PRE low in its awake run, which left the bitlines floating. With the clock stopped the precharge is on, and the deck now raises PRE for that run.
-- **ngspice control traps.** `max(a, b)` with two vectors is an error, vectors of the first transient are out of reach after `reset` and the second `tran`, and an `avg` measure over the last tenth failed until the step limit was a fiftieth of the run.
+- **ngspice control traps.** `max(a, b)` with two vectors is an error, vectors of the first transient are out of reach after `reset` and the second `tran`, an `avg` measure over the last tenth failed until the step limit was a fiftieth of the run, and `$&` prints a time with seven digits, which loses 10 ns at 20 ms. The wake time is therefore measured from SLEEP_N with trig and targ.
