@@ -55,7 +55,7 @@ signoff: sequencer layout
 check: generated sequencer test signoff
 
 demo: setup sequencer
-	signoff sim $(CONFIG) pattern --corner tt --at lowv=0
+	signoff sim $(CONFIG) pattern --corner tt
 
 clean:
 	rm -rf build

@@ -4,11 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import harness, measure, ngspice, trim
+from . import cosim, harness, measure, ngspice, trim
 
 ROOT = Path.cwd()
 WORDS = [(0, 0), (0, 1), (15, 0), (15, 1), (7, 0), (8, 1)]
-RESET_CYCLES = 3
+RESET_CYCLES = 2
 SLEEP_CYCLES = 3
 DOUTS = [f"v(dout{bit})" for bit in range(8)]
 SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl1)",
@@ -36,7 +36,7 @@ def schedule():
         cycles += [idle] * (SLEEP_CYCLES + 1)
         cycles += [(1, 0, row, half, checkerboard(row, inverse)) for row, half in order]
         sleep += [0] * len(writes) + [1] * SLEEP_CYCLES + [0] * (1 + len(order))
-    return cycles + [idle], sleep + [0]
+    return cycles, sleep
 
 
 def program():
@@ -47,7 +47,22 @@ def period_ns(lowv):
     return 40.0 if lowv else 10.0
 
 
-def deck(cycles, sleep, vdd, lowv, code, header, netlist):
+def sequencer_model(vdd, folder, header, netlist):
+    """The sequencer's RTL through d_cosim, its bridges delayed by the kit flop's clock to Q here.
+    The pattern's figures are bit errors, which the RTL's order of events decides; the access,
+    power and decode benches keep the synthesised netlist for its delays and current."""
+    text = ngspice.run(cosim.delay_deck(vdd, header, netlist, trim.STDCELLS), folder, "cosim_delay")
+    delay = ngspice.results(text, "cosim")["delay_ns"]
+    if not 0 < delay < 5:
+        raise ngspice.SimulationError(f"kit flop delay of {delay} ns is out of range")
+    vvp = cosim.compile_rtl(ROOT / "rtl" / "sequencer.sv", folder)
+    ports = cosim.ports(ROOT / "build" / "sequencer.json", ROOT / "rtl" / "sequencer.sv")
+    path = Path(folder) / "sequencer_cosim.spice"
+    path.write_text(cosim.subcircuit(ports, vvp, vdd, delay, 0.05))
+    return path, delay
+
+
+def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer):
     """The macro deck with numbers filled in; cycle k's clock rises at (k + 1) periods."""
     period = period_ns(lowv)
     program_with_mode = [(*cycle, lowv) for cycle in cycles]
@@ -56,7 +71,8 @@ def deck(cycles, sleep, vdd, lowv, code, header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{trim.STDCELLS}"',
-        *harness.includes(ROOT),
+        f".include {sequencer}",
+        f".include {ROOT / 'spice' / 'wanfive_sram.spice'}",
         *harness.OPTIONS,
         f".param vsup={vdd} per={period}n",
         *harness.rails(str(vdd)),
@@ -64,6 +80,8 @@ def deck(cycles, sleep, vdd, lowv, code, header, netlist):
         *harness.macro(),
         ".control",
         "save " + " ".join(SAVED + DOUTS),
+        # ngspice tightens trtol from 7 to 1 once XSPICE devices are present, which doubled the run's CPU.
+        "set xtrtol=7",
         f"tran 50p {(len(cycles) + 1) * period}n 0 {period / 20}n",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -126,13 +144,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VLOW"] if lowv else os.environ["SIGNOFF_VDD"])
     levels, _, code = trim.search(vdd, folder, header, netlist)
     cycles, sleep = schedule()
-    text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist)
+    sequencer, delay = sequencer_model(vdd, folder, header, netlist)
+    text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer)
     ngspice.run(text, folder, "pattern")
     table = measure.read_table(folder / "pattern.txt", SAVED + DOUTS)
     seconds = [start * 1e-9 for start in starts]
     errors, missing_sae, margins, written = judge(table, cycles, seconds, period * 1e-9, vdd)
     vssc_sleep, vssc_access = vssc_levels(table, cycles, sleep, seconds, period * 1e-9)
     print(f"trim_code = {code}")
+    print(f"bridge_delay_ns = {delay:.3f}")
     print(f"bit_errors = {errors}")
     print(f"reads_without_sae = {missing_sae}")
     if margins:
