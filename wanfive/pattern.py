@@ -82,7 +82,7 @@ def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer):
         "save " + " ".join(SAVED + DOUTS),
         # ngspice tightens trtol from 7 to 1 once XSPICE devices are present, which doubled the run's CPU.
         "set xtrtol=7",
-        f"tran 50p {(len(cycles) + 1) * period}n 0 {period / 20}n",
+        f"tran 50p {(len(cycles) + 1.05) * period}n 0 {period / 20}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pattern.txt " + " ".join(SAVED + DOUTS),
