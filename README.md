@@ -3,19 +3,19 @@
 wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's local buffer on IHP SG13G2, built from sg13_lv MOS only. Each bit is a five-transistor cell on one bitline that rests at ground. A read releases the bitline and a stored 1 charges it through the cell's long access device. A write grounds the bitline for a 0 or drives it to about 2/3 VDD for a 1, while a PMOS header drops the selected columns' cell supply to a 0.55 V rail so that a grounded bitline can pull a stored 1 down. StrongARM latches sense each bit against a reference, fired by a replica bitline, and a SystemVerilog sequencer synthesised to the kit's standard cells times every event. The macro runs in two modes: FAST at 1.08 to 1.32 V (100 MHz) and LOWV at 0.9 to 1.0 V (25 MHz), from -20 to 85 C.
 
 ```
- CLK RST_N EN WE ADDR[4:0] DIN[7:0] MODE          TRIM[2:0]  VASSIST  VREF
+ CLK RST_N EN WE SLEEP ADDR[4:0] DIN[7:0] MODE    TRIM[2:0]  VASSIST  VREF
   |                                                  |          |       |
  sequencer (kit cells, VDDD)                         |          |       |
   |-- ROW[3:0], WLEN --> row_decoder --> wl_driver x16 -- WL[15:0] --+  |
   |-- PRE[15:0], WEN_N[1:0], D_N[7:0] --> precharge x16              |  |
   |                                       write_driver x16 <---------|--+-- TRIM
   |-- ASSIST[1:0] ---------------------> assist_header x8 -- VCELL[7:0]
-  |                              sram_array 16x16 -- BL[15:0]        |
+  |                              sram_array 16x16 (drawn) -- BL[15:0]
+  |-- SLEEP_N --> array_footer ------- VSSC (cell pull-down sources)
   |-- WLEN, RPRE_N --> replica --> WL_DONE, RBL_DONE --> SAE         |
   |-- COL -------------------------------------------- col_mux x8 -- BLM[7:0]
                         sense_amp x8 (VREF through ref_load) --> dout_latch x8 --> DOUT[7:0]
 ```
-
 ## Results
 
 Every figure below comes from the schematic on transistors (the array is not drawn yet), from `signoff sim` runs of every bench at every corner of its rows on 2026-12-24, made with the files of this landing. The model, the logic bench and the flow are not built yet.
@@ -75,11 +75,12 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | CLK | in | access while high, precharge while low |
 | RST_N | in | asynchronous reset of the sequencer |
 | EN, WE | in | access enable and write select, sampled at CLK rising |
+| SLEEP | in | holds the data with the array ground VSSC raised and the bitlines floating; sampled at CLK rising, or taken at once while CLK is low and no access is under way; the first access after SLEEP falls is taken at the second rising edge |
 | ADDR[4:0] | in | ADDR[4:1] row, ADDR[0] mux half |
 | DIN[7:0] | in | write data |
 | DOUT[7:0] | out | data of the last read, held until the next read |
 | MODE | in | 0 FAST, 1 LOWV |
-| TRIM[2:0] | in | write level code, static, chosen by the trim procedure |
+| TRIM[2:0] | in | write level code, static; the trim procedure picks it for each mode and supply, so a change of mode or supply takes a new code |
 | VDD, VSS | supply | array and periphery |
 | VDDD | supply | sequencer only, at the VDD voltage |
 | VASSIST | bench rail | 0.55 V write assist |

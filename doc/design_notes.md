@@ -160,3 +160,29 @@ The pattern bench now sleeps for three cycles after the writes of each phase and
 - **VSSC read after the wake.** The first retention deck read VSSC at the instant SLEEP_N rose, and ngspice's interpolation returned the woken level. The benches now read it 1 us before the wake.
 - **Awake current with the precharge off.** The first standby deck kept PRE low in its awake run, which left the bitlines floating. With the clock stopped the precharge is on, and the deck now raises PRE for that run.
 - **ngspice control traps.** `max(a, b)` with two vectors is an error, vectors of the first transient are out of reach after `reset` and the second `tran`, an `avg` measure over the last tenth failed until the step limit was a fiftieth of the run, and `$&` prints a time with seven digits, which loses 10 ns at 20 ms. The wake time is therefore measured from SLEEP_N with trig and targ.
+
+### Standby attempts
+
+Each attempt below is a standby run at ff, 1.32 V, 85 C on the schematic array (`signoff sim ... standby --corner ff --schematic`), all 0s the worse, with the footer of this landing unless it says otherwise. None was kept, because each trades the standby row against a row that the cell already meets.
+
+| Attempt | Change | Standby per cell | What it costs |
+|---|---|---|---|
+| 0 | landing cell, one-diode clamp | 4.15 nA (VSSC 357 mV) | |
+| 1 | inverter A pull-up 0.4/0.26 um, header 0.55 V device at L 0.26 um | 2.97 nA (VSSC 341 mV) | weaker read hold and write assist, not run |
+| 2 | inverter A pull-up 0.5/0.52, inverter B pull-down 0.3/0.52, header device at L 0.52 | 2.18 nA (VSSC 319 mV) | the write 1 at ss failed with a 0.45/0.39 pull-down in the first landing, so a 0.3/0.52 one is not expected to pass |
+| 3 | attempt 2 with a clamp of two stacked diodes | 1.26 nA (VSSC 549 mV) | as attempt 2, and VDD - VSSC falls toward the retention limit at the cold corners |
+| 4 | landing cell with the two-diode clamp alone | 2.54 nA (VSSC 659 mV; 608 mV at ss) | 0.47 V left across the cells at ss, 1.08 V, less at 0.9 V |
+
+The row stays open. The same device, inverter B's pull-down, sets the write 1 at ss, -20 C (strength near threshold, which grows with length in this kit) and the leakage of a stored 0 at ff, 85 C (which also grows with length). A cell that meets both needs another way to lift Q in a write 1 than the long pull-down, such as a stronger assist on QB's side, and goes to a review of its own.
+
+## Write with the VCELL neighbour written the other way
+
+The write bench writes a cell and its VCELL neighbour with opposite values in the same cycle, both ways round, on two loaded columns that share the header. WLEN, ASSIST and the column controls switch together, as the sequencer's outputs do, so the wordline trails ASSIST by the real row decoder and wordline driver delay, and the wordline pulse is the one the macro gives (4.79 ns in FAST at ss, 1.08 V, and 19.8 ns in LOWV at 0.9 V). The bench prints the slowest of the four flips as a share of the wordline pulse and the highest VCELL during the writes.
+
+- **The reserve at ss follows from the real pulse.** The first landing's bench used a fixed 3.5 ns (FAST) and 15 ns (LOWV) wordline, so its slowest write 1 at ss (2.82 ns and 11.9 ns) missed the reserve of a third of the pulse. With the pulse that the decode path gives, 30 samples at ss take at most 51.5 % of the pulse in FAST and 52.3 % in LOWV (write bench, schematic, ss, wire loads of the first landing), within the two thirds of the project rows.
+- **A fresh 1 lifts the shared VCELL.** During the writes VCELL rises to 650 mV in FAST and 600 mV in LOWV at ss, from the 0.55 V rail, while the neighbour's write 0 is under way. Every sample still flips and holds.
+- **Step limit.** A step limit of a hundredth of the phase (0.2 ns in LOWV) moved the slowest flip by under 1 % against a 50 ps limit and cut a LOWV run from 10.6 s to 6.6 s of CPU.
+
+## Time step on VREF
+
+With the macro decks taking the configuration's reltol 1e-4 in place of their own 1e-3, the access run at sf, LOWV, 0.9 V, -20 C ran to its end (4.09 ns, a stored 1 81 mV above VREFM at SAE) on the first landing's blocks. With the matched reference line and the extracted array, all four access points at tt ran to their end (2.72 ns FAST and 4.69 ns LOWV at -20 C). The shared VREF feed was not needed and not built.
