@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it. The table keeps each finding that held, with its fix and the run that covers it. A second review of the plan (cases C1 and C2) was taken along with the first transistor build. Every result below is from the schematic on transistors. No layout exists yet.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it. The table keeps each finding that held, with its fix and the run that covers it. A second review of the plan (cases C1 and C2) was taken along with the first transistor build, and a review of the first whole circuit (cases D1 to D14) before the array was drawn. Rows R1 to C2 give results from the schematic of the first landing. Rows D1 to D14 name their runs, on the blocks of this landing with the drawn array extracted wherever a bench uses the array.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,73 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - The access deck reads a 1 and a 0 on every bit and prints BLM - VREFM at SAE. Project rows require each to clear 60 mV, the worst offset of the mismatch run (39.3 mV at tt) plus 20 mV, rounded up.
      - read_swing_fast, read_swing_lowv, read_zero_fast and read_zero_lowv at every corner and both temperatures.
+   * - D1
+     - Standby cannot meet 1.5 nA per cell with the cell awake: 10.2 nA at ff, because the kit's long lv NMOS leaks more than a short one.
+     - serious
+     - A sleep state: the cell's pull-down sources on VSSC, array_footer opens in sleep and a diode clamp holds VSSC near 0.3 to 0.4 V, the bitlines float, and the sequencer keeps PRE, WLEN, ASSIST and SAE low.
+     - standby bench in sleep at every corner (`signoff sim`, extracted array): 4.15 nA per cell at ff against 1.5 nA, met at the other four corners. A raised source cuts the cell's own NMOS leakage only about four times, not forty, so the row stays open with three recorded attempts (design notes, Standby attempts). Retention at ss and fs, -20 C, 0.9 V, 30 samples each: no flipped cell, VDD - VSSC at least 509 mV. The pattern bench sleeps between its writes and reads.
+   * - D2
+     - WL_DONE falls before the real wordline, so the write release and SAE come early.
+     - serious
+     - The dummy row copies a real row from WLEN on: the decoder's delay stages, a NAND3, a wl_driver, 16 cell gates and the extracted array's heaviest wordline wire.
+     - decode bench with project rows decode_precharge_lead and decode_release_margin at every corner in both modes. Before the extracted wire loads: lead 0.13 to 0.57 ns and release margin 0.28 to 1.00 ns, smallest at ff FAST; at ss after them, 0.29 ns and 0.76 ns (FAST).
+   * - D3
+     - The macro decks stop with 'timestep too small' on VREF at ss and fs.
+     - serious
+     - The macro decks take the configuration's reltol 1e-4. The shared VREF feed was tried in a pattern run and did not move the stop, so it was not built.
+     - access at sf, LOWV, -20 C ran to its end (4.09 ns). The pattern at ss in FAST ran to its end with the sparse solver and read back without error. With KLU, which is about six times faster on the extracted array, the pattern at ss stops on VREF in both modes; the macro decks therefore keep the sparse solver (design notes, Macro run time).
+   * - D4
+     - The reference line is lighter than a bitline, so kickback does not cancel and the offset misses the macro's systematic part.
+     - serious
+     - ref_load carries a precharge device, an idle write driver, the access junctions and the extracted bitline wire. The offset bench builds its column from the macro's blocks, and a read_path deck reads through the whole read path with SAE from the replica.
+     - offset bench, 30 samples at tt, ss, sf and fs (FAST): worst 34.5 mV at fs. read_mismatch_fast and read_mismatch_lowv, 30 samples at ss, sf and fs: no wrong decision, smallest stored-0 margin 99.9 mV (before the extracted wire loads). The read-swing rows keep 60 mV, above the 54.5 mV that the new offset gives.
+   * - D5
+     - The write bench never writes the VCELL neighbour the other way.
+     - serious
+     - The write bench writes a cell and its VCELL neighbour with opposite values in the same cycle, both ways round, and prints VCELL during the writes.
+     - write_mismatch_fast and write_mismatch_lowv, 30 samples at ss, fs and sf: no failed write at ss (first run of the bench); VCELL rises to 650 mV (FAST) during the writes.
+   * - D6
+     - CI will not fit a machine with 2 cores.
+     - serious
+     - A CPU budget, and the benches' own levers: a bisecting trim, a read_margin deck with a 50 ps step limit and a 10 mV sweep, shorter access and power programs, a write deck with a step limit of a hundredth of the phase, and the pattern running the sequencer's RTL through d_cosim.
+     - README, CPU time. Open: the drawn array's coupling capacitance makes every macro time point several times dearer with the sparse solver, and the whole run stays far over 150 CPU minutes.
+   * - D7
+     - The write 1 at ss has no reserve of a third of the wordline pulse.
+     - serious
+     - The write and trim benches take the wordline pulse and ASSIST's lead from the macro's own decode path. Project rows write_reserve_fast and write_reserve_lowv hold the slowest flip within two thirds of the pulse.
+     - write bench, 30 samples at ss: slowest flip 51.5 % of the pulse in FAST and 52.3 % in LOWV (before the extracted wire loads).
+   * - D8
+     - assist_header returns its inverter to node 0.
+     - minor
+     - A VSS port, wired in the top.
+     - LVS of the blocks is not run (only the array is drawn); every bench wires the port.
+   * - D9
+     - The power figure cannot fail on a dead read path, and TRIM is fixed at code 4.
+     - minor
+     - The power deck checks both reads bit by bit and uses code 3, the trim bench's pick at tt, 1.2 V.
+     - project row power_read_errors at tt: 0 (power bench, schematic array, first check).
+   * - D10
+     - The write and trim benches lead the wordline with ASSIST by a fixed time.
+     - minor
+     - Both benches drive WLEN and ASSIST together through the row decoder and a wordline driver.
+     - write and trim benches at every corner of their rows.
+   * - D11
+     - The access deck sets only the two words it reads.
+     - minor
+     - Every other cell of each read column holds the opposite value.
+     - access rows at every corner.
+   * - D12
+     - ASSIST, WEN_N and D_N combine signals that switch on one edge.
+     - minor
+     - Each comes from a toggle pair set at CLK rising and released with the write.
+     - decode bench and pattern bench; the logic bench is not built yet.
+   * - D13
+     - TRIM is chosen per supply, and the demo prints pattern_lowv from a FAST run.
+     - minor
+     - The README's port table says that a change of mode or supply takes a new code, and `make demo` runs the pattern in both modes.
+     - README.
+   * - D14
+     - The read margin was held at tt alone.
+     - serious
+     - The locked read-margin rows run 30 samples at all five corners, and the deck is cheap enough for 1,200 runs.
+     - read_margin rows in CI; 5 samples at fs before the full run: worst 172.7 mV in LOWV at 0.9 V, -20 C.

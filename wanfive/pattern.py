@@ -11,6 +11,10 @@ WORDS = [(0, 0), (0, 1), (15, 0), (15, 1), (7, 0), (8, 1)]
 RESET_CYCLES = 2
 SLEEP_CYCLES = 3
 DOUTS = [f"v(dout{bit})" for bit in range(8)]
+# With KLU the runs at ss stopped on VREF until gmin rose from 1e-12 to 1e-10, 100 pA a volt on
+# every junction. A run that still stops is repeated on the slower sparse solver, which has not.
+KLU_OPTIONS = [".options rshunt=1e12 klu gmin=1e-10"]
+SPARSE_OPTIONS = [".options rshunt=1e12"]
 SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl1)",
          "v(xmacro.vssc)"]
 
@@ -62,7 +66,7 @@ def sequencer_model(vdd, folder, header, netlist):
     return path, delay
 
 
-def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer):
+def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, options):
     """The macro deck with numbers filled in; cycle k's clock rises at (k + 1) periods."""
     period = period_ns(lowv)
     program_with_mode = [(*cycle, lowv) for cycle in cycles]
@@ -73,7 +77,7 @@ def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer):
         f'.include "{trim.STDCELLS}"',
         f".include {sequencer}",
         f".include {ROOT / 'spice' / 'wanfive_sram.spice'}",
-        *harness.OPTIONS,
+        *options,
         f".param vsup={vdd} per={period}n",
         *harness.rails(str(vdd)),
         *harness.stimulus(program_with_mode, RESET_CYCLES, code, sleep),
@@ -145,14 +149,23 @@ def main():
     levels, _, code = trim.search(vdd, folder, header, netlist)
     cycles, sleep = schedule()
     sequencer, delay = sequencer_model(vdd, folder, header, netlist)
-    text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer)
-    ngspice.run(text, folder, "pattern")
+    text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, KLU_OPTIONS)
+    try:
+        ngspice.run(text, folder, "pattern")
+        sparse_rerun = 0
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in (folder / "pattern.log").read_text().lower():
+            raise error
+        text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, SPARSE_OPTIONS)
+        ngspice.run(text, folder, "pattern")
+        sparse_rerun = 1
     table = measure.read_table(folder / "pattern.txt", SAVED + DOUTS)
     seconds = [start * 1e-9 for start in starts]
     errors, missing_sae, margins, written = judge(table, cycles, seconds, period * 1e-9, vdd)
     vssc_sleep, vssc_access = vssc_levels(table, cycles, sleep, seconds, period * 1e-9)
     print(f"trim_code = {code}")
     print(f"bridge_delay_ns = {delay:.3f}")
+    print(f"sparse_rerun = {sparse_rerun}")
     print(f"bit_errors = {errors}")
     print(f"reads_without_sae = {missing_sae}")
     if margins:
