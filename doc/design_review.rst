@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - D3
      - The macro decks stop with 'timestep too small' on VREF at ss and fs.
      - serious
-     - The macro decks take the configuration's reltol 1e-4. The shared VREF feed was tried in a pattern run and did not move the stop, so it was not built.
-     - access at sf, LOWV, -20 C ran to its end (4.09 ns). The pattern at ss in FAST ran to its end with the sparse solver and read back without error. With KLU, which is about six times faster on the extracted array, the pattern at ss stops on VREF in both modes; the macro decks therefore keep the sparse solver (design notes, Macro run time).
+     - The macro decks take the configuration's reltol 1e-4, and the pattern deck gmin 1e-10. One shared VREF feed was tried in a pattern run and did not move the stop, so it was not built.
+     - access at sf, LOWV, -20 C ran to its end (4.09 ns), and with KLU all twelve access points at ss, sf and fs that were run before the whole run ended. With KLU the pattern at ss stopped on VREF in both modes at the default gmin; at gmin 1e-10 the FAST run at ss ran to its end without error, and a pattern run that still stops is repeated on the sparse solver (design notes, Macro run time).
    * - D4
      - The reference line is lighter than a bitline, so kickback does not cancel and the offset misses the macro's systematic part.
      - serious

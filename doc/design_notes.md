@@ -185,4 +185,13 @@ The write bench writes a cell and its VCELL neighbour with opposite values in th
 
 ## Time step on VREF
 
-With the macro decks taking the configuration's reltol 1e-4 in place of their own 1e-3, the access run at sf, LOWV, 0.9 V, -20 C ran to its end (4.09 ns, a stored 1 81 mV above VREFM at SAE) on the first landing's blocks. With the matched reference line and the extracted array, all four access points at tt ran to their end (2.72 ns FAST and 4.69 ns LOWV at -20 C). The shared VREF feed was not needed and not built.
+With the macro decks taking the configuration's reltol 1e-4 in place of their own 1e-3, the access run at sf, LOWV, 0.9 V, -20 C ran to its end (4.09 ns, a stored 1 81 mV above VREFM at SAE) on the first landing's blocks. With the matched reference line and the extracted array, all four access points at tt ran to their end (2.72 ns FAST and 4.69 ns LOWV at -20 C). - **The stop came back with KLU.** KLU solves the macro with the extracted array several times faster than the sparse solver, whose fill-in grows with the array's 5,711 coupling capacitors (an access run at sf, FAST took 19 CPU minutes with the sparse solver and under 2 with KLU). With KLU the pattern at ss stopped on VREF in both modes (at 193 ns in FAST and 966 ns in LOWV), while the sparse solver ran the FAST one to its end without error in 1,331 s. Variants of the FAST run at ss with KLU: no shunt (the operating point failed), no 1 pF on the VREF rail (stopped at 203 ns), one shared VREF feed ahead of the eight reference lines (stopped at 223 ns), 10 ohm in place of 100 ohm on the rail (stopped at 213 ns), abstol 1e-11 (stopped at 193 ns), trtol 1 (ran to its end in 1,174 s, no bit error) and gmin 1e-10 (ran to its end in 727 s, no bit error). The pattern deck takes gmin 1e-10 and repeats a run that still stops on the sparse solver. The access and power decks run on KLU at the default gmin; the twelve access points at ss, sf and fs that were run before the whole run all ran to their end.
+
+## Macro run time
+
+Each figure is one run's CPU time, from `/usr/bin/time` around ngspice or signoff on a machine that was shared with other simulations, so the figures can read up to about a third high.
+
+- **Read margin.** The deck held its transient to its 5 ps print step and swept the trip point in 2 mV steps: 10.7 s a LOWV run, 0.4 s of it loading the kit. A 50 ps step limit and a 10 mV sweep give 2.4 s and move the margin by 2 mV in the sample that was compared. A sweep over a narrower window gave another trip point and was dropped.
+- **Trim.** The levels rise with the code, so a bisection from the middle code simulates three codes where the search simulated eight. The middle code is always among them, for the untrimmed row.
+- **Pattern.** Running the sequencer's RTL through d_cosim in Icarus took the FAST run at tt from 950 s to 520 s of CPU, with KLU, once ngspice's cut of trtol from 7 to 1 for XSPICE devices was undone (`set xtrtol=7`); with trtol 1 the run took 1,062 s. The bridges take the kit flop's clock-to-Q at the corner (0.16 ns at tt, 1.2 V, and 0.34 ns at 0.9 V), and each output drives the kit buffer that drives it in the synthesised netlist. The sleep cycles (eight more cycles a run) and the extracted array added back much of the saving.
+- **Access and power.** The access program lost a reset cycle and its trailing cycles (5.75 periods in place of 8), which cut a FAST run at tt from about 320 s to 150 s of CPU with KLU.
