@@ -54,7 +54,7 @@ signoff: sequencer layout
 
 check: generated sequencer test signoff
 
-demo: setup sequencer
+demo: setup sequencer layout
 	signoff sim $(CONFIG) pattern --corner tt
 
 clean:

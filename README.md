@@ -18,42 +18,59 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-Every figure below comes from the schematic on transistors (the array is not drawn yet), from `signoff sim` runs of every bench at every corner of its rows on 2026-12-24, made with the files of this landing. The model, the logic bench and the flow are not built yet.
+The figures come from the whole `signoff run` of this landing's CI check on a clean clone (.ci/run, 2026-12-25), on transistors. The array is drawn, and every bench that uses it (access, pattern, power, trim, standby, retention, hold) simulates its extracted netlist with capacitance only. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model, the logic bench and the flow are not built yet.
 
-| Row | Limit | Result | Status |
+| Row | Limit | Worst result | Status |
 |---|---|---|---|
-| access_fast, CLK to DOUT, FAST 1.08 V | 5 ns | 3.16 ns (ss, -20 C) | met on the schematic |
-| access_lowv, CLK to DOUT, LOWV 0.9 V | 15 ns | 6.27 ns (ss, -20 C); no figure at sf, -20 C | open |
-| read_margin_fast / _lowv, 30 samples at tt | 100 mV | 427 mV / 313 mV | met, stretch (150 mV) met |
-| function_typical, pattern at tt, FAST | 0 errors | 0 | met |
-| pattern_fast / pattern_lowv, every corner | 0 errors | 0 at tt, ff and sf in both modes; no figure at ss and fs | open |
-| write_level, after trim, 25 points | 40 mV | 20.5 mV (fs, 1.32 V) | met |
-| write_level_untrimmed, middle code | reported | 51.9 mV worst | reported |
-| standby, per cell | 1.5 nA | 10.16 nA (ff, 1.32 V, 85 C) | open |
-| supply_current, 100 MHz, tt | 200 uA | 115.9 uA | met |
-| sense_offset, 30 samples at tt | reported | 39.3 mV worst | reported |
+| access_fast, CLK to DOUT, FAST 1.08 V, extracted array | 5 ns | 3.55 ns (ss, -20 C) | met |
+| access_lowv, CLK to DOUT, LOWV 0.9 V, extracted array | 15 ns | 6.81 ns (ss, -20 C) | met |
+| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 338.2 mV (fs, 1.08 V, -20 C) / 172.7 mV (fs, 0.9 V, -20 C) | met, stretch (150 mV) met |
+| function_typical, pattern at tt, FAST, after trim | 0 errors | 0 | met |
+| pattern_fast / pattern_lowv, every corner, extracted array | 0 errors | 0 at all five corners in FAST and at tt, ff, sf and fs in LOWV; ss in LOWV still running when this was written | see below |
+| write_level, after trim, 25 points | 40 mV | 20.46 mV (fs, 1.32 V) | met |
+| write_level_untrimmed, middle code | reported | 52.06 mV (ss, 1.2 V) | reported |
+| standby in sleep, per cell | 1.5 nA | 4.15 nA (ff, 1.32 V, 85 C), met at the other four corners | open, three recorded attempts |
+| supply_current, 100 MHz, tt, FAST | 200 uA | 109.8 uA | met |
+| sense_offset, 30 samples at tt | reported | 30.2 mV | reported |
 | hold_0v8 | 0 flips | 0 at every corner | stretch met |
-| write_mismatch_fast / _lowv (project rows), 30 samples at ss, fs, sf | 0 failed writes | 0 | met |
-| read_swing and read_zero (project rows), margin at SAE | 60 mV | 73.7 mV (stored 1, sf, LOWV, 85 C), 82.8 mV (stored 0, ff, FAST, 85 C); no figure at sf, LOWV, -20 C | open in LOWV |
-| model_access, logic and flow rows | | not built yet | open |
+| array_area (analog configuration) | reported | 2487 um2 | reported |
+| array_bitline_swing (analog configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.5 mV (ss), from the layout helper's run of that configuration | met |
 
-Where a result says "no figure", ngspice stopped with "timestep too small" on the VREF node. The design notes have the details.
+Project rows:
 
-CPU time of each bench at tt:
+| Row | Limit | Worst result | Status |
+|---|---|---|---|
+| write_mismatch_fast / _lowv, 30 samples at ss, fs, sf, neighbour written the other way | 0 failed writes | 0 | met |
+| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 51.5 % / 51.9 % (ss) | met |
+| read_mismatch_fast / _lowv, 30 samples at ss, sf, fs | 0 wrong decisions | 0 | met |
+| read_swing_* / read_zero_*, margin at SAE | 60 mV | 137.8 mV (stored 1, sf, LOWV, -20 C), 86.8 mV (stored 0, ff, FAST, 85 C) | met |
+| decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.131 ns / 0.349 ns (ff, FAST) | met |
+| retention_flips, 30 samples at ss and fs, 0.9 V, in sleep | 0 | 0 in the samples done when this was written (VDD - VSSC at least 539.7 mV) | see the CI log |
+| power_read_errors | 0 | 0 | met |
 
-| Bench | Runs in CI | CPU time of one run at tt |
-|---|---|---|
-| pattern (trim search, then the macro) | 10 | 10.9 min FAST, 10.2 min LOWV |
-| access (macro) | 20 | 2.6 min FAST |
-| power (macro) | 1 | about 3 min |
-| trim | 25 | 1.4 min |
-| read_margin | 240 (30 samples) | under 1 s |
-| write | 180 (30 samples) | about 5 s |
-| offset | 30 (samples) | 8 s |
-| standby | 5 | 19 s |
-| hold | 5 | 5 s |
+The model, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`, as does the standby row.
 
-The pattern and trim times were taken with `time` around `signoff sim` at tt, the others from `/usr/bin/time` on single nominal runs. The first whole `signoff run` took 66 minutes on 8 cores that it shared with other simulations, so it misses the 30-minute aim of the specification. Most of it is the sequencer's 2,040 transistors and the 1,280 of the array in every macro time point.
+## CPU time
+
+The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin. The table gives each bench's time in the landing's CI check on 8 cores, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read somewhat high under the shared load. The table was taken while the check was still running, so retention (15 of 60 runs) and the pattern at ss in LOWV (a rerun on the sparse solver) are not in it.
+
+| Bench | Runs | Slowest run | at | Sum |
+|---|---|---|---|---|
+| pattern (9 of 10 runs) | 10 | 13.1 min | fs, LOWV | 112.0 min |
+| access | 20 | 5.6 min | ss, FAST, 85 C | 91.2 min |
+| read_margin | 1200 | 0.1 min | sf, LOWV, 85 C | 45.4 min |
+| retention (15 of 60 runs) | 60 | 4.6 min | ss | 37.0 min |
+| read_path | 180 | 0.2 min | ss, FAST | 26.8 min |
+| trim | 25 | 1.4 min | ss, 1.0 V | 24.3 min |
+| write | 180 | 0.3 min | sf, LOWV | 24.1 min |
+| decode | 10 | 2.7 min | ss, LOWV | 23.7 min |
+| standby | 5 | 2.0 min | tt | 7.6 min |
+| offset | 30 | 0.2 min | tt | 5.0 min |
+| power | 1 | 4.8 min | tt | 4.8 min |
+| hold | 5 | 0.2 min | sf | 0.7 min |
+| all timed so far | | | | 402.6 min |
+
+With the rest of retention the whole run comes to well over 500 CPU minutes, about eight hours, so it would not land on 2 cores. The design notes (Macro run time) list what was tried. The array's extracted coupling capacitance made every macro time point several times dearer, the sleep cycles lengthened the pattern, and the retention runs settle VSSC for 20 ms at each sample.
 
 ## Running it
 
@@ -61,12 +78,12 @@ Two commands set up a fresh machine and run it, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make demo` | installs the Python test packages, synthesises the sequencer and writes and reads the checkerboard pattern on the whole macro at the typical corner in FAST mode (`signoff sim ... pattern --corner tt`) |
-| `make check` | the test command: checks that the generated netlists are current, runs the pytest tests and the whole `signoff run signoff/wanfive_sram.toml` |
+| `make demo` | installs the Python test packages, synthesises the sequencer, draws the array and writes and reads the checkerboard pattern on the whole macro at the typical corner, once in each mode (`signoff sim ... pattern --corner tt`) |
+| `make check` | the test command: checks that the generated netlists are current, runs the pytest tests, draws the array and runs the whole `signoff run` on `signoff/wanfive_sram.toml` and `signoff/sram_array.toml` |
 
 CI runs `.ci/run`, which installs the packages, calls `make check` and prints `signoff/pending`.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on the pending list `signoff/pending`, with its reason and best figure.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, Yosys, Icarus Verilog, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on the pending list `signoff/pending`, with its reason and best figure.
 
 ## Ports
 
@@ -92,10 +109,12 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 |---|---|
 | `spice/` | one hand-written subcircuit a block; `wanfive_sram.spice` (the top) and `sram_array.spice` are typed out by `scripts/gen_top.py` and `scripts/gen_array.py` |
 | `rtl/sequencer.sv` | the sequencer, synthesised by `synth/sequencer.ys` and turned into SPICE by `scripts/netlist_to_spice.py` |
-| `benches/` | ngspice decks; `access.sp`, `power.sp` and `hold.sp` are typed out by `scripts/gen_decks.py` |
-| `wanfive/` | the trim procedure, the pattern bench and their measurement code |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `scripts/draw_array.py` | draws the 16x16 array from the kit's PCells (`make layout`); `scripts/picture_array.py` makes `doc/sram_array.png` |
+| `benches/` | ngspice decks; `access.sp`, `power.sp` and `hold.sp` are typed out by `scripts/gen_decks.py`, `standby.sp` and `retention.sp` by `scripts/gen_sleep.py`, `array_read.sp` by `scripts/gen_array_bench.py` |
+| `wanfive/` | the trim procedure, the pattern bench with the sequencer's RTL in d_cosim, and their measurement code |
+| `signoff/` | the models configuration, the array's analog configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table and the layout picture |
 
 ## Layout rules of our own
 
