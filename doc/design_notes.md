@@ -159,6 +159,7 @@ The pattern bench now sleeps for three cycles after the writes of each phase and
 - **The operating point took gmin stepping.** The first retention runs spent 55 s of CPU, most of it in the operating point. Setting both nodes of every cell at the start cut a run to about 21 s.
 - **VSSC read after the wake.** The first retention deck read VSSC at the instant SLEEP_N rose, and ngspice's interpolation returned the woken level. The benches now read it 1 us before the wake.
 - **Awake current with the precharge off.** The first standby deck kept PRE low in its awake run, which left the bitlines floating. With the clock stopped the precharge is on, and the deck now raises PRE for that run.
+- **The planted fault could not be judged.** In the faults check of a `signoff run --only faults`, both the clean copy and the copy with `tests/faults/cell_sources_on_vss.patch` ran the standby bench into "IC on non-existent node" on the extracted array's cell nodes and then ".ic syntax error", so no run gave a value. The entry was taken out of the configuration and the fault stands in the pending list; the by-hand check above is the one result.
 - **ngspice control traps.** `max(a, b)` with two vectors is an error, vectors of the first transient are out of reach after `reset` and the second `tran`, an `avg` measure over the last tenth failed until the step limit was a fiftieth of the run, and `$&` prints a time with seven digits, which loses 10 ns at 20 ms. The wake time is therefore measured from SLEEP_N with trig and targ.
 
 ### Standby attempts
