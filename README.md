@@ -18,7 +18,7 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from the whole `signoff run` of this landing's CI check on a clean clone (.ci/run, 2026-12-25), on transistors. The array is drawn, and every bench that uses it (access, pattern, power, trim, standby, retention, hold) simulates its extracted netlist with capacitance only. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model, the logic bench and the flow are not built yet.
+The figures come from one whole .ci/run on a clean clone with an empty HOME on 2026-12-25, on this landing's circuits and benches (before its last documentation commits and the removal of the circuit fault's entry, which stands in `signoff/pending`), on transistors. That run had not finished when this page was written, and the rows that were still running say so. The array is drawn, and every bench that uses it (access, pattern, power, trim, standby, retention, hold) simulates its extracted netlist with capacitance only. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model, the logic bench and the flow are not built yet.
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The model, the logic bench, the reset test and the flow are not built yet and st
 
 ## CPU time
 
-The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin. The table gives each bench's time in the landing's CI check on 8 cores, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read somewhat high under the shared load. The table was taken while the check was still running, so retention (15 of 60 runs) and the pattern at ss in LOWV (a rerun on the sparse solver) are not in it.
+The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin. The table gives each bench's time in the landing's CI check on 8 cores, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read somewhat high under the shared load. The table was taken while that run was still going, so retention (15 of 60 runs) and the pattern at ss in LOWV (a rerun on the sparse solver) are not in it.
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
