@@ -45,14 +45,14 @@ Project rows:
 | read_mismatch_fast / _lowv, 30 samples at ss, sf, fs | 0 wrong decisions | 0 | met |
 | read_swing_* / read_zero_*, margin at SAE | 60 mV | 137.8 mV (stored 1, sf, LOWV, -20 C), 86.8 mV (stored 0, ff, FAST, 85 C) | met |
 | decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.131 ns / 0.349 ns (ff, FAST) | met |
-| retention_flips, 30 samples at ss and fs, 0.9 V, in sleep | 0 | 0 in the samples done when this was written (VDD - VSSC at least 539.7 mV) | see the CI log |
+| retention_flips, 30 samples at ss and fs, 0.9 V, in sleep | 0 | 0 in all 60 samples (VDD - VSSC at least 510.1 mV) | met |
 | power_read_errors | 0 | 0 | met |
 
 The model, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`, as does the standby row.
 
 ## CPU time
 
-The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin. The table gives each bench's time in the landing's CI check on 8 cores, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read somewhat high under the shared load. The table was taken while that run was still going, so retention (15 of 60 runs) and the pattern at ss in LOWV (a rerun on the sparse solver) are not in it.
+The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin. The table gives each bench's time in the landing's CI check on 8 cores, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read somewhat high under the shared load. The table was taken while that run was still going, so retention (15 of 60 runs; all 60 took about 2 to 5 minutes each) and the pattern at ss in LOWV (a rerun on the sparse solver, over 44 CPU minutes by itself) are not in it.
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
