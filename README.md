@@ -26,7 +26,7 @@ The figures come from one whole .ci/run on a clean clone with an empty HOME on 2
 | access_lowv, CLK to DOUT, LOWV 0.9 V, extracted array | 15 ns | 6.81 ns (ss, -20 C) | met |
 | read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 338.2 mV (fs, 1.08 V, -20 C) / 172.7 mV (fs, 0.9 V, -20 C) | met, stretch (150 mV) met |
 | function_typical, pattern at tt, FAST, after trim | 0 errors | 0 | met |
-| pattern_fast / pattern_lowv, every corner, extracted array | 0 errors | 0 at all five corners in FAST and at tt, ff, sf and fs in LOWV; ss in LOWV still running when this was written | see below |
+| pattern_fast / pattern_lowv, every corner, extracted array | 0 errors | 0 at all five corners in FAST and at tt, ff, sf and fs in LOWV; at ss in LOWV the KLU run stopped on VREF and the sparse rerun passed the bench's 60-minute limit | pattern_fast met, pattern_lowv open |
 | write_level, after trim, 25 points | 40 mV | 20.46 mV (fs, 1.32 V) | met |
 | write_level_untrimmed, middle code | reported | 52.06 mV (ss, 1.2 V) | reported |
 | standby in sleep, per cell | 1.5 nA | 4.15 nA (ff, 1.32 V, 85 C), met at the other four corners | open, three recorded attempts |
@@ -70,7 +70,7 @@ The plan holds the whole `signoff run` to 150 CPU minutes once the array is draw
 | hold | 5 | 0.2 min | sf | 0.7 min |
 | all timed so far | | | | 402.6 min |
 
-With the rest of retention the whole run comes to well over 500 CPU minutes, about eight hours, so it would not land on 2 cores. The design notes (Macro run time) list what was tried. The array's extracted coupling capacitance made every macro time point several times dearer, the sleep cycles lengthened the pattern, and the retention runs settle VSSC for 20 ms at each sample.
+The whole .ci/run took 437 CPU minutes of user time (26,236 s, /usr/bin/time around it) and 77.5 minutes on 8 cores, so it would not land on 2 cores. The design notes (Macro run time) list what was tried. The array's extracted coupling capacitance made every macro time point several times dearer, the sleep cycles lengthened the pattern, and the retention runs settle VSSC for 20 ms at each sample.
 
 ## Running it
 
