@@ -5,21 +5,22 @@ decode: sequencer, row decoder, wordline drivers and replica through a write and
 
 .include build/sequencer.spice
 
-* The supplies ramp and the run skips the operating point, which fails for the
-* sequencer's flops at ss. The reset cycle sets every flop before the first access.
-V1 vdd 0 PWL(0 0 1n {lowv*vlow + (1-lowv)*vdd})
-V2 vddd 0 PWL(0 0 1n {lowv*vlow + (1-lowv)*vdd})
+* The run starts from an operating point with the macro decks' 1 Tohm shunt on every
+* node. The reset cycle sets every flop before the first access.
+V1 vdd 0 {lowv*vlow + (1-lowv)*vdd}
+V2 vddd 0 {lowv*vlow + (1-lowv)*vdd}
 
 * INPUTS
-* CLK rises at (k + 0.5) tp and inputs change a quarter period before each edge.
+* CLK rises at (k + 0.5) tp. RST_N and EN rise as CLK falls after the reset edge, and the
+* address changes a quarter period before the read, clear of the write's release.
 * Edge 0 resets, edge 1 writes 0xA5 to row 15 half 1, edge 2 reads row 0 half 0,
 * so every address bit changes between the two accesses.
 Vclk clk_src 0 PULSE(0 {vs} {0.5*tp} {tr} {tr} {0.5*tp-tr} {tp})
-Vrst rst_src 0 PWL(0 0 {1.25*tp} 0 {1.25*tp+tr} {vs})
-Ven en_src 0 PWL(0 0 {1.25*tp} 0 {1.25*tp+tr} {vs})
-Vaddr addr_src 0 PWL(0 0 {1.25*tp} 0 {1.25*tp+tr} {vs} {2.25*tp} {vs} {2.25*tp+tr} 0)
-Vhi hi_src 0 PWL(0 0 1n {vs})
-Vmode mode_src 0 PWL(0 0 1n {lowv*vs})
+Vrst rst_src 0 PWL(0 0 {tp} 0 {tp+tr} {vs})
+Ven en_src 0 PWL(0 0 {tp} 0 {tp+tr} {vs})
+Vaddr addr_src 0 PWL(0 0 {tp} 0 {tp+tr} {vs} {2.25*tp} {vs} {2.25*tp+tr} 0)
+Vhi hi_src 0 {vs}
+Vmode mode_src 0 {lowv*vs}
 
 xbclk clk clk_src vddd 0 sg13g2_buf_1
 xbrst rst_n rst_src vddd 0 sg13g2_buf_1
@@ -190,13 +191,14 @@ xgfar15 0 wlf15 0 0 sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=
 * REPLICA
 xreplica wlen mode_q rpre_n wl_done rbl_done vdd 0 replica
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .save v(vdd) v(clk) v(wl_done) v(sae) v(assist1) v(wen_n1) v(d_n0) v(d_n2) v(d_n5) v(d_n7)
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 .save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlf15)
 .save v(pre0) v(pre1) v(pre2) v(pre3) v(pre4) v(pre5) v(pre6) v(pre7)
 .save v(pre8) v(pre9) v(pre10) v(pre11) v(pre12) v(pre13) v(pre14) v(pre15)
-.tran 20p {3.25*tp} 0 {tp/40} uic
+* The run ends before CLK falls in the read, once SAE has fired.
+.tran 20p {2.95*tp} 0 {tp/10}
 
 .control
 set num_threads=1

@@ -15,22 +15,24 @@ Cref vref 0 1p
 * one turns cell leakage at ff into tens of mV of false offset.
 Vbitline bitline_src 0 {vbitline}
 Rbitline bitline_src bl1 100k
-xcell0 bl1 0 vdd 0 0 0 qb0 sram5t
-xcell1 bl1 0 vdd 0 0 0 qb1 sram5t
-xcell2 bl1 0 vdd 0 0 0 qb2 sram5t
-xcell3 bl1 0 vdd 0 0 0 qb3 sram5t
-xcell4 bl1 0 vdd 0 0 0 qb4 sram5t
-xcell5 bl1 0 vdd 0 0 0 qb5 sram5t
-xcell6 bl1 0 vdd 0 0 0 qb6 sram5t
-xcell7 bl1 0 vdd 0 0 0 qb7 sram5t
-xcell8 bl1 0 vdd 0 0 0 qb8 sram5t
-xcell9 bl1 0 vdd 0 0 0 qb9 sram5t
-xcell10 bl1 0 vdd 0 0 0 qb10 sram5t
-xcell11 bl1 0 vdd 0 0 0 qb11 sram5t
-xcell12 bl1 0 vdd 0 0 0 qb12 sram5t
-xcell13 bl1 0 vdd 0 0 0 qb13 sram5t
-xcell14 bl1 0 vdd 0 0 0 qb14 sram5t
-xcell15 bl1 0 vdd 0 0 0 qb15 sram5t
+* The 16 cells hold Q at ground, so only their access devices (sram5t's, 0.2/0.39)
+* reach the bitline.
+xidle0 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle1 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle2 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle3 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle4 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle5 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle6 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle7 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle8 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle9 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle10 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle11 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle12 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle13 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle14 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidle15 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 * bitline wire of the extracted array
 cbl1 bl1 0 9.05f
 xprecharge bl1 0 0 precharge
@@ -60,16 +62,16 @@ xdload dout_load dout vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vdd) v(out)
-* Binary search on the bitline level, one fresh transient a step; the
-* mismatch draw stays the same through alterparam and reset.
+* Binary search on the bitline level, one fresh transient a step. The source is
+* altered in place, so the netlist is expanded once and keeps its mismatch draw.
 let low = 0.02
 let high = 0.18
 let step = 0
 while step lt 9
   let middle = (low + high)/2
-  alterparam vbitline = $&middle
-  reset
-  tran 10p 4n
+  alter vbitline dc = $&middle
+  * In a sample at tt a 100 ps step limit found the same offset as 10 ps with a quarter of the points.
+  tran 10p 4n 0 100p
   meas tran supply find v(vdd) at=0.5n
   meas tran decided find v(out) at=3.9n
   if decided gt supply/2

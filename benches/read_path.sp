@@ -58,21 +58,24 @@ xgatefar 0 wlf 0 0 sg13_lv_nmos w=1.2u l=0.39u ad=0.408p as=0.408p pd=6.48u ps=6
 * COLUMN A
 * a stored 1 on the read row, 0s elsewhere, the worst leakage for a 1
 xcella0 bla wlf vdd 0 0 qa0 qba0 sram5t
-xcella1 bla 0 vdd 0 0 qa1 qba1 sram5t
-xcella2 bla 0 vdd 0 0 qa2 qba2 sram5t
-xcella3 bla 0 vdd 0 0 qa3 qba3 sram5t
-xcella4 bla 0 vdd 0 0 qa4 qba4 sram5t
-xcella5 bla 0 vdd 0 0 qa5 qba5 sram5t
-xcella6 bla 0 vdd 0 0 qa6 qba6 sram5t
-xcella7 bla 0 vdd 0 0 qa7 qba7 sram5t
-xcella8 bla 0 vdd 0 0 qa8 qba8 sram5t
-xcella9 bla 0 vdd 0 0 qa9 qba9 sram5t
-xcella10 bla 0 vdd 0 0 qa10 qba10 sram5t
-xcella11 bla 0 vdd 0 0 qa11 qba11 sram5t
-xcella12 bla 0 vdd 0 0 qa12 qba12 sram5t
-xcella13 bla 0 vdd 0 0 qa13 qba13 sram5t
-xcella14 bla 0 vdd 0 0 qa14 qba14 sram5t
-xcella15 bla 0 vdd 0 0 qa15 qba15 sram5t
+* The other 15 cells of each column are drawn as their access devices (sram5t's,
+* 0.2/0.39) with the source on the stored level, which carry the bitline's junctions
+* and leakage.
+xidlea1 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea2 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea3 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea4 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea5 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea6 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea7 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea8 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea9 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea10 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea11 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea12 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea13 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea14 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidlea15 bla 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 cbla bla 0 9.05f
 xprea bla pre 0 precharge
 xdrva bla vdd vdd 0 0 vdd vdd 0 write_driver
@@ -80,21 +83,21 @@ xdrva bla vdd vdd 0 0 vdd vdd 0 write_driver
 * COLUMN B
 * a stored 0 on the read row, 1s elsewhere, the worst leakage for a 0
 xcellb0 blb wlf vdd 0 0 qb0 qbb0 sram5t
-xcellb1 blb 0 vdd 0 0 qb1 qbb1 sram5t
-xcellb2 blb 0 vdd 0 0 qb2 qbb2 sram5t
-xcellb3 blb 0 vdd 0 0 qb3 qbb3 sram5t
-xcellb4 blb 0 vdd 0 0 qb4 qbb4 sram5t
-xcellb5 blb 0 vdd 0 0 qb5 qbb5 sram5t
-xcellb6 blb 0 vdd 0 0 qb6 qbb6 sram5t
-xcellb7 blb 0 vdd 0 0 qb7 qbb7 sram5t
-xcellb8 blb 0 vdd 0 0 qb8 qbb8 sram5t
-xcellb9 blb 0 vdd 0 0 qb9 qbb9 sram5t
-xcellb10 blb 0 vdd 0 0 qb10 qbb10 sram5t
-xcellb11 blb 0 vdd 0 0 qb11 qbb11 sram5t
-xcellb12 blb 0 vdd 0 0 qb12 qbb12 sram5t
-xcellb13 blb 0 vdd 0 0 qb13 qbb13 sram5t
-xcellb14 blb 0 vdd 0 0 qb14 qbb14 sram5t
-xcellb15 blb 0 vdd 0 0 qb15 qbb15 sram5t
+xidleb1 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb2 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb3 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb4 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb5 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb6 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb7 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb8 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb9 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb10 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb11 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb12 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb13 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb14 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xidleb15 blb 0 vdd 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 cblb blb 0 9.05f
 xpreb blb pre 0 precharge
 xdrvb blb vdd vdd 0 0 vdd vdd 0 write_driver
@@ -120,14 +123,7 @@ xreplica wlen mode rpre_n wl_done rbl_done vdd 0 replica
 
 * STORED DATA
 * Each output latch starts on the wrong value, so a read that never decides counts.
-.ic v(qba0)=0 v(qa1)=0 v(qa2)=0 v(qa3)=0 v(qa4)=0 v(qa5)=0 v(qa6)=0 v(qa7)=0
-.ic v(qa8)=0 v(qa9)=0 v(qa10)=0 v(qa11)=0 v(qa12)=0 v(qa13)=0 v(qa14)=0 v(qa15)=0
-.ic v(qb0)=0 v(qbb1)=0 v(qbb2)=0 v(qbb3)=0 v(qbb4)=0 v(qbb5)=0 v(qbb6)=0 v(qbb7)=0
-.ic v(qbb8)=0 v(qbb9)=0 v(qbb10)=0 v(qbb11)=0 v(qbb12)=0 v(qbb13)=0 v(qbb14)=0 v(qbb15)=0
-.ic v(qa0)={vs} v(qba1)={vs} v(qba2)={vs} v(qba3)={vs} v(qba4)={vs} v(qba5)={vs} v(qba6)={vs} v(qba7)={vs}
-.ic v(qba8)={vs} v(qba9)={vs} v(qba10)={vs} v(qba11)={vs} v(qba12)={vs} v(qba13)={vs} v(qba14)={vs} v(qba15)={vs}
-.ic v(qbb0)={vs} v(qb1)={vs} v(qb2)={vs} v(qb3)={vs} v(qb4)={vs} v(qb5)={vs} v(qb6)={vs} v(qb7)={vs}
-.ic v(qb8)={vs} v(qb9)={vs} v(qb10)={vs} v(qb11)={vs} v(qb12)={vs} v(qb13)={vs} v(qb14)={vs} v(qb15)={vs}
+.ic v(qba0)=0 v(qb0)=0 v(qa0)={vs} v(qbb0)={vs}
 .ic v(xlatcha.state)=0 v(xlatcha.state_n)={vs} v(xlatchb.state)={vs} v(xlatchb.state_n)=0
 
 .options method=gear reltol=1e-4

@@ -5,7 +5,9 @@ write: one cell and its VCELL neighbour written the opposite way in the same cyc
 .param wlen_width={phase-0.3n}
 .param release={lowv*2.5n + (1-lowv)*1n}
 .param edge=100p
-.param first={phase} second={3*phase}
+.param first=1n
+.param second={first + phase + release + 2n}
+.param tstop={second + phase + release + 2n}
 
 * SUPPLIES
 vdd vdd 0 {lowv*vlow + (1-lowv)*vdd}
@@ -111,21 +113,21 @@ xprecharge_b bl_pair pre_b 0 precharge
 xdriver_b bl_pair data_b wen_n trim0 trim1 trim2 vdd 0 write_driver
 
 * REST OF THE ROW
-* fourteen more cells load the wordline, their bitlines held at ground
-xrow2 0 wl0 vdd 0 0 r2 rb2 sram5t
-xrow3 0 wl0 vdd 0 0 r3 rb3 sram5t
-xrow4 0 wl0 vdd 0 0 r4 rb4 sram5t
-xrow5 0 wl0 vdd 0 0 r5 rb5 sram5t
-xrow6 0 wl0 vdd 0 0 r6 rb6 sram5t
-xrow7 0 wl0 vdd 0 0 r7 rb7 sram5t
-xrow8 0 wl0 vdd 0 0 r8 rb8 sram5t
-xrow9 0 wl0 vdd 0 0 r9 rb9 sram5t
-xrow10 0 wl0 vdd 0 0 r10 rb10 sram5t
-xrow11 0 wl0 vdd 0 0 r11 rb11 sram5t
-xrow12 0 wl0 vdd 0 0 r12 rb12 sram5t
-xrow13 0 wl0 vdd 0 0 r13 rb13 sram5t
-xrow14 0 wl0 vdd 0 0 r14 rb14 sram5t
-xrow15 0 wl0 vdd 0 0 r15 rb15 sram5t
+* fourteen more cells load the wordline through their access gates (sram5t's, 0.2/0.39)
+xgate2 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate3 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate4 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate5 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate6 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate7 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate8 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate9 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate10 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate11 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate12 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate13 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate14 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xgate15 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 cwl wl0 0 15.7f
 
 * CELL SUPPLY
@@ -139,7 +141,8 @@ cvcell vcell 0 14.6f
 .ic v(pb1)=0 v(pb2)=0 v(pb3)=0 v(pb4)=0 v(pb5)=0 v(pb6)=0 v(pb7)=0 v(pb8)=0
 .ic v(p9)=0 v(p10)=0 v(p11)=0 v(p12)=0 v(p13)=0 v(p14)=0 v(p15)=0
 .csparam phase={phase}
-.csparam tstop={5*phase}
+.csparam second={second}
+.csparam tstop={tstop}
 * A step limit of a hundredth of the phase moves the slowest flip by under 1 % of a 10 ps limit run.
 .csparam tmax={phase/100}
 .options method=gear reltol=1e-4
@@ -161,8 +164,8 @@ meas tran a_up when v(q)=v(qb) rise=1 td=$&wl_rise1
 meas tran b_down when v(pb)=v(p) rise=1 td=$&wl_rise1
 meas tran a_down when v(qb)=v(q) rise=1 td=$&wl_rise2
 meas tran b_up when v(p)=v(pb) rise=1 td=$&wl_rise2
-let t_hold1 = 3*phase - 100p
-let t_hold2 = 5*phase - 100p
+let t_hold1 = second - 100p
+let t_hold2 = tstop - 100p
 meas tran a1 find v(q) at=$&t_hold1
 meas tran a1b find v(qb) at=$&t_hold1
 meas tran b1 find v(p) at=$&t_hold1

@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - The macro decks stop with 'timestep too small' on VREF at ss and fs.
      - serious
      - The macro decks take the configuration's reltol 1e-4, and the pattern deck gmin 1e-10. One shared VREF feed was tried in a pattern run and did not move the stop, so it was not built.
-     - access at sf, LOWV, -20 C ran to its end (4.09 ns), and with KLU all twelve access points at ss, sf and fs that were run before the whole run ended. With KLU the pattern at ss stopped on VREF in both modes at the default gmin; at gmin 1e-10 the FAST run at ss ran to its end without error, and a pattern run that still stops is repeated on the sparse solver (design notes, Macro run time).
+     - access at sf, LOWV, -20 C ran to its end (4.09 ns), and with KLU all twelve access points at ss, sf and fs that were run before the whole run ended. With KLU the pattern at ss stopped on VREF in both modes at the default gmin, and on the extracted array the LOWV run at ss stopped even at gmin 1e-10. With the schematic array that the pattern rows ask for, both runs at ss ran to their end at gmin 1e-10 without error (pattern bench, one run each, design notes, Pattern on the schematic array); a run that still stops is repeated on the sparse solver.
    * - D4
      - The reference line is lighter than a bitline, so kickback does not cancel and the offset misses the macro's systematic part.
      - serious

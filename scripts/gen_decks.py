@@ -10,6 +10,8 @@ from wanfive import harness  # noqa: E402
 RESET = 2
 FAST_PERIOD, LOWV_PERIOD = "10n", "40n"
 TRIM_CODE = 3
+# Inputs change as CLK falls, so that their steps share the clock's short time steps.
+CHANGE = 0.5
 
 
 def column(bit, half):
@@ -47,24 +49,32 @@ def extreme(name, measures, pick):
     return lines
 
 
+def latches(word):
+    """DOUT latch states that hold `word`, so that the first read toggles every bit."""
+    nodes = [f"v(xmacro.xlatch{bit}.{'state_n' if word >> bit & 1 else 'state'})=0" for bit in range(harness.BITS)]
+    return [".ic " + " ".join(nodes)]
+
+
 def access():
-    """Reads of two words whose every bit differs, the critical row 15 on mux half 1 and row 0 on half 0."""
+    """Reads of two words whose every bit differs, the critical row 15 on mux half 1 and then row 0 on half 0."""
     far, near = (15, 1), (0, 0)
     words = {far: 0x55, near: 0xAA}
     cycles = [(0, 0, 0, 0, 0, "lowv")] * RESET
-    # The first read only sets DOUT, so that every bit of the two measured reads toggles.
-    cycles += [(1, 0, *far, 0, "lowv"), (1, 0, *near, 0, "lowv"), (1, 0, *far, 0, "lowv")]
+    # The read of row 15 is the first after reset. Its reference line has not been through a read yet,
+    # which leaves VREFM a few mV higher at SAE, so that read is the worst for a stored 1.
+    cycles += [(1, 0, *far, 0, "lowv"), (1, 0, *near, 0, "lowv")]
     lines = head("access: clock to data out, critical column and row")
-    lines += harness.stimulus(cycles, RESET, 4)
-    lines += harness.macro() + preset(words)
-    # The run ends three quarters of a period after the last clock edge, room for any read within its limit.
-    lines += [f".csparam stop={{{len(cycles)}.75*per}}", ".csparam tmax={per/20}", ".control",
+    lines += harness.stimulus(cycles, RESET, 4, change=CHANGE)
+    lines += harness.macro() + preset(words) + latches(0xAA)
+    # The run ends as CLK falls after the last read, past either mode's access limit.
+    lines += [f".csparam stop={{{len(cycles) + 0.5}*per}}", ".csparam tmax={per/10}", ".control",
               "save v(clk) v(xmacro.sae) " + " ".join(f"v(dout{bit}) v(xmacro.blm{bit}) v(xmacro.vrefm{bit})" for bit in range(8)),
               "tran 20p $&stop 0 $&tmax"]
     control = lines.index(".control")
     lines.insert(control, ".csparam vhalf={vsup/2}")
+    reads = [(RESET + index, words[address]) for index, address in enumerate((far, near))]
     measures = []
-    for read in (RESET + 1, RESET + 2):
+    for read, _ in reads:
         lines.insert(control, f".csparam start{read}={{{read + 1}*per-1n}}")
         at = f"td=$&start{read}"
         lines.append(f"meas tran sae{read} when v(xmacro.sae)=$&vhalf rise=1 {at}")
@@ -76,13 +86,14 @@ def access():
             lines.append(f"let gap{bit} = v(xmacro.blm{bit})-v(xmacro.vrefm{bit})")
             lines.append(f"meas tran d{read}_{bit} find gap{bit} at=$&sae{read}")
     # a stored 1 must sit above VREFM at SAE, a stored 0 below it
-    ones = [f"d{read}_{bit}" for read, data in ((RESET + 1, 0xAA), (RESET + 2, 0x55)) for bit in range(8) if data >> bit & 1]
-    zeros = [f"d{read}_{bit}" for read, data in ((RESET + 1, 0xAA), (RESET + 2, 0x55)) for bit in range(8) if not data >> bit & 1]
+    ones = [f"d{read}_{bit}" for read, data in reads for bit in range(8) if data >> bit & 1]
+    zeros = [f"d{read}_{bit}" for read, data in reads for bit in range(8) if not data >> bit & 1]
     lines += extreme("tacc", measures, "max") + extreme("one", ones, "min") + extreme("zero", zeros, "max")
+    near_read = reads[-1][0]
     lines += ["let tacc_ns = tacc*1e9",
               "let blm_one_mv = one*1000",
               "let blm_zero_mv = 0-zero*1000",
-              f"let sae_ns = (sae{RESET + 1}-clk{RESET + 1})*1e9",
+              f"let sae_ns = (sae{near_read}-clk{near_read})*1e9",
               'echo "tacc_ns = $&tacc_ns"',
               'echo "sae_ns = $&sae_ns"',
               'echo "blm_one_mv = $&blm_one_mv"',
@@ -95,10 +106,10 @@ def power():
     """Four cycles at 100 MHz: write, read, write, read of words whose bits all differ, with the data read checked."""
     cycles = [(0, 0, 0, 0, 0, "lowv")] * RESET
     cycles += [(1, 1, 5, 0, 0x55, "lowv"), (1, 0, 5, 0, 0x55, "lowv"), (1, 1, 10, 1, 0xAA, "lowv"),
-               (1, 0, 10, 1, 0xAA, "lowv"), (0, 0, 0, 0, 0, "lowv")]
+               (1, 0, 10, 1, 0xAA, "lowv")]
     lines = head("power: 100 MHz alternating read and write")
     # TRIM_CODE is the trim bench's pick at tt, 1.2 V, the only point of the supply-current row.
-    lines += harness.stimulus(cycles, RESET, TRIM_CODE) + harness.macro()
+    lines += harness.stimulus(cycles, RESET, TRIM_CODE, change=CHANGE) + harness.macro()
     first, last = RESET + 1, RESET + 5
     lines += [f".csparam stop={{{len(cycles) + 1}*per}}", f".csparam first={{{first}*per}}", f".csparam last={{{last}*per}}",
               ".csparam vhalf={vsup/2}"]

@@ -59,11 +59,11 @@ def test_worst_margin_and_error_in_both_orders():
     assert measure.worst([12.0, 7.0, 3.0], lowest=False) == 12.0
 
 
-def echoing_run(levels):
-    """A stand-in for ngspice.run that echoes the level of the code named in the run's name."""
+def echoing_run(levels, codes=None):
+    """A stand-in for ngspice.run that echoes the levels of the codes a bisection visits."""
     def run(text, folder, name, **kwargs):
-        code = int(name.removeprefix("trim_code"))
-        return f"trim level{code} = {levels[code]}\ntrim stored{code} = 1.2\n"
+        visited = codes if codes is not None else sorted(measure.rising_nearest(lambda code: levels[code], 8, 0.8)[1])
+        return "".join(f"trim level{code} = {levels[code]}\ntrim stored{code} = 1.2\n" for code in visited)
     return run
 
 
@@ -74,6 +74,12 @@ def test_trim_search_picks_from_echoed_levels(monkeypatch, tmp_path):
     assert code == 3
     assert found[3] == 0.78 and found[4] == 0.84 and len(found) <= 4
     assert stored[3] == 1.2
+
+
+def test_trim_deck_bisects_in_one_session():
+    text = trim.deck(1.2, "h", "n")
+    assert sum(line.strip().startswith("tran ") for line in text.splitlines()) == 1 and "while low < high" in text
+    assert "if $level < 0.8" in text and "sram_array" not in text
 
 
 def test_bisection_picks_the_nearer_of_its_bracket_either_way():
@@ -130,6 +136,16 @@ def test_not_a_number_fails():
 
 def test_trim_run_missing_a_level_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: "trim stored4 = 1.2\n")
+    with pytest.raises(ngspice.SimulationError):
+        trim.search(1.2, tmp_path, "h", "n")
+
+
+def test_trim_run_off_the_bisection_fails(monkeypatch, tmp_path):
+    levels = [0.60, 0.66, 0.72, 0.78, 0.84, 0.90, 0.96, 1.02]
+    monkeypatch.setattr(ngspice, "run", echoing_run(levels, codes=[4, 2]))
+    with pytest.raises(ngspice.SimulationError):
+        trim.search(1.2, tmp_path, "h", "n")
+    monkeypatch.setattr(ngspice, "run", echoing_run(levels, codes=[4, 2, 3, 6]))
     with pytest.raises(ngspice.SimulationError):
         trim.search(1.2, tmp_path, "h", "n")
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from wanfive import measure, pattern
@@ -69,3 +71,45 @@ def test_truncated_run_fails():
     short = {name: values[:cut] for name, values in table.items()}
     with pytest.raises(measure.MeasureError):
         pattern.judge(short, cycles, starts, PERIOD, VDD)
+
+
+def test_typed_array_matches_the_generated_one():
+    generated = [line for line in open(Path(__file__).resolve().parents[1] / "spice" / "sram_array.spice") if line.startswith((".subckt", "xcell"))]
+    typed = [line for line in pattern.array() if line.startswith((".subckt", "xcell"))]
+    assert [line.split() for line in typed] == [line.split() for line in generated]
+    loads = [line.split() for line in pattern.array() if line.startswith("c")]
+    assert len(loads) == 16 + 16 + 8 and all(words[2] == "VSS" for words in loads)
+
+
+def test_schedule_sleeps_between_writes_and_reads():
+    cycles, sleep = pattern.schedule()
+    assert len(cycles) == len(sleep)
+    for phase in range(2):
+        start = pattern.RESET_CYCLES + phase * len(cycles[pattern.RESET_CYCLES:]) // 2
+        block = cycles[start:start + len(cycles[pattern.RESET_CYCLES:]) // 2]
+        flags = sleep[start:start + len(block)]
+        writes = [index for index, cycle in enumerate(block) if cycle[0] and cycle[1]]
+        reads = [index for index, cycle in enumerate(block) if cycle[0] and not cycle[1]]
+        asleep = [index for index, flag in enumerate(flags) if flag]
+        assert len(writes) == len(reads) == 6 and asleep
+        assert max(writes) < min(asleep) and max(asleep) + 1 < min(reads)
+        assert not any(cycle[0] for cycle in block[min(asleep):min(reads)])
+        read_words = {(block[index][2], block[index][3]) for index in reads}
+        assert {0, 15} <= {row for row, _ in read_words} and {half for _, half in read_words} == {0, 1}
+
+
+def test_access_ends_where_sleep_begins():
+    cycles = [(1, 1, 0, 0, 0xAA), (0, 0, 0, 0, 0), (1, 0, 0, 0, 0xAA)]
+    starts = [PERIOD, 2 * PERIOD, 3 * PERIOD]
+    time = [share * PERIOD for share in (0.0, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5)]
+    vssc = [0.0, 0.0, 0.004, 0.004, 0.09, 0.1, 0.1, 0.002, 0.001, 0.0, 0.0]
+    table = {"time": time, "v(xmacro.vssc)": vssc}
+    asleep, access = pattern.vssc_levels(table, cycles, [0, 1, 0], starts, PERIOD)
+    assert asleep == pytest.approx(0.1) and access == pytest.approx(0.004)
+
+
+def test_vssc_outside_the_run_fails():
+    cycles = [(1, 0, 0, 0, 0xAA), (0, 0, 0, 0, 0)]
+    table = {"time": [0.0, 1.5 * PERIOD], "v(xmacro.vssc)": [0.0, 0.0]}
+    with pytest.raises(measure.MeasureError):
+        pattern.vssc_levels(table, cycles, [0, 1], [PERIOD, 2 * PERIOD], PERIOD)

@@ -15,9 +15,10 @@ BITS = 8
 EDGE = "0.1n"
 
 
-def edge_times(cycles):
-    """Inputs change a quarter period ahead of each rising clock edge; cycle k rises at (k+1) per."""
-    return [f"{index + 0.75}*per" for index in range(len(cycles))]
+def edge_times(cycles, change=0.75):
+    """Inputs change a quarter period ahead of each rising clock edge, or at another share of the
+    period before it; cycle k rises at (k+1) per."""
+    return [f"{index + change}*per" for index in range(len(cycles))]
 
 
 def pwl(name, levels, times, node, buffer="sg13g2_buf_1"):
@@ -45,10 +46,10 @@ def rails(supply=SUPPLY):
             "vassist vassist 0 0.55", "vref vref_src 0 0.1", "rref vref_src vref 100", "cref vref 0 1p"]
 
 
-def stimulus(cycles, reset_cycles, trim_code, sleep=None):
+def stimulus(cycles, reset_cycles, trim_code, sleep=None, change=0.75):
     """cycles: (enable, write, row, half, data, mode). RST_N is low through all but the last reset cycle.
     sleep holds SLEEP for each cycle, low throughout if it is left out."""
-    times = edge_times(cycles)
+    times = edge_times(cycles, change)
     lines = clock(cycles)
     lines += pwl("rst_n", [0 if index < reset_cycles - 1 else 1 for index in range(len(cycles))], times, "rst_n")
     lines += pwl("en", [cycle[0] for cycle in cycles], times, "en")

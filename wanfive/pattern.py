@@ -9,12 +9,20 @@ from . import cosim, harness, measure, ngspice, trim
 ROOT = Path.cwd()
 WORDS = [(0, 0), (0, 1), (15, 0), (15, 1), (7, 0), (8, 1)]
 RESET_CYCLES = 2
-SLEEP_CYCLES = 3
+SLEEP_CYCLES = 1
+# Inputs change with CLK falling, so that their edges and the clock's share the solver's short steps
+INPUT_CHANGE = 0.5
 DOUTS = [f"v(dout{bit})" for bit in range(8)]
 # With KLU the runs at ss stopped on VREF until gmin rose from 1e-12 to 1e-10, 100 pA a volt on
 # every junction. A run that still stops is repeated on the slower sparse solver, which has not.
 KLU_OPTIONS = [".options rshunt=1e12 klu gmin=1e-10"]
 SPARSE_OPTIONS = [".options rshunt=1e12"]
+ROWS = COLUMNS = 16
+# Wire loads of the extracted array (design notes, Extracted array), lumped on each net
+BITLINE_F = "9.05f"
+END_WORDLINE_F = "13.2f"
+INNER_WORDLINE_F = "15.7f"
+VCELL_F = "14.6f"
 SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl1)",
          "v(xmacro.vssc)"]
 
@@ -41,6 +49,23 @@ def schedule():
         cycles += [(1, 0, row, half, checkerboard(row, inverse)) for row, half in order]
         sleep += [0] * len(writes) + [1] * SLEEP_CYCLES + [0] * (1 + len(order))
     return cycles, sleep
+
+
+def array():
+    """The 16x16 schematic array on sram5t cells, with the ports and cell names of spice/sram_array.spice."""
+    ports = ([f"BL{column}" for column in range(COLUMNS)] + [f"WL{row}" for row in range(ROWS)]
+             + [f"VCELL{pair}" for pair in range(COLUMNS // 2)] + ["VSSC", "VSS"])
+    lines = [".subckt sram_array " + " ".join(ports)]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            lines.append(f"xcell_{row}_{column} BL{column} WL{row} VCELL{column // 2} VSSC VSS "
+                         f"q_{row}_{column} qb_{row}_{column} sram5t")
+    lines += [f"cbl{column} BL{column} VSS {BITLINE_F}" for column in range(COLUMNS)]
+    lines += [f"cwl{row} WL{row} VSS {END_WORDLINE_F if row in (0, ROWS - 1) else INNER_WORDLINE_F}"
+              for row in range(ROWS)]
+    lines += [f"cvcell{pair} VCELL{pair} VSS {VCELL_F}" for pair in range(COLUMNS // 2)]
+    lines.append(".ends sram_array")
+    return lines
 
 
 def program():
@@ -77,10 +102,11 @@ def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, options):
         f'.include "{trim.STDCELLS}"',
         f".include {sequencer}",
         f".include {ROOT / 'spice' / 'wanfive_sram.spice'}",
+        *array(),
         *options,
         f".param vsup={vdd} per={period}n",
         *harness.rails(str(vdd)),
-        *harness.stimulus(program_with_mode, RESET_CYCLES, code, sleep),
+        *harness.stimulus(program_with_mode, RESET_CYCLES, code, sleep, INPUT_CHANGE),
         *harness.macro(),
         ".control",
         "save " + " ".join(SAVED + DOUTS),
@@ -132,13 +158,15 @@ def judge(table, cycles, starts, period, vdd):
 
 
 def vssc_levels(table, cycles, sleep, starts, period):
-    """Highest VSSC in sleep, and highest VSSC during any access."""
+    """Highest VSSC in sleep, and highest VSSC during any access. The macro enters sleep as soon as
+    SLEEP rises in the low phase of the access before it, so that access is only taken until then."""
     time, vssc = table["time"], table["v(xmacro.vssc)"]
     below = [value * -1 for value in vssc]
     asleep = [-measure.window_min(time, below, start, start + period)
               for start, flag in zip(starts, sleep) if flag]
-    accesses = [-measure.window_min(time, below, start, start + period)
-                for start, cycle in zip(starts, cycles) if cycle[0]]
+    following = list(sleep[1:]) + [0]
+    accesses = [-measure.window_min(time, below, start, start + (INPUT_CHANGE if entry else 1.0) * period)
+                for start, cycle, entry in zip(starts, cycles, following) if cycle[0]]
     return measure.worst(asleep, lowest=False), measure.worst(accesses, lowest=False)
 
 

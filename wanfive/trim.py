@@ -24,17 +24,32 @@ def driven(name, node, points, vdd):
             f"x{name} {node} {name}_in vdd 0 sg13g2_buf_2\n")
 
 
-def deck(vdd, code, header, netlist):
-    """A write 1 into a cell storing 0 on column 0 at one trim code.
+def column():
+    """Columns 0 and 1 of the schematic array on transistors, since both sit on VCELL0, and the access
+    devices of row 0's other cells on the wordline. The idle columns' precharge holds their bitlines
+    at ground. Wire loads are those of the extracted array."""
+    lines = [f"xcell_{row}_0 bl0 {'wl0' if row == 0 else '0'} vcell0 0 0 q_{row}_0 qb_{row}_0 sram5t" for row in range(16)]
+    lines += [f"xcell_{row}_1 0 {'wl0' if row == 0 else '0'} vcell0 0 0 q_{row}_1 qb_{row}_1 sram5t" for row in range(16)]
+    lines += [f"xaccess_0_{column} 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u"
+              for column in range(2, 16)]
+    lines += ["cbl0 bl0 0 9.05f", "cwl0 wl0 0 13.2f", "cvcell0 vcell0 0 14.6f"]
+    return lines
+
+
+def deck(vdd, header, netlist):
+    """A write 1 into a cell storing 0 on column 0, repeated over the codes of a bisection.
 
     WLEN, ASSIST and the column controls switch together as the sequencer's outputs do, so the
     wordline trails ASSIST by the row decoder and driver delay. WLEN spans the access phase less
-    0.3 ns of sequencer skew, and the level is read as WLEN falls, with the wordline still up."""
+    0.3 ns of sequencer skew, and the level is read as WLEN falls, with the wordline still up.
+    The bisection runs inside one ngspice session so that the kit's models are read once. It
+    visits the codes that measure.rising_nearest visits, which checks its result."""
     phase = phase_ns(vdd)
     start, edge = 0.5, 0.1
     wlen_off = start + phase - 0.3
     release = wlen_off + (2.5 if phase > 5 else 1.0)
     stop = release + 0.5
+    target = 2.0 / 3.0 * vdd
     on = [(0, 0), (start, 0), (start + edge, 1), (release, 1), (release + edge, 0)]
     off = [(0, 1), (start, 1), (start + edge, 0), (release, 0), (release + edge, 1)]
     lines = [
@@ -50,22 +65,41 @@ def deck(vdd, code, header, netlist):
         driven("dat", "d_n", off, vdd),
         driven("ast", "assist", on, vdd),
         driven("wlen", "wlen", [(0, 0), (start, 0), (start + edge, 1), (wlen_off, 1), (wlen_off + edge, 0)], vdd),
-        *[f"vt{bit} t{bit}_src 0 {vdd if code >> bit & 1 else 0}\nrt{bit} t{bit}_src trim{bit} 1k" for bit in range(3)],
+        *[f"vt{bit} t{bit}_src 0 0\nrt{bit} t{bit}_src trim{bit} 1k" for bit in range(3)],
         "radd add 0 1k",
         "xdecoder add add add add wlen wlin0 " + " ".join(f"wlin{row}" for row in range(1, 16)) + " vdd 0 row_decoder",
         "xwordline wlin0 wl0 vdd 0 wl_driver",
         "xdriver bl0 d_n wen_n trim0 trim1 trim2 vdd 0 write_driver",
         "xprecharge bl0 pre0 0 precharge",
         "xheader vcell0 assist vdd vassist 0 assist_header",
-        "xarray bl0 " + " ".join(["0"] * 15) + " wl0 " + " ".join(["0"] * 15) + " vcell0 " + " ".join(["vdd"] * 7) + " 0 0 sram_array",
-        f".ic v(xarray.q_0_0)=0 v(xarray.qb_0_0)={vdd}",
+        *column(),
+        f".ic v(q_0_0)=0 v(qb_0_0)={vdd}",
         ".control",
-        "save v(bl0) v(xarray.q_0_0) v(xarray.qb_0_0)",
-        f"tran 50p {stop}n",
-        f"meas tran level find v(bl0) at={wlen_off}n",
-        f"meas tran stored find v(xarray.q_0_0) at={stop - 0.1}n",
-        f'echo "trim level{code} = $&level"',
-        f'echo "trim stored{code} = $&stored"',
+        "save v(bl0) v(q_0_0)",
+        "let low = 0",
+        f"let high = {len(CODES)}",
+        "while low < high",
+        "  let code = floor((low + high)/2)",
+        f"  alter @vt0[dc] = {vdd}*(code - 2*floor(code/2))",
+        f"  alter @vt1[dc] = {vdd}*(floor(code/2) - 2*floor(code/4))",
+        f"  alter @vt2[dc] = {vdd}*floor(code/4)",
+        # A bound of 50 ps, a fiftieth or a 25th of the phase gave the same levels to 1 uV (ss, 1.0 V).
+        f"  tran 50p {stop}n 0 {phase / 25:.4g}n",
+        f"  meas tran level find v(bl0) at={wlen_off}n",
+        f"  meas tran stored find v(q_0_0) at={stop - 0.1:.4g}n",
+        '  set level = "$&level"',
+        '  set stored = "$&stored"',
+        # Only the constants plot lasts, so that low, high and code stay the loop's own.
+        "  setplot const",
+        "  destroy all",
+        '  echo "trim level$&code = $level"',
+        '  echo "trim stored$&code = $stored"',
+        f"  if $level < {target:.12g}",
+        "    let low = code + 1",
+        "  else",
+        "    let high = code",
+        "  end",
+        "end",
         ".endc",
         ".end",
         "",
@@ -75,19 +109,19 @@ def deck(vdd, code, header, netlist):
 
 def search(vdd, folder, header, netlist):
     """Levels (V) and stored Q (V) of the codes simulated, by code, and the chosen code."""
-    stored = {}
+    found = ngspice.results(ngspice.run(deck(vdd, header, netlist), folder, "trim_search"), "trim")
+    levels = {int(key.removeprefix("level")): value for key, value in found.items() if key.startswith("level")}
+    stored = {int(key.removeprefix("stored")): value for key, value in found.items() if key.startswith("stored")}
 
     def level_of(code):
-        text = ngspice.run(deck(vdd, code, header, netlist), folder, f"trim_code{code}")
-        found = ngspice.results(text, "trim")
-        try:
-            stored[code] = found[f"stored{code}"]
-            return found[f"level{code}"]
-        except KeyError as error:
-            raise ngspice.SimulationError(f"the trim run printed no {error.args[0]}") from error
+        if code not in levels or code not in stored:
+            raise ngspice.SimulationError(f"the trim run printed no level or stored Q for code {code}")
+        return levels[code]
 
-    code, levels = measure.rising_nearest(level_of, len(CODES), 2.0 / 3.0 * vdd)
-    return levels, stored, code
+    code, visited = measure.rising_nearest(level_of, len(CODES), 2.0 / 3.0 * vdd)
+    if sorted(visited) != sorted(levels):
+        raise ngspice.SimulationError(f"the trim run simulated codes {sorted(levels)}, the bisection needs {sorted(visited)}")
+    return visited, stored, code
 
 
 def main():

@@ -133,7 +133,7 @@ Failures met on the way:
 
 ## Sleep
 
-In sleep the sequencer opens array_footer and the array ground VSSC rises until the array's leakage into it balances the clamp. The footer is a 96 um NMOS in 32 fingers, about 15 ohm at ss, 0.9 V, -20 C. The clamp is one minimum NMOS wired as a diode. We use no bias current, because the level then follows the leakage, so VSSC is highest at ff, 85 C where leakage must be cut and lowest at the cold corners where the cell supply is lowest. The price is settling time at ss, -20 C, about 3 ms from nothing to a settled VSSC, since a few hundred pA charge the whole VSSC net. Nothing switches during that time, so the sleep testbenches run 20 ms in about 160 time points, and they print the drift of VSSC over the last tenth of the sleep. A drift above 1 mV runs a measure that cannot succeed, which voids the run.
+In sleep the sequencer opens array_footer and the array ground VSSC rises until the array's leakage into it balances the clamp. The footer is a 96 um NMOS in 32 fingers, about 15 ohm at ss, 0.9 V, -20 C. The clamp is one minimum NMOS wired as a diode. We use no bias current, because the level then follows the leakage, so VSSC is highest at ff, 85 C where leakage must be cut and lowest at the cold corners where the cell supply is lowest. The price is settling time at ss, -20 C, about 3 ms from nothing to a settled VSSC, since a few hundred pA charge the whole VSSC net. Nothing switches during that time, so the sleep testbenches run 8 ms of sleep in about 100 to 130 time points, and they print the drift of VSSC over the last tenth of the sleep (at most 0.0008 mV in this landing's runs). A drift above 1 mV runs a measure that cannot succeed, which voids the run.
 
 The sequencer samples SLEEP at CLK rising. With CLK low and no access under way it enters sleep at once, which covers a stopped clock. In sleep every PRE, wordline, ASSIST and SAE is low, so the bitlines float. The first edge after SLEEP falls closes the footer and takes no access, the precharge returns at CLK falling of that cycle, and the next edge takes the first access. RST_N does not change the sleep state. ASSIST, WEN_N and D_N now each come from a toggle pair that is set at CLK rising and released with the write, as the access window is. The synthesised sequencer grew from 108 to 190 kit cells, 40 of them flip-flops.
 
@@ -147,9 +147,9 @@ Standby per cell in sleep (standby bench, schematic, every current from VDD and 
 | sf, 1.08 V, 85 C | 0.72 nA | 0.31 nA | 395 mV | 316 mV | 1.54 nA |
 | fs, 1.32 V, -20 C | 0.014 nA | 0.082 nA | 275 mV | 335 mV | 0.46 nA |
 
-A standby run takes about 27 s of CPU. The planted fault that puts the cell's pull-down sources back on VSS reads 1.54 nA at sf (0.72 nA without it) and 11.19 nA at ff, so the row catches it at sf.
+The bench now types the array out from sram5t with the extraction's wire loads, and at ff it reads 4.1553 nA per cell against 4.1524 nA with the extracted array (one run each); a run takes about 25 s of CPU. The planted fault that puts the cell's pull-down sources back on VSS reads 1.538 nA at sf (0.718 nA without it), by hand on a copy of one run's cells. The row misses at ff without the fault, so the faults check cannot judge it, and the fault stands in the pending list.
 
-Retention in sleep at 0.9 V (retention bench, schematic, 30 fixed-seed samples at each corner, VSSC settled, then woken and read from the cell nodes): no cell of either array lost its data at ss or fs, -20 C. VDD - VSSC was at least 509.2 mV at ss (VSSC up to 391 mV) and 577.3 mV at fs (VSSC up to 323 mV). After SLEEP_N rises VSSC is within 10 mV of ground in 1.7 ns at ss (two samples). A run takes about 25 s of CPU.
+Retention in sleep at 0.9 V (retention bench, schematic, 30 fixed-seed samples at each corner, VSSC settled, then woken and read from the cell nodes): no cell of either array lost its data at ss or fs, -20 C. VDD - VSSC was at least 509.2 mV at ss (VSSC up to 391 mV) and 577.3 mV at fs (VSSC up to 323 mV). After SLEEP_N rises VSSC is within 10 mV of ground in 1.7 ns at ss (two samples). On the typed-out array that the bench now uses, VDD - VSSC moved by under 1 mV (ss, samples 1 and 2: 569.2 and 539.1 mV against 570.0 and 540.1 mV), with no flip, and a run takes about 27 s of CPU.
 
 The pattern bench now sleeps for three cycles after the writes of each phase and idles for the wake cycle before its reads. At tt it read back without error in both modes (trim code 3, no read without SAE). In three cycles at tt the leakage barely lifts VSSC from where the footer's gate edge leaves it, so the printed sleep level is -18.6 mV (FAST) and -13.2 mV (LOWV). VSSC stays within 1.2 mV of ground in every read, and within 5.8 mV above and 21.2 mV below it in the writes (FAST). One pattern run took 2336 s of CPU in FAST and 1854 s in LOWV, against about 11 minutes before the sleep cycles and the larger sequencer.
 
@@ -157,9 +157,10 @@ The pattern bench now sleeps for three cycles after the writes of each phase and
 - **Standby misses its limit at ff.** Sleep brings the worst case from 11.20 nA to 4.16 nA per cell (all 0s), against 1.5 nA. A source 0.35 V above the body cuts the off current of an NMOS with its gate on the source only about four times in this kit (single device at ff, 85 C, Vds 0.97 V: 1.88 to 0.49 nA per um at L 0.13 um, 13.2 to 3.2 nA per um at L 0.52 um). The fortyfold cut holds only where the gate also sits below the source, as for the access devices. In a cell that stores 0, Q sits on VSSC, so inverter B's pull-down (0.6/0.52 um) still leaks 2.0 nA. Inverter A's pull-up (0.3/0.13 um) leaks 1.26 nA whatever VSSC is, because the kit's lv PMOS leaks 4.3 nA per um at L 0.13 um and 0.32 nA per um at L 0.52 um at ff. The assist headers' 0.55 V devices (8 um) leak 135 nA from VCELL into the assist rail, 0.53 nA per cell, and the rest (idle write drivers, precharge devices) is about 0.3 nA.
 - **A higher VSSC does not close it.** With VSSC held by a source at ff, the cells alone draw 3.3 nA per cell at 0.35 V, 2.3 nA at 0.5 V, 1.85 nA at 0.6 V, 1.52 nA at 0.7 V and 1.28 nA at 0.8 V (all 0s, operating points of the array with floating bitlines), before the headers' 0.53 nA. Without the clamp VSSC rose to 0.93 V at ff and the bench read 1.07 nA, with 0.39 V left across the cells and both arrays at the same VSSC, which suggests that the data did not hold. The row needs a longer pull-up in inverter A, less leakage in inverter B's pull-down, and a less leaky 0.55 V header device.
 - **The operating point took gmin stepping.** The first retention runs spent 55 s of CPU, most of it in the operating point. Setting both nodes of every cell at the start cut a run to about 21 s.
+- **`.ic` on the extracted array.** On the extracted array the operating point of a retention run took 137 s in 45 iterations, because ngspice clears the row of each of the 1,024 `.ic` nodes against all of about 13,000 equations in every iteration. The sleep decks now type out the array from sram5t and set each cell node to its data through 1 kohm by a behavioural current that is zero from the first time step, which gives the same figures to the last printed digit with an operating point of about 1 s. The precharge is on until SLEEP, so the operating point starts with the bitlines and VSSC at ground, and the awake current is read just before SLEEP rises.
 - **VSSC read after the wake.** The first retention deck read VSSC at the instant SLEEP_N rose, and ngspice's interpolation returned the woken level. The benches now read it 1 us before the wake.
 - **Awake current with the precharge off.** The first standby deck kept PRE low in its awake run, which left the bitlines floating. With the clock stopped the precharge is on, and the deck now raises PRE for that run.
-- **The planted fault could not be judged.** In the faults check of a `signoff run --only faults`, both the clean copy and the copy with `tests/faults/cell_sources_on_vss.patch` ran the standby bench into "IC on non-existent node" on the extracted array's cell nodes and then ".ic syntax error", so no run gave a value. The entry was taken out of the configuration and the fault stands in the pending list; the by-hand check above is the one result.
+- **The planted fault could not be judged.** In the faults check of a `signoff run --only faults`, both the clean copy and the copy with `tests/faults/cell_sources_on_vss.patch` ran the standby bench into "IC on non-existent node" on the extracted array's cell nodes and then ".ic syntax error", so no run gave a value. The decks no longer use those nodes, but the standby row misses at ff without the fault, so the fault still has no entry and stands in the pending list. The judged circuit fault is now a sense amplifier with its inputs swapped (Circuit fault, below).
 - **ngspice control traps.** `max(a, b)` with two vectors is an error, vectors of the first transient are out of reach after `reset` and the second `tran`, an `avg` measure over the last tenth failed until the step limit was a fiftieth of the run, and `$&` prints a time with seven digits, which loses 10 ns at 20 ms. The wake time is therefore measured from SLEEP_N with trig and targ.
 
 ### Standby attempts
@@ -188,11 +189,60 @@ The write bench writes a cell and its VCELL neighbour with opposite values in th
 
 With the macro decks taking the configuration's reltol 1e-4 in place of their own 1e-3, the access run at sf, LOWV, 0.9 V, -20 C ran to its end (4.09 ns, a stored 1 81 mV above VREFM at SAE) on the first landing's blocks. With the matched reference line and the extracted array, all four access points at tt ran to their end (2.72 ns FAST and 4.69 ns LOWV at -20 C). - **The stop came back with KLU.** KLU solves the macro with the extracted array several times faster than the sparse solver, whose fill-in grows with the array's 5,711 coupling capacitors (an access run at sf, FAST took 19 CPU minutes with the sparse solver and under 2 with KLU). With KLU the pattern at ss stopped on VREF in both modes (at 193 ns in FAST and 966 ns in LOWV), while the sparse solver ran the FAST one to its end without error in 1,331 s. Variants of the FAST run at ss with KLU: no shunt (the operating point failed), no 1 pF on the VREF rail (stopped at 203 ns), one shared VREF feed ahead of the eight reference lines (stopped at 223 ns), 10 ohm in place of 100 ohm on the rail (stopped at 213 ns), abstol 1e-11 (stopped at 193 ns), trtol 1 (ran to its end in 1,174 s, no bit error) and gmin 1e-10 (ran to its end in 727 s, no bit error). The pattern deck takes gmin 1e-10 and repeats a run that still stops on the sparse solver. The access and power decks run on KLU at the default gmin; the twelve access points at ss, sf and fs that were run before the whole run all ran to their end.
 
-## Macro run time
+## Pattern on the schematic array
 
-Each figure is one run's CPU time, from `/usr/bin/time` around ngspice or signoff on a machine that was shared with other simulations, so the figures can read up to about a third high.
+The pattern rows ask for the schematic array, but the pattern bench had listed sram_array, so signoff handed it the extracted array with its 5,711 coupling capacitors. The bench now types the 16x16 array out of sram5t with the generated array's ports, names and column order, and puts the extraction's wire loads on each net (bitline 9.05 fF, wordlines 0 and 15 13.2 fF and the inner ones 15.7 fF, VCELL 14.6 fF). With it both runs at ss went to their end on KLU with gmin 1e-10 and read back without error, FAST with trim code 2 and LOWV with code 3 (pattern bench, one run each), where the LOWV run on the extracted array had stopped on VREF and its sparse rerun had passed the bench's time limit. The trim search builds only the written column (columns 0 and 1 whole, since both sit on VCELL0, and the access gates of row 0's other cells): at tt, 1.2 V, code 4 the level was 832.317 mV with it and with the whole schematic array.
 
-- **Read margin.** The deck held its transient to its 5 ps print step and swept the trip point in 2 mV steps: 10.7 s a LOWV run, 0.4 s of it loading the kit. A 50 ps step limit and a 10 mV sweep give 2.4 s and move the margin by 2 mV in the sample that was compared. A sweep over a narrower window gave another trip point and was dropped.
-- **Trim.** The levels rise with the code, so a bisection from the middle code simulates three codes where the search simulated eight. The middle code is always among them, for the untrimmed row.
-- **Pattern.** Running the sequencer's RTL through d_cosim in Icarus took the FAST run at tt from 950 s to 520 s of CPU, with KLU, once ngspice's cut of trtol from 7 to 1 for XSPICE devices was undone (`set xtrtol=7`); with trtol 1 the run took 1,062 s. The bridges take the kit flop's clock-to-Q at the corner (0.16 ns at tt, 1.2 V, and 0.34 ns at 0.9 V), and each output drives the kit buffer that drives it in the synthesised netlist. The sleep cycles (eight more cycles a run) and the extracted array added back much of the saving.
-- **Access and power.** The access program lost a reset cycle and its trailing cycles (5.75 periods in place of 8), which cut a FAST run at tt from about 320 s to 150 s of CPU with KLU.
+- **VSSC during an access counted the sleep.** The macro enters sleep as soon as SLEEP rises in the low phase of the last write, so VSSC starts to rise inside that cycle, and the printed vssc_access_mv took that rise for an access (89.6 mV at ss, FAST). The access before a sleep is now taken only up to the SLEEP edge (4.07 mV FAST and 3.02 mV LOWV at ss, from the same runs' waveforms).
+
+## Circuit fault
+
+`tests/faults/sense_inputs_swapped.patch` wires the sense amplifier's input pair the wrong way round, a slip of the kind a netlist edit makes. In the patched copy of a `signoff run --only faults` the power run at tt read 16 bits wrong, every bit of both reads, and still met its supply current, so power_read_errors fails on it. The faults check reruns only that row, one run at tt. The clean copy of that `--only faults` run started the whole spec and was stopped, so the faults check as a whole runs in CI.
+
+## Run time
+
+The plan holds the whole `signoff run` to 150 CPU minutes. This landing cut every bench's run, but the whole run still costs about three times that (README, CPU time), so the budget stays open with its attempts below.
+
+### Where a run's CPU goes
+
+- **The kit's PSP103 is the cost.** signoff writes a `.spiceinit` that loads the kit's OSDI modules for every run. A read_margin sample of the last landing took 3.6 s of ngspice CPU with it, 0.50 s with the same file less its `psp103.osdi` line, and 0.55 s with no `.spiceinit`, all three with the same margin to six digits (414.048 mV, tt, 1.08 V, -20 C, sample 1). The decks run with signoff's file, so every transistor costs what the OSDI model costs: about 25 ms a Newton iteration for the 2,830 transistors of the pattern deck and 61 to 67 ms for the 3,700 of the access deck.
+- **Every kit device expands the kit's parameter library.** `sg13_lv_nmos` and `sg13_lv_pmos` include their model cards inside the subcircuit, so each instance adds about 130 deck lines. Parsing and expansion take about 1 s for a read_margin sample, 5 s for a read_path run, 9 to 13 s for a sleep deck with two typed-out arrays and 36 s for an access run.
+- **`.ic` on many nodes is dear in the operating point.** ngspice clears the row of every `.ic` node against every equation in each iteration. With 1,024 cell nodes and about 13,000 equations, one iteration took 2.6 s with the sparse solver, against 30 ms of device load, and the operating point of a retention run took 137 s.
+- **A `reset` expands the netlist again.** The offset bisection altered a parameter and reset the circuit at each of its nine steps.
+- **Time points bunch at events.** In the macro decks a read's CLK edge costs about 150 points in the next 2.5 ns, and each reset edge, CLK fall and input change 50 to 70. Idle stretches cost about 2 points a nanosecond. Saved nodes cost nothing measurable.
+- signoff's own Python took 0.12 s of CPU a run (16 read_margin runs).
+
+### What each bench does now
+
+Figures are CPU a run, from `/usr/bin/time` around `signoff sim` or around ngspice on a copy of a run's deck, on the 8-core machine while other simulations ran, so they read up to about a third high.
+
+| Bench | Change | Before | After |
+|---|---|---|---|
+| read_margin | idle cells as their access devices, 90 fF for their load on VCELL, step limit a fiftieth of the pulse, trip point from a 50 mV sweep refined in 5 mV steps | 4.1 s | 1.85 s |
+| read_path | idle cells as their access devices, source on the stored level | 15 s | 13.7 s |
+| write | other cells of the row as access gates, writes 1 ns into the run and 2 ns after each release in place of whole idle phases | 18.4 s | 16 s |
+| offset | source altered in place of `alterparam` and `reset`, 100 ps step limit, idle cells as their access devices | 30 s | 11 s |
+| trim | written column only, all codes of the bisection in one ngspice session, step limit a 25th of the phase | 138.6 s (ss, 1.0 V) | 15.7 s |
+| standby | array typed out from sram5t, data set in the operating point without `.ic`, 8 ms of sleep, awake current read before SLEEP | 408 s (tt) | 26 s |
+| retention | as standby | 561 s (ss, 2 samples) | 55 s (ss, 2 samples) |
+| decode | KLU, an operating point in place of a supply ramp with `uic`, inputs at CLK falling, run ends before the read's CLK fall | 243.5 s (ss, LOWV) | 107 s |
+| access | no read that only sets DOUT (latches start on the complement), inputs at CLK falling, run ends at the CLK fall after the last read | 467 s (tt, FAST, 85 C) | 337 s |
+| power | no idle fifth cycle, inputs at CLK falling | 464 s | 384 s |
+| pattern | schematic array typed out from sram5t, one sleep cycle in place of three, inputs at CLK falling, trim on the written column | 1,106 s (tt, FAST) | 1,027 s |
+
+Details that bear on the figures:
+
+- **Read margin.** With nominal models the reduced deck's margin was within 3 mV of the whole-column deck at all five corners (tt 1.2 V: 488.9 against 490.6 mV, ss LOWV 314.5 against 317.1, ff 608.3 against 608.1, sf LOWV 403.9 against 406.0, fs 513.7 against 510.7). Without the 90 fF the dip was 26 mV deeper, because the idle cells' storage nodes hold VCELL up during the read. Without the two idle write drivers it was 56 mV shallower, so both drivers stay whole. A 50 mV sweep alone put the trip point 15 mV off in one sample (tt, 1.32 V, -20 C, sample 2: 520.4 against 505.6 mV from a 2 mV sweep); the refined sweep agreed with the 2 mV one. At ss LOWV the dip was 557.5 mV with a 50 ps step limit and 556.5 mV with 200 and 400 ps.
+- **Write.** The other cells of both columns stay whole. A lumped 135 fF for them on VCELL made the write 0 3.6 % slower and the write 1 2 % faster, and the neighbour written the other way depends on that charge. A step limit of a fiftieth of the phase saved 10 % but moved the slowest flip 2.3 % earlier, so a hundredth stays. The flip of a write 1 at tt, FAST, 1.08 V moved from 0.581 to 0.578 ns.
+- **Read path.** At tt (2 samples, both modes) the margins stayed within the sample spread (FAST stored 1 254.4 to 274.0 mV against 255.5 to 276.9 mV). What is left is the row decoder (160 devices), the replica with its 30 dummy cells, two write drivers and the sense path, about 550 device instances.
+- **Sleep decks.** Each node of each cell is pulled to its data through 1 kohm by a behavioural current that is zero from the first time step, which does the work of `.ic` without its cost. The figures match the `.ic` version to the last printed digit (retention at ss, standby at ff), and standby at ff reads 4.1553 nA per cell against 4.1524 nA on the extracted array. Leaving out the idle write drivers moved VSSC of the all-1s array by 13 mV, so they stay.
+- **Access.** The measured read of row 15 is now the first after reset, where VREFM sits about 7 mV higher at SAE, so the stored-1 figure is stricter than before (224.1 against 230.4 mV at tt, FAST, 85 C); tacc moved by under 0.1 ps.
+- **Pattern.** The trim inside a run fell from 73 s to about 15 s, but a 30-cycle run still needs about 7,000 accepted points at 3.5 to 5 iterations each, 16 to 17 CPU minutes at every corner run. The extracted array was no dearer a point than the schematic one at tt with KLU.
+
+### CPU budget attempts
+
+1. The first landing's levers (a bisecting trim, a read_margin step limit and coarser sweep, shorter access and power programs, the sequencer's RTL through d_cosim in the pattern): the landing's .ci/run took 437 CPU minutes of user time.
+2. This landing's cuts, in the table above, with the pattern and trim on the schematic array as their rows ask: the whole run is in the README, CPU time.
+3. Tolerances, measured and not applied, since the configuration holds reltol 1e-4 for the time-step stops on VREF: reltol 1e-3 cut a write run from 12.0 to 8.8 s (the write 1 flip moved from 0.630 to 0.617 ns) and a retention run from 28.7 to 20.2 s with the same figures. Even at that rate the whole run stays far above 150 minutes.
+
+What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, and the whole macro in ten pattern and twenty access runs. The next step is a critical-path access deck with only the critical row and column extracted, as the specification describes, which needs a drawn slice of the array because signoff hands a deck the whole extracted array.
