@@ -95,13 +95,13 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - D6
      - CI will not fit a machine with 2 cores.
      - serious
-     - A CPU budget, and the benches' own levers: a bisecting trim, a read_margin deck with a 50 ps step limit and a 10 mV sweep, shorter access and power programs, a write deck with a step limit of a hundredth of the phase, and the pattern running the sequencer's RTL through d_cosim.
-     - README, CPU time. Open: the drawn array's coupling capacitance makes every macro time point several times dearer with the sparse solver, and the whole run stays far over 150 CPU minutes.
+     - A CPU budget, and the benches' own levers: a bisecting trim in one ngspice session, a read_margin deck with idle cells reduced to the devices that touch their lines and a refined trip-point sweep, shorter access, power, decode and write programs, sleep decks without `.ic` on the array, an offset bisection that never re-expands the netlist, and the pattern running the sequencer's RTL through d_cosim on the schematic array.
+     - README, CPU time. Open: the landing's .ci/run took 496 CPU minutes of user time and 68.8 minutes on 8 cores. Every kit transistor costs what the kit's OSDI PSP103 costs, and the pattern (about 18 minutes a run) and access (about 6) simulate the whole macro, so the whole run stays far over 150 CPU minutes (design notes, Run time).
    * - D7
      - The write 1 at ss has no reserve of a third of the wordline pulse.
      - serious
      - The write and trim benches take the wordline pulse and ASSIST's lead from the macro's own decode path. Project rows write_reserve_fast and write_reserve_lowv hold the slowest flip within two thirds of the pulse.
-     - write bench, 30 samples at ss: slowest flip 51.5 % of the pulse in FAST and 52.3 % in LOWV (before the extracted wire loads).
+     - write bench, 30 samples at ss: slowest flip 51.5 % of the pulse in FAST and 52.3 % in LOWV (before the extracted wire loads), and 51.4 % and 51.7 % with them in this landing's CI check.
    * - D8
      - assist_header returns its inverter to node 0.
      - minor
@@ -136,4 +136,4 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - The read margin was held at tt alone.
      - serious
      - The locked read-margin rows run 30 samples at all five corners, and the deck is cheap enough for 1,200 runs.
-     - read_margin rows in CI; 5 samples at fs before the full run: worst 172.7 mV in LOWV at 0.9 V, -20 C.
+     - read_margin rows in CI; 5 samples at fs before the full run: worst 172.7 mV in LOWV at 0.9 V, -20 C. In this landing's CI check, 30 samples at five corners: worst 167.0 mV (fs, LOWV, 0.9 V, -20 C) and 336.8 mV in FAST.

@@ -18,59 +18,59 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from one whole .ci/run on a clean clone with an empty HOME on 2026-12-25, on this landing's circuits and benches (before its last documentation commits and the removal of the circuit fault's entry, which stands in `signoff/pending`), on transistors. That run had not finished when this page was written, and the rows that were still running say so. The array is drawn, and every bench that uses it (access, pattern, power, trim, standby, retention, hold) simulates its extracted netlist with capacitance only. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model, the logic bench and the flow are not built yet.
+The figures come from one whole .ci/run on a clean clone with an empty HOME on 2026-12-25, on commit 84aa5f9 (this landing's circuits and benches, before its documentation commit), on transistors. The array is drawn, and the benches whose rows ask for the extracted column (access, and power and hold, which share its macro deck) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby and retention benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model, the logic bench and the flow are not built yet.
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
-| access_fast, CLK to DOUT, FAST 1.08 V, extracted array | 5 ns | 3.55 ns (ss, -20 C) | met |
-| access_lowv, CLK to DOUT, LOWV 0.9 V, extracted array | 15 ns | 6.81 ns (ss, -20 C) | met |
-| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 338.2 mV (fs, 1.08 V, -20 C) / 172.7 mV (fs, 0.9 V, -20 C) | met, stretch (150 mV) met |
+| access_fast, CLK to DOUT, FAST 1.08 V, extracted array | 5 ns | 3.57 ns (ss, -20 C) | met |
+| access_lowv, CLK to DOUT, LOWV 0.9 V, extracted array | 15 ns | 6.85 ns (ss, -20 C) | met |
+| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 336.8 mV (fs, 1.08 V, -20 C) / 167.0 mV (fs, 0.9 V, -20 C) | met, stretch (150 mV) met |
 | function_typical, pattern at tt, FAST, after trim | 0 errors | 0 | met |
-| pattern_fast / pattern_lowv, every corner, extracted array | 0 errors | 0 at all five corners in FAST and at tt, ff, sf and fs in LOWV; at ss in LOWV the KLU run stopped on VREF and the sparse rerun passed the bench's 60-minute limit | pattern_fast met, pattern_lowv open |
-| write_level, after trim, 25 points | 40 mV | 20.46 mV (fs, 1.32 V) | met |
-| write_level_untrimmed, middle code | reported | 52.06 mV (ss, 1.2 V) | reported |
-| standby in sleep, per cell | 1.5 nA | 4.15 nA (ff, 1.32 V, 85 C), met at the other four corners | open, three recorded attempts |
-| supply_current, 100 MHz, tt, FAST | 200 uA | 109.8 uA | met |
-| sense_offset, 30 samples at tt | reported | 30.2 mV | reported |
+| pattern_fast / pattern_lowv, every corner, schematic array | 0 errors | 0 at all five corners in both modes | met |
+| write_level, after trim, 25 points | 40 mV | 20.45 mV (fs, 1.32 V) | met |
+| write_level_untrimmed, middle code | reported | 51.94 mV | reported |
+| standby in sleep, per cell | 1.5 nA | 4.16 nA (ff, 1.32 V, 85 C), met at the other four corners | open, three recorded attempts |
+| supply_current, 100 MHz, tt, FAST | 200 uA | 109.45 uA | met |
+| sense_offset, 30 samples at tt | reported | -32.7 to 17.3 mV | reported |
 | hold_0v8 | 0 flips | 0 at every corner | stretch met |
 | array_area (analog configuration) | reported | 2487 um2 | reported |
-| array_bitline_swing (analog configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.5 mV (ss), from the layout helper's run of that configuration | met |
+| array_bitline_swing (analog configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.5 mV (ss) | met |
 
 Project rows:
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
 | write_mismatch_fast / _lowv, 30 samples at ss, fs, sf, neighbour written the other way | 0 failed writes | 0 | met |
-| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 51.5 % / 51.9 % (ss) | met |
+| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 51.4 % / 51.7 % (ss) | met |
 | read_mismatch_fast / _lowv, 30 samples at ss, sf, fs | 0 wrong decisions | 0 | met |
-| read_swing_* / read_zero_*, margin at SAE | 60 mV | 137.8 mV (stored 1, sf, LOWV, -20 C), 86.8 mV (stored 0, ff, FAST, 85 C) | met |
+| read_swing_* / read_zero_*, margin at SAE | 60 mV | 137.0 mV (stored 1, sf, LOWV, 85 C), 87.0 mV (stored 0, ff, FAST, 85 C) | met |
 | decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.131 ns / 0.349 ns (ff, FAST) | met |
-| retention_flips, 30 samples at ss and fs, 0.9 V, in sleep | 0 | 0 in all 60 samples (VDD - VSSC at least 510.1 mV) | met |
+| retention_flips, 30 samples at ss and fs, 0.9 V, in sleep | 0 | 0 in all 60 samples (VDD - VSSC at least 509.2 mV) | met |
 | power_read_errors | 0 | 0 | met |
 
-The model, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`, as does the standby row.
+The planted circuit fault (a sense amplifier with its inputs swapped) was caught by power_read_errors with 16 bits read wrong, and the planted layout fault (a bitline via dropped) by lvs. The model, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`, as do the standby row and the CPU budget.
 
 ## CPU time
 
-The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin. The table gives each bench's time in the landing's CI check on 8 cores, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read somewhat high under the shared load. The table was taken while that run was still going, so retention (15 of 60 runs; all 60 took about 2 to 5 minutes each) and the pattern at ss in LOWV (a rerun on the sparse solver, over 44 CPU minutes by itself) are not in it.
+The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin, and CI would not land on 2 cores. The whole .ci/run took 496 CPU minutes of user time (29,743 s, and 132 s of system time, from /usr/bin/time around it) and 68.8 minutes on 8 cores, against 437 CPU minutes of user time and 77.5 minutes for the previous landing's check. The table gives each bench's time in that run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. Single runs of each bench before and after this landing's changes are compared in the design notes (Run time).
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
-| pattern (9 of 10 runs) | 10 | 13.1 min | fs, LOWV | 112.0 min |
-| access | 20 | 5.6 min | ss, FAST, 85 C | 91.2 min |
-| read_margin | 1200 | 0.1 min | sf, LOWV, 85 C | 45.4 min |
-| retention (15 of 60 runs) | 60 | 4.6 min | ss | 37.0 min |
-| read_path | 180 | 0.2 min | ss, FAST | 26.8 min |
-| trim | 25 | 1.4 min | ss, 1.0 V | 24.3 min |
-| write | 180 | 0.3 min | sf, LOWV | 24.1 min |
-| decode | 10 | 2.7 min | ss, LOWV | 23.7 min |
-| standby | 5 | 2.0 min | tt | 7.6 min |
-| offset | 30 | 0.2 min | tt | 5.0 min |
-| power | 1 | 4.8 min | tt | 4.8 min |
-| hold | 5 | 0.2 min | sf | 0.7 min |
-| all timed so far | | | | 402.6 min |
+| pattern | 10 | 20.2 min | ss, FAST | 184.8 min |
+| access | 20 | 7.3 min | sf, FAST, -20 C | 121.5 min |
+| write | 180 | 0.3 min | sf, FAST | 45.2 min |
+| read_path | 180 | 0.3 min | fs, FAST | 36.1 min |
+| retention | 60 | 0.7 min | fs | 32.2 min |
+| read_margin | 1200 | 0.1 min | tt, FAST, -20 C | 26.5 min |
+| decode | 10 | 2.2 min | sf, FAST | 19.9 min |
+| power | 1 | 7.7 min | tt | 7.7 min |
+| trim | 25 | 0.4 min | ss, 1.32 V | 7.2 min |
+| offset | 30 | 0.2 min | tt | 3.9 min |
+| standby | 5 | 0.6 min | fs | 2.3 min |
+| hold | 5 | 0.4 min | sf | 1.4 min |
+| all | | | | 488.8 min |
 
-The whole .ci/run took 437 CPU minutes of user time (26,236 s, /usr/bin/time around it) and 77.5 minutes on 8 cores, so it would not land on 2 cores. The design notes (Macro run time) list what was tried. The array's extracted coupling capacitance made every macro time point several times dearer, the sleep cycles lengthened the pattern, and the retention runs settle VSSC for 20 ms at each sample.
+Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put 2,800 to 3,700 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write and 180 read_path samples. The design notes (Run time) give where each run's time goes and the attempts so far.
 
 ## Running it
 

@@ -197,7 +197,7 @@ The pattern rows ask for the schematic array, but the pattern bench had listed s
 
 ## Circuit fault
 
-`tests/faults/sense_inputs_swapped.patch` wires the sense amplifier's input pair the wrong way round, a slip of the kind a netlist edit makes. In the patched copy of a `signoff run --only faults` the power run at tt read 16 bits wrong, every bit of both reads, and still met its supply current, so power_read_errors fails on it. The faults check reruns only that row, one run at tt. The clean copy of that `--only faults` run started the whole spec and was stopped, so the faults check as a whole runs in CI.
+`tests/faults/sense_inputs_swapped.patch` wires the sense amplifier's input pair the wrong way round, a slip of the kind a netlist edit makes. In the patched copy of a `signoff run --only faults` the power run at tt read 16 bits wrong, every bit of both reads, and still met its supply current, so power_read_errors fails on it. The faults check reruns only that row, one run at tt. The clean copy of that `--only faults` run started the whole spec and was stopped. In the landing's CI check the faults check passed in 362 s: the patched copy read 16 bits wrong at tt.
 
 ## Run time
 
@@ -242,7 +242,7 @@ Details that bear on the figures:
 ### CPU budget attempts
 
 1. The first landing's levers (a bisecting trim, a read_margin step limit and coarser sweep, shorter access and power programs, the sequencer's RTL through d_cosim in the pattern): the landing's .ci/run took 437 CPU minutes of user time.
-2. This landing's cuts, in the table above, with the pattern and trim on the schematic array as their rows ask: the whole run is in the README, CPU time.
+2. This landing's cuts, in the table above, with the pattern and trim on the schematic array as their rows ask: the landing's .ci/run took 496 CPU minutes of user time and 68.8 minutes on 8 cores. Each bench's single run got cheaper, but the pattern now runs to its end at ss in both modes (20.2 minutes at ss, FAST in that run), and the spans of the access, write and read_path runs in the check read higher than in the previous one, with all eight cores loaded by the macro decks at once (README, CPU time).
 3. Tolerances, measured and not applied, since the configuration holds reltol 1e-4 for the time-step stops on VREF: reltol 1e-3 cut a write run from 12.0 to 8.8 s (the write 1 flip moved from 0.630 to 0.617 ns) and a retention run from 28.7 to 20.2 s with the same figures. Even at that rate the whole run stays far above 150 minutes.
 
 What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, and the whole macro in ten pattern and twenty access runs. The next step is a critical-path access deck with only the critical row and column extracted, as the specification describes, which needs a drawn slice of the array because signoff hands a deck the whole extracted array.
