@@ -1,4 +1,3 @@
-from pathlib import Path
 
 import pytest
 
@@ -73,12 +72,10 @@ def test_truncated_run_fails():
         pattern.judge(short, cycles, starts, PERIOD, VDD)
 
 
-def test_typed_array_matches_the_generated_one():
-    generated = [line for line in open(Path(__file__).resolve().parents[1] / "spice" / "sram_array.spice") if line.startswith((".subckt", "xcell"))]
-    typed = [line for line in pattern.array() if line.startswith((".subckt", "xcell"))]
-    assert [line.split() for line in typed] == [line.split() for line in generated]
+def test_array_carries_a_load_on_every_line():
     loads = [line.split() for line in pattern.array() if line.startswith("c")]
     assert len(loads) == 16 + 16 + 8 and all(words[2] == "VSS" for words in loads)
+    assert pattern.array()[-1] == ".ends"
 
 
 def test_schedule_sleeps_between_writes_and_reads():

@@ -52,20 +52,15 @@ def schedule():
 
 
 def array():
-    """The 16x16 schematic array on sram5t cells, with the ports and cell names of spice/sram_array.spice."""
-    ports = ([f"BL{column}" for column in range(COLUMNS)] + [f"WL{row}" for row in range(ROWS)]
-             + [f"VCELL{pair}" for pair in range(COLUMNS // 2)] + ["VSSC", "VSS"])
-    lines = [".subckt sram_array " + " ".join(ports)]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            lines.append(f"xcell_{row}_{column} BL{column} WL{row} VCELL{column // 2} VSSC VSS "
-                         f"q_{row}_{column} qb_{row}_{column} sram5t")
-    lines += [f"cbl{column} BL{column} VSS {BITLINE_F}" for column in range(COLUMNS)]
-    lines += [f"cwl{row} WL{row} VSS {END_WORDLINE_F if row in (0, ROWS - 1) else INNER_WORDLINE_F}"
+    """spice/sram_array.spice with the extraction's wire load lumped on each bitline, wordline and VCELL."""
+    lines = (ROOT / "spice" / "sram_array.spice").read_text().splitlines()
+    if lines[-1] != ".ends":
+        raise ValueError("spice/sram_array.spice does not end its subcircuit on its last line")
+    loads = [f"cbl{column} BL{column} VSS {BITLINE_F}" for column in range(COLUMNS)]
+    loads += [f"cwl{row} WL{row} VSS {END_WORDLINE_F if row in (0, ROWS - 1) else INNER_WORDLINE_F}"
               for row in range(ROWS)]
-    lines += [f"cvcell{pair} VCELL{pair} VSS {VCELL_F}" for pair in range(COLUMNS // 2)]
-    lines.append(".ends sram_array")
-    return lines
+    loads += [f"cvcell{pair} VCELL{pair} VSS {VCELL_F}" for pair in range(COLUMNS // 2)]
+    return lines[:-1] + ["", "* WIRE LOADS", *loads, ".ends"]
 
 
 def program():

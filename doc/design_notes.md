@@ -191,7 +191,7 @@ With the macro decks taking the configuration's reltol 1e-4 in place of their ow
 
 ## Pattern on the schematic array
 
-The pattern rows ask for the schematic array, but the pattern bench had listed sram_array, so signoff handed it the extracted array with its 5,711 coupling capacitors. The bench now types the 16x16 array out of sram5t with the generated array's ports, names and column order, and puts the extraction's wire loads on each net (bitline 9.05 fF, wordlines 0 and 15 13.2 fF and the inner ones 15.7 fF, VCELL 14.6 fF). With it both runs at ss went to their end on KLU with gmin 1e-10 and read back without error, FAST with trim code 2 and LOWV with code 3 (pattern bench, one run each), where the LOWV run on the extracted array had stopped on VREF and its sparse rerun had passed the bench's time limit. The trim search builds only the written column (columns 0 and 1 whole, since both sit on VCELL0, and the access gates of row 0's other cells): at tt, 1.2 V, code 4 the level was 832.317 mV with it and with the whole schematic array.
+The pattern rows ask for the schematic array, but the pattern bench had listed sram_array, so signoff handed it the extracted array with its 5,711 coupling capacitors. The bench now copies the schematic array, spice/sram_array.spice, into its deck and puts the extraction's wire loads on each net (bitline 9.05 fF, wordlines 0 and 15 13.2 fF and the inner ones 15.7 fF, VCELL 14.6 fF). With it both runs at ss went to their end on KLU with gmin 1e-10 and read back without error, FAST with trim code 2 and LOWV with code 3 (pattern bench, one run each), where the LOWV run on the extracted array had stopped on VREF and its sparse rerun had passed the bench's time limit. The trim search builds only the written column (columns 0 and 1 whole, since both sit on VCELL0, and the access gates of row 0's other cells): at tt, 1.2 V, code 4 the level was 832.317 mV with it and with the whole schematic array.
 
 - **VSSC during an access counted the sleep.** The macro enters sleep as soon as SLEEP rises in the low phase of the last write, so VSSC starts to rise inside that cycle, and the printed vssc_access_mv took that rise for an access (89.6 mV at ss, FAST). The access before a sleep is now taken only up to the SLEEP edge (4.07 mV FAST and 3.02 mV LOWV at ss, from the same runs' waveforms).
 
