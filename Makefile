@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp \
              benches/retention.sp benches/array_read.sp
 
-.PHONY: all setup generated sequencer layout picture test signoff check demo clean
+.PHONY: all setup generated sequencer layout picture test signoff check demo datasheet clean
 
 all: sequencer
 
@@ -53,6 +53,13 @@ signoff: sequencer layout
 	signoff run signoff/sram_array.toml
 
 check: generated sequencer test signoff
+
+# DATASHEET
+# Tables and plots from the last whole run in build/signoff
+datasheet: setup
+	$(PYTHON) scripts/datasheet_table.py . --write doc/datasheet.md
+	$(VENV) scripts/plot_datasheet.py build/signoff/wanfive_sram/spec doc
+	$(VENV) scripts/plot_access.py build/signoff/wanfive_sram/spec
 
 demo: setup sequencer layout
 	signoff sim $(CONFIG) pattern --corner tt

@@ -78,9 +78,11 @@ module sequencer (
   end
 
   // The precharge returns at CLK falling of the wake cycle, after VSSC has had the high phase.
-  always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) pre_off_q <= 1'b0;
-    else        pre_off_q <= ~SLEEP_N;
+  // It is held off as soon as SLEEP_N falls, so that a sleep entered and left with CLK stopped
+  // low, with no falling edge in between, still keeps the precharge off at the wake edge.
+  always_ff @(negedge CLK or negedge SLEEP_N) begin
+    if (!SLEEP_N) pre_off_q <= 1'b1;
+    else          pre_off_q <= 1'b0;
   end
 
   // ACCESS WINDOW

@@ -7,8 +7,8 @@ class MeasureError(ValueError):
     pass
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, names):
+    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -17,7 +17,7 @@ def read_table(path, names):
     if not lines:
         raise MeasureError(f"{path} is empty")
     header = [word.lower() for word in lines[0]]
-    wanted = ["time", *(name.lower() for name in names)]
+    wanted = [name.lower() for name in names]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
@@ -29,8 +29,16 @@ def read_table(path, names):
             values = [float(word) for word in words]
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number} is not a number")
         for name in wanted:
             columns[name].append(values[header.index(name)])
+    return columns
+
+
+def read_table(path, names):
+    """Waveform columns against time, which must run forward."""
+    columns = read_columns(path, ["time", *names])
     time = columns["time"]
     if len(time) < 2 or any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time is missing or runs backwards")

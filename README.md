@@ -111,10 +111,12 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `rtl/sequencer.sv` | the sequencer, synthesised by `synth/sequencer.ys` and turned into SPICE by `scripts/netlist_to_spice.py` |
 | `scripts/draw_array.py` | draws the 16x16 array from the kit's PCells (`make layout`); `scripts/picture_array.py` makes `doc/sram_array.png` |
 | `benches/` | ngspice decks; `access.sp`, `power.sp` and `hold.sp` are typed out by `scripts/gen_decks.py`, `standby.sp` and `retention.sp` by `scripts/gen_sleep.py`, `array_read.sp` by `scripts/gen_array_bench.py` |
-| `wanfive/` | the trim procedure, the pattern bench with the sequencer's RTL in d_cosim, and their measurement code |
+| `wanfive/` | the trim procedure, the pattern bench with the sequencer's RTL in d_cosim, the Python model and its bench (`model.py`, `model_bench.py`), the logic and flow benches, and their measurement code |
+| `tb/` | the sequencer's self-checking Icarus bench around a behavioural array (`sequencer_tb.sv`, `array_model.sv`) and its reset test (`reset_tb.sv`) |
+| `flow/` | configuration and SDC for the kit's stock OpenROAD flow on the sequencer, run by `wanfive/flow.py` inside its run folder |
 | `signoff/` | the models configuration, the array's analog configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the layout picture |
+| `doc/` | the datasheet (`datasheet.md`) with its plots, made by `scripts/plot_datasheet.py`, `scripts/plot_access.py` and `scripts/datasheet_table.py` from a whole run (`make datasheet`), the design notes, the design review table and the layout picture |
 
 ## Layout rules of our own
 

@@ -11,6 +11,7 @@ Each entry is a failure met while designing: what failed, its cause and its fix.
 - **Precharge released after the wordline.** The first decode run at tt gave the precharge release 0.10 ns after the wordline reached 10 % of VDD. One small gate drove all 16 PRE lines, and ABC neither buffers nor resizes without a delay target. The synthesis script now gives ABC a 500 ps target, a `sg13g2_buf_1` driver and a 15 fF load on every output, and the margin is 0.20 ns at tt (decode bench, FAST).
 - **Operating point failed at ss.** In the decode bench gmin and source stepping both failed at ss. The bench ramps its supplies over 1 ns, skips the operating point and sets every flip-flop in a reset cycle.
 - **Second wordline pulse in a read.** WLEN is gated by SAE, so RBL_DONE must stay high until RPRE_N precharges the replica bitline again. A stand-in delay chain on WLEN let RBL_DONE fall and the wordline rise a second time. The replica holds RBL_DONE by construction, because its bitline stays discharged until RPRE_N falls.
+- **Precharge back at the wake edge after a stopped-clock sleep.** The logic bench (Icarus, LOWV) wrote word 12, stopped the clock low, raised SLEEP 10 ns later so that SLEEP_N fell at once, slept 200 ns, then lowered SLEEP and restarted the clock. Every PRE rose with SLEEP_N at the wake edge in place of CLK falling of the wake cycle (bench time 8,590 ns). The register that holds the precharge off through the wake cycle was loaded only at CLK falling, and this sleep had none. It is now set as soon as SLEEP_N falls and cleared at the next CLK falling with SLEEP_N high, and the bench gives no failure. Yosys maps it to a reset flip-flop that stores the complement, with SLEEP_N on its reset pin. RST_N no longer acts on it, because SLEEP_N already decides it at every CLK falling.
 
 ## Read path and replica
 
@@ -199,15 +200,37 @@ The pattern rows ask for the schematic array, but the pattern bench had listed s
 
 `tests/faults/sense_inputs_swapped.patch` wires the sense amplifier's input pair the wrong way round, a slip of the kind a netlist edit makes. In the patched copy of a `signoff run --only faults` the power run at tt read 16 bits wrong, every bit of both reads, and still met its supply current, so power_read_errors fails on it. The faults check reruns only that row, one run at tt. The clean copy of that `--only faults` run started the whole spec and was stopped. In the landing's CI check the faults check passed in 362 s: the patched copy read 16 bits wrong at tt.
 
+## Model
+
+The model (`wanfive/model.py`) adds four segments for the access time: the sequencer (CLK to WLEN, and RBL_DONE to SAE), the wordline (WLEN to the dummy row's far end), the bitline (C_RBL dV/dt = -N I_cell(V) from VDD to the replica bitline's level at RBL_DONE, N = 4 in FAST and 2 in LOWV) and the latch (SAE to the slower DOUT). The written level is the write driver's Thevenin ratio at the code against the written cell's load line, and the read margin is the lowest Q of a stored 1 in a read less inverter B's trip point. Its parameters come from two block runs that the model bench makes at the row's corner: a read run (the sequencer's gates from CLK and RBL_DONE to WLEN and SAE, the replica, and two whole read paths) and a static run (cell current, gate drive, inverter B's transfer curve, the write driver at each code). The read run copies the synthesised netlist's cone from start_q to WLEN and SAE by hand, so it must follow a resynthesis that changes that cone; model_access would show a stale copy as a growing error.
+
+- **Sequencer segment 0.35 ns short.** The first read run tied the inverted `active` input of the NAND3B low, so CLK reached WLEN through two gates. With the start_q flip-flop and the XNOR that forms `active`, CLK to SAE went from 1.265 to 1.612 ns (tt, FAST, 1.2 V) against 1.617 ns in the access deck, and the model's error at tt from 15.1 % to 0.8 %.
+- **Operating point failed at ss, FAST.** gmin and source stepping failed in the read run, as in the macro decks. `rshunt=1e12` lets it converge.
+- **A stored 0 read as 1 at ss (LOWV) and fs (FAST).** The read columns' precharge was held off before the access, so the floating bitlines took a level set by leakage. The precharge now stays on until the clock edge, as in the macro.
+- **Static read dip too pessimistic.** The first margin model balanced the pull-up against the access device with the bitline held at ground and found no stable 1 at or below 1.04 V at tt, while the read_margin bench meets 100 mV with mismatch at every corner, because the bitline charges during the wordline's rise. The margin now takes the lowest Q in the read run, which carries a loaded bitline (510.4 mV at tt, 1.2 V, against 488.9 mV from the read_margin deck without mismatch).
+- **First circuit fault moved no row.** The access device at minimum length (0.13 in place of 0.39 um) moved the read run's dip only from 757.8 to 718.0 mV (tt, LOWV, 0.95 V), because the replica's cells speed up with it and the wordline falls sooner. The planted fault is the write divider's fixed upper segment drawn ten times too long, judged by the project row model_write_level on the short bench model_blocks. By hand on a patched copy, that row missed at all ten points (294.9 to 495.7 mV, code 7 everywhere), against 0.02 to 21.47 mV clean.
+
+In the model helper's runs (`signoff sim ... model --corner C`, each corner in both modes, this landing's code) the model was within 0.61 % of the access deck on the extracted array at every point, the worst at sf, LOWV (4.188 against 4.213 ns). Two small offsets nearly cancel there: the read run's own CLK to DOUT reads 1.7 to 2.7 % above the access deck, and the bitline segment reads about 25 % below the replica's own delay (0.142 against 0.189 ns at tt, FAST), most likely because the dummy cells start conducting with their wordline at half the supply. The bitline segment is 6 to 8 % of the access time. The sequencer takes 42 to 48 % and the latch 26 to 35 %.
+
+## Logic bench and flow
+
+- **Icarus keyword.** A variable named `cell`, a Verilog configuration keyword, stopped the compile. The bench's store is `store`.
+- **Wordlines unknown at power-up.** The behavioural decoder followed its inputs with `always @(selected)`, and a net already at 0 at time 0 raised no event. Each follower now also takes its input once at 1 ps.
+- **Resets that never acted.** With RST_N at 0 from time 0 no negative edge fired. Both benches start RST_N unknown and drive it low at 0.5 to 1 ns.
+- **Two Icarus versions.** /usr/local/bin has Icarus 13 and /usr/bin Icarus 12, which rejects `return` in a task and whole-array assignment. The benches avoid both and give the same counts on each.
+- **Sleep asked for during a write's release.** The first stopped-clock case raised SLEEP 1 ns after CLK fell, while a LOWV write still held its window, and expected SLEEP_N low at once. The sequencer rightly waits for the release, so the bench stops the clock 10 ns before SLEEP rises.
+- **Fanout of the precharge gate.** The first flow run had no routing or antenna violation, but its final metrics showed a NOR2 of the write window driving 16 PRE gates and RPRE_N, 17 loads against the Liberty limit of 8. The resizer takes the net for a clock net and leaves it. The flow now splits every net of more than 8 loads after the clock tree (`flow/fanout.tcl`), and the bench counts Liberty slew, capacitance and fanout limits with the routing and antenna violations.
+- **Hold margin.** A hold margin of 0.1 in place of 0.05 ns made hold worse (0.0089 against 0.0126 ns). The worst hold path is the removal check of SLEEP_N's register against CLK through the sleep entry gate, which timing repair does not touch, and the margin stays at 0.05.
+
 ## Run time
 
 The plan holds the whole `signoff run` to 150 CPU minutes. This landing cut every bench's run, but the whole run still costs about three times that (README, CPU time), so the budget stays open with its attempts below.
 
 ### Where a run's CPU goes
 
-- **The kit's PSP103 is the cost.** signoff writes a `.spiceinit` that loads the kit's OSDI modules for every run. A read_margin sample of the last landing took 3.6 s of ngspice CPU with it, 0.50 s with the same file less its `psp103.osdi` line, and 0.55 s with no `.spiceinit`, all three with the same margin to six digits (414.048 mV, tt, 1.08 V, -20 C, sample 1). The decks run with signoff's file, so every transistor costs what the OSDI model costs: about 25 ms a Newton iteration for the 2,830 transistors of the pattern deck and 61 to 67 ms for the 3,700 of the access deck.
+- **The kit's PSP103 is the cost.** signoff writes a `.spiceinit` that loads the kit's OSDI modules for every run, and every kit transistor is a PSP103 instance with model cards of its own. A read_margin sample (tt, 1.08 V, -20 C, sample 1) took 0.96 s of ngspice CPU with signoff's file. With the same file less its `psp103.osdi` line the run took 0.30 s because it did not simulate at all: ngspice reported the model type psp103va as unknown and stopped. The previous landing's notes read that shorter run as an equally good one with the same margin, which was wrong, and the figures of that comparison are withdrawn. The OSDI model is the only PSP103 on this machine, so its cost stands: about 33 ms a Newton iteration for the 3,700 transistors of an access run (tt, FAST, 85 C, 4,006 transient iterations, `rusage all`).
 - **Every kit device expands the kit's parameter library.** `sg13_lv_nmos` and `sg13_lv_pmos` include their model cards inside the subcircuit, so each instance adds about 130 deck lines. Parsing and expansion take about 1 s for a read_margin sample, 5 s for a read_path run, 9 to 13 s for a sleep deck with two typed-out arrays and 36 s for an access run.
-- **`.ic` on many nodes is dear in the operating point.** ngspice clears the row of every `.ic` node against every equation in each iteration. With 1,024 cell nodes and about 13,000 equations, one iteration took 2.6 s with the sparse solver, against 30 ms of device load, and the operating point of a retention run took 137 s.
+- **`.ic` on many nodes is dear in the operating point.** ngspice clears the row of every `.ic` node against every equation in each iteration. With 1,024 cell nodes and about 13,000 equations, one iteration took 2.6 s with the sparse solver, against 30 ms of device load, and the operating point of a retention run took 137 s. The access deck still set its 256 read-column cells and 8 DOUT latches by `.ic`: its operating point took 346 iterations and 80 s of load, against 9.7 s for the same 341 iterations without `.ic`, so 78 s of a 245 s run (tt, FAST, 85 C, KLU, measured alone). It now sets them as the sleep decks do.
 - **A `reset` expands the netlist again.** The offset bisection altered a parameter and reset the circuit at each of its nine steps.
 - **Time points bunch at events.** In the macro decks a read's CLK edge costs about 150 points in the next 2.5 ns, and each reset edge, CLK fall and input change 50 to 70. Idle stretches cost about 2 points a nanosecond. Saved nodes cost nothing measurable.
 - signoff's own Python took 0.12 s of CPU a run (16 read_margin runs).
@@ -227,6 +250,7 @@ Figures are CPU a run, from `/usr/bin/time` around `signoff sim` or around ngspi
 | retention | as standby | 561 s (ss, 2 samples) | 55 s (ss, 2 samples) |
 | decode | KLU, an operating point in place of a supply ramp with `uic`, inputs at CLK falling, run ends before the read's CLK fall | 243.5 s (ss, LOWV) | 107 s |
 | access | no read that only sets DOUT (latches start on the complement), inputs at CLK falling, run ends at the CLK fall after the last read | 467 s (tt, FAST, 85 C) | 337 s |
+| access | cell and latch states set by a pull in the operating point in place of `.ic` (this landing) | 245 s (tt, FAST, 85 C, operating point 82 s) | 189 s (operating point 13 s), same four figures to six digits at all four tt points |
 | power | no idle fifth cycle, inputs at CLK falling | 464 s | 384 s |
 | pattern | schematic array typed out from sram5t, one sleep cycle in place of three, inputs at CLK falling, trim on the written column | 1,106 s (tt, FAST) | 1,027 s |
 
@@ -244,5 +268,9 @@ Details that bear on the figures:
 1. The first landing's levers (a bisecting trim, a read_margin step limit and coarser sweep, shorter access and power programs, the sequencer's RTL through d_cosim in the pattern): the landing's .ci/run took 437 CPU minutes of user time.
 2. This landing's cuts, in the table above, with the pattern and trim on the schematic array as their rows ask: the landing's .ci/run took 496 CPU minutes of user time and 68.8 minutes on 8 cores. Each bench's single run got cheaper, but the pattern now runs to its end at ss in both modes (20.2 minutes at ss, FAST in that run), and the spans of the access, write and read_path runs in the check read higher than in the previous one, with all eight cores loaded by the macro decks at once (README, CPU time).
 3. Tolerances, measured and not applied, since the configuration holds reltol 1e-4 for the time-step stops on VREF: reltol 1e-3 cut a write run from 12.0 to 8.8 s (the write 1 flip moved from 0.630 to 0.617 ns) and a retention run from 28.7 to 20.2 s with the same figures. Even at that rate the whole run stays far above 150 minutes.
+
+4. This landing: the access deck's 264 `.ic` nodes, which cost 78 s of a 245 s run in the operating point, became pulls that act in the operating point alone (table above). The four access runs at tt gave the same tacc, SAE time and read swings to six digits. A pattern run at tt, FAST with `rusage all` (852 s of CPU) spent 822 s in its transient: 7,055 accepted and 2,417 rejected time points, 36,317 Newton iterations at 20.7 ms of device load each, so nothing of its cost sits outside the transistors and the time step. The CPU of the whole run is in the README.
+
+Note on the figures: the spans in a CI check are taken with all eight cores busy, and a run costs more CPU there than alone. The same access deck (tt, FAST, 85 C, before this landing's change) took 245 s of CPU with one other simulation running, and 488 s as its span in the check of e4b05cd. A machine with two cores runs two simulations at a time, so its sum would lie between the two. The budget is still compared with the CI check's own figure.
 
 What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, and the whole macro in ten pattern and twenty access runs. The next step is a critical-path access deck with only the critical row and column extracted, as the specification describes, which needs a drawn slice of the array because signoff hands a deck the whole extracted array.
