@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - D6
      - CI will not fit a machine with 2 cores.
      - serious
-     - A CPU budget, and the benches' own levers: a bisecting trim in one ngspice session, a read_margin deck with idle cells reduced to the devices that touch their lines and a refined trip-point sweep, shorter access, power, decode and write programs, sleep decks without `.ic` on the array, an offset bisection that never re-expands the netlist, and the pattern running the sequencer's RTL through d_cosim on the schematic array.
-     - README, CPU time. Open: the landing's .ci/run took 496 CPU minutes of user time and 68.8 minutes on 8 cores. Every kit transistor costs what the kit's OSDI PSP103 costs, and the pattern (about 18 minutes a run) and access (about 6) simulate the whole macro, so the whole run stays far over 150 CPU minutes (design notes, Run time).
+     - A CPU budget, and the benches' own levers: a bisecting trim in one ngspice session, a read_margin deck with idle cells reduced to the devices that touch their lines and a refined trip-point sweep, shorter access, power, decode and write programs, sleep decks without `.ic` on the array, an offset bisection that never re-expands the netlist, the pattern running the sequencer's RTL through d_cosim on the schematic array, and an access deck that sets its cells without `.ic`.
+     - README, CPU time. Open: the .ci/run of acc3907 took 460 CPU minutes of user time and 63.7 minutes on 8 cores, the model bench and flow included. Every kit transistor costs what the kit's OSDI PSP103 costs, and the pattern (14 to 19 minutes a run) and access (3 to 5) simulate the whole macro, so the whole run stays far over 150 CPU minutes (design notes, Run time).
    * - D7
      - The write 1 at ss has no reserve of a third of the wordline pulse.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - ASSIST, WEN_N and D_N combine signals that switch on one edge.
      - minor
      - Each comes from a toggle pair set at CLK rising and released with the write.
-     - decode bench and pattern bench; the logic bench is not built yet.
+     - decode bench, pattern bench and logic bench (0 failures in the CI check of acc3907).
    * - D13
      - TRIM is chosen per supply, and the demo prints pattern_lowv from a FAST run.
      - minor

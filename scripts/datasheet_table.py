@@ -128,7 +128,7 @@ def status_text(status, item):
     return status
 
 
-def rows_table(rows, table, row_values, items, corners, netlist_of, analog_benches=()):
+def rows_table(rows, table, row_values, items, corners, netlist_of, analog_benches=(), corner_free=()):
     lines = ["| Row | Condition | Limit | Worst | At | Bench | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -165,6 +165,8 @@ def rows_table(rows, table, row_values, items, corners, netlist_of, analog_bench
             bench_text = bench
         else:
             worst, at, bench_text = f"{found['worst']}{unit}", place(found["where"], corners), bench
+            if bench in corner_free:
+                at = "one run, no corner"
             count = len(row_values.get(row["name"], []))
             if found["least"] == found["greatest"] and count > 1:
                 at = f"all {count} runs"
@@ -215,7 +217,9 @@ def tables(root):
     lines = [f"{GENERATED} from the signoff run of commit {commit.stdout.strip()}, which ended "
              f"{models_report['verdict']} for {MODELS} and {analog_report['verdict']} for {ANALOG}.",
              "", "### Specification rows", ""]
-    lines += rows_table(binding, table, row_values, items, corners, netlist_of)
+    corner_free = {bench["name"] for bench in read_toml(root / "signoff" / f"{MODELS}.toml").get("bench", [])
+                   if bench.get("no_corners")}
+    lines += rows_table(binding, table, row_values, items, corners, netlist_of, corner_free=corner_free)
     lines += ["", "### Stretch and reported rows", ""]
     lines += rows_table(stretch, table, row_values, items, corners, netlist_of)
     lines += ["", "### Project rows", ""]

@@ -18,7 +18,7 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from one whole .ci/run on a clean clone with an empty HOME on 2026-12-25, on commit 84aa5f9 (this landing's circuits and benches, before its documentation commit), on transistors. The array is drawn, and the benches whose rows ask for the extracted column (access, and power and hold, which share its macro deck) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby and retention benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model, the logic bench and the flow are not built yet.
+The figures come from one whole .ci/run on a clean clone of commit acc3907 with an empty HOME on 2026-12-25, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. The array is drawn, and the benches whose rows ask for the extracted column (access, the model bench's access deck, and power and hold, which share the access deck's macro) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby and retention benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model's figures come from its own block runs at each corner. The logic rows come from Icarus on the RTL, and the flow rows from the kit's stock OpenROAD flow on the sequencer.
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
@@ -30,7 +30,11 @@ The figures come from one whole .ci/run on a clean clone with an empty HOME on 2
 | write_level, after trim, 25 points | 40 mV | 20.45 mV (fs, 1.32 V) | met |
 | write_level_untrimmed, middle code | reported | 51.94 mV | reported |
 | standby in sleep, per cell | 1.5 nA | 4.16 nA (ff, 1.32 V, 85 C), met at the other four corners | open, three recorded attempts |
-| supply_current, 100 MHz, tt, FAST | 200 uA | 109.45 uA | met |
+| supply_current, 100 MHz, tt, FAST | 200 uA | 109.47 uA | met |
+| model_access, model against the access deck on the extracted array, every corner, both modes | 15 % | 0.61 % (sf, LOWV) | met |
+| logic_bench, self-checking Icarus bench, both modes | 0 failures | 0 | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | met |
+| flow_violations / flow_setup_slack / flow_hold_slack, stock OpenROAD flow, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.665 ns (slow) / 0.0095 ns (fast) | met |
 | sense_offset, 30 samples at tt | reported | -32.7 to 17.3 mV | reported |
 | hold_0v8 | 0 flips | 0 at every corner | stretch met |
 | array_area (analog configuration) | reported | 2487 um2 | reported |
@@ -43,32 +47,37 @@ Project rows:
 | write_mismatch_fast / _lowv, 30 samples at ss, fs, sf, neighbour written the other way | 0 failed writes | 0 | met |
 | write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 51.4 % / 51.7 % (ss) | met |
 | read_mismatch_fast / _lowv, 30 samples at ss, sf, fs | 0 wrong decisions | 0 | met |
-| read_swing_* / read_zero_*, margin at SAE | 60 mV | 137.0 mV (stored 1, sf, LOWV, 85 C), 87.0 mV (stored 0, ff, FAST, 85 C) | met |
-| decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.131 ns / 0.349 ns (ff, FAST) | met |
+| read_swing_* / read_zero_*, margin at SAE | 60 mV | 137.0 mV (stored 1, sf, LOWV, 85 C), 86.9 mV (stored 0, ff, FAST, 85 C) | met |
+| decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.130 ns / 0.349 ns (ff, FAST) | met |
+| model_write_level, the model's written level after trim, every corner, both modes | 40 mV | 21.47 mV (fs, FAST) | met |
 | retention_flips, 30 samples at ss and fs, 0.9 V, in sleep | 0 | 0 in all 60 samples (VDD - VSSC at least 509.2 mV) | met |
 | power_read_errors | 0 | 0 | met |
 
-The planted circuit fault (a sense amplifier with its inputs swapped) was caught by power_read_errors with 16 bits read wrong, and the planted layout fault (a bitline via dropped) by lvs. The model, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`, as do the standby row and the CPU budget.
+The four planted faults were caught: a sense amplifier with its inputs swapped by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (294.9 to 495.7 mV at every point), a dropped bitline via by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures). The standby row and the CPU budget stand in `signoff/pending`, and so does a fifth planted fault, the cell's pull-down sources on VSS, whose row (standby) is not met without it.
 
 ## CPU time
 
-The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin, and CI would not land on 2 cores. The whole .ci/run took 496 CPU minutes of user time (29,743 s, and 132 s of system time, from /usr/bin/time around it) and 68.8 minutes on 8 cores, against 437 CPU minutes of user time and 77.5 minutes for the previous landing's check. The table gives each bench's time in that run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. Single runs of each bench before and after this landing's changes are compared in the design notes (Run time).
+The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn and to 200 with the model, logic and flow, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin, and CI would not land on 2 cores. The whole .ci/run of acc3907 took 460 CPU minutes of user time (27,601 s, and 140 s of system time, from /usr/bin/time around it) and 63.7 minutes on 8 cores, against 514 CPU minutes and 71.4 minutes for the check of e4b05cd, although the model bench (10 runs) and the flow now run as well. The access deck no longer sets its cells with `.ic`, which took a third of each access run. The table gives each bench's time in that run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load (an access run took 189 s of CPU with a few other simulations running, against spans of 3 to 5 minutes here). Single runs of each bench before and after the changes are compared in the design notes (Run time).
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
-| pattern | 10 | 20.2 min | ss, FAST | 184.8 min |
-| access | 20 | 7.3 min | sf, FAST, -20 C | 121.5 min |
-| write | 180 | 0.3 min | sf, FAST | 45.2 min |
-| read_path | 180 | 0.3 min | fs, FAST | 36.1 min |
-| retention | 60 | 0.7 min | fs | 32.2 min |
-| read_margin | 1200 | 0.1 min | tt, FAST, -20 C | 26.5 min |
-| decode | 10 | 2.2 min | sf, FAST | 19.9 min |
-| power | 1 | 7.7 min | tt | 7.7 min |
-| trim | 25 | 0.4 min | ss, 1.32 V | 7.2 min |
-| offset | 30 | 0.2 min | tt | 3.9 min |
-| standby | 5 | 0.6 min | fs | 2.3 min |
-| hold | 5 | 0.4 min | sf | 1.4 min |
-| all | | | | 488.8 min |
+| pattern | 10 | 18.6 min | ss_lowv_0 | 173.4 min |
+| access | 20 | 5.0 min | ss_lowv_1_temp_-20_vlow_0.9 | 83.5 min |
+| model | 10 | 4.9 min | ss_lowv_0 | 44.8 min |
+| write | 180 | 0.3 min | sf_lowv_0_vdd_1.08_sample_20 | 33.6 min |
+| read_path | 180 | 0.2 min | ss_lowv_0_sample_7 | 28.5 min |
+| retention | 60 | 0.6 min | fs_lowv_1_vlow_0.9_sample_3 | 25.8 min |
+| read_margin | 1200 | 0.0 min | sf_lowv_0_temp_-20_vdd_1.08_sample_15 | 24.4 min |
+| decode | 10 | 1.8 min | fs_lowv_1 | 16.4 min |
+| trim | 25 | 0.4 min | fs_vdd_1.0 | 7.0 min |
+| power | 1 | 6.6 min | tt_lowv_0 | 6.6 min |
+| offset | 30 | 0.1 min | tt_sample_21 | 2.7 min |
+| standby | 5 | 0.6 min | fs | 2.7 min |
+| flow | 1 | 2.5 min | tt | 2.5 min |
+| hold | 5 | 0.3 min | sf | 1.1 min |
+| model_blocks | 10 | 0.1 min | tt_lowv_0 | 0.7 min |
+| logic | 1 | 0.0 min | tt | 0.0 min |
+| all | | | | 453.7 min |
 
 Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put 2,800 to 3,700 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write and 180 read_path samples. The design notes (Run time) give where each run's time goes and the attempts so far.
 

@@ -269,7 +269,7 @@ Details that bear on the figures:
 2. This landing's cuts, in the table above, with the pattern and trim on the schematic array as their rows ask: the landing's .ci/run took 496 CPU minutes of user time and 68.8 minutes on 8 cores. Each bench's single run got cheaper, but the pattern now runs to its end at ss in both modes (20.2 minutes at ss, FAST in that run), and the spans of the access, write and read_path runs in the check read higher than in the previous one, with all eight cores loaded by the macro decks at once (README, CPU time).
 3. Tolerances, measured and not applied, since the configuration holds reltol 1e-4 for the time-step stops on VREF: reltol 1e-3 cut a write run from 12.0 to 8.8 s (the write 1 flip moved from 0.630 to 0.617 ns) and a retention run from 28.7 to 20.2 s with the same figures. Even at that rate the whole run stays far above 150 minutes.
 
-4. This landing: the access deck's 264 `.ic` nodes, which cost 78 s of a 245 s run in the operating point, became pulls that act in the operating point alone (table above). The four access runs at tt gave the same tacc, SAE time and read swings to six digits. A pattern run at tt, FAST with `rusage all` (852 s of CPU) spent 822 s in its transient: 7,055 accepted and 2,417 rejected time points, 36,317 Newton iterations at 20.7 ms of device load each, so nothing of its cost sits outside the transistors and the time step. The CPU of the whole run is in the README.
+4. This landing: the access deck's 264 `.ic` nodes, which cost 78 s of a 245 s run in the operating point, became pulls that act in the operating point alone (table above). The four access runs at tt gave the same tacc, SAE time and read swings to six digits. A pattern run at tt, FAST with `rusage all` (852 s of CPU) spent 822 s in its transient: 7,055 accepted and 2,417 rejected time points, 36,317 Newton iterations at 20.7 ms of device load each, so nothing of its cost sits outside the transistors and the time step. The landing's .ci/run (acc3907) took 460 CPU minutes of user time against 514 for e4b05cd, with the model bench (44.8 minutes of spans) and the flow (2.5) added, and the access runs' spans fell from 121.5 to 83.5 minutes (README, CPU time).
 
 Note on the figures: the spans in a CI check are taken with all eight cores busy, and a run costs more CPU there than alone. The same access deck (tt, FAST, 85 C, before this landing's change) took 245 s of CPU with one other simulation running, and 488 s as its span in the check of e4b05cd. A machine with two cores runs two simulations at a time, so its sum would lie between the two. The budget is still compared with the CI check's own figure.
 
