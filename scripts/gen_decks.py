@@ -18,13 +18,6 @@ def column(bit, half):
     return 4 * (bit // 2) + bit % 2 + 2 * half
 
 
-def hold_low(net):
-    """Pulls a net to ground through 1 kohm in the operating point alone. This does the work of .ic,
-    which ngspice handles by clearing each .ic row in every iteration, 78 s of an access run's 245."""
-    name = net.replace(".", "_")
-    return f"bset_{name} {net} 0 i=time > 0 ? 0 : v({net})*1m"
-
-
 def preset(words):
     """Initial cell states of the read columns: each read cell holds its bit and the other 15 cells
     of its column the opposite, so a stored 0 reads against the leakage of 15 stored 1s."""
@@ -35,7 +28,7 @@ def preset(words):
             for other in range(16):
                 value = stored if other == row else 1 - stored
                 side = "qb" if value else "q"
-                lines.append(hold_low(f"xmacro.xarray.{side}_{other}_{column(bit, half)}"))
+                lines.append(harness.held_low(f"xmacro.xarray.{side}_{other}_{column(bit, half)}"))
     return lines
 
 
@@ -58,7 +51,7 @@ def extreme(name, measures, pick):
 
 def latches(word):
     """DOUT latch states that hold `word`, so that the first read toggles every bit."""
-    return [hold_low(f"xmacro.xlatch{bit}.{'state_n' if word >> bit & 1 else 'state'}") for bit in range(harness.BITS)]
+    return [harness.held_low(f"xmacro.xlatch{bit}.{'state_n' if word >> bit & 1 else 'state'}") for bit in range(harness.BITS)]
 
 
 def access():

@@ -117,10 +117,8 @@ def from_runs(supply, lowv, found, folder):
     if any(later <= earlier for earlier, later in zip(order, order[1:])):
         raise ModelError(f"the read block run's events are out of order: {ns}")
     cell = read_columns(folder / "cell.txt", ["v(drain)", "v(gate)", "i(vdrain)", "i(vnsense)", "i(vpsense)"])
-    transfer = read_columns(folder / "transfer.txt", ["v(q)", "v(gate)", "v(read_qb)"])
     cell["sink"] = [-value for value in cell["i(vdrain)"]]
     cell["drive"] = [abs(n) + abs(p) for n, p in zip(cell["i(vnsense)"], cell["i(vpsense)"])]
-    transfer["gap"] = [qb - q for q, qb in zip(transfer["v(q)"], transfer["v(read_qb)"])]
     drive = {gate: (curve[0][:1], curve[1][:1]) for gate, curve in by_supply(cell, "v(drain)", "drive").items()}
     params = Parameters(
         supply=supply, lowv=lowv,
@@ -133,7 +131,7 @@ def from_runs(supply, lowv, found, folder):
         dip_share=found["dip"] / supply,
         drive=drive,
         cell=by_supply(cell, "v(drain)", "sink"),
-        transfer=by_supply(transfer, "v(q)", "gap"),
+        transfer=transfer_gap(folder),
         block_read_ns=max(ns["read0"], ns["read1"]) - ns["clock"],
         replica_block_ns=ns["done"] - ns["far"],
     )
@@ -141,6 +139,21 @@ def from_runs(supply, lowv, found, folder):
         raise ModelError(f"replica capacitance {params.rbl_farad} F or trip share {params.trip_share} is out of range")
     params.drivers, params.load = static_runs(folder, supply)
     return params
+
+
+def transfer_gap(folder):
+    """Inverter B's output less its input against Q, at each swept supply."""
+    transfer = read_columns(Path(folder) / "transfer.txt", ["v(q)", "v(gate)", "v(read_qb)"])
+    transfer["gap"] = [qb - q for q, qb in zip(transfer["v(q)"], transfer["v(read_qb)"])]
+    return by_supply(transfer, "v(q)", "gap")
+
+
+def static_parameters(supply, lowv, folder):
+    """Parameters of the static run alone, for the written level and the trip point."""
+    drivers, load = static_runs(Path(folder), supply)
+    return Parameters(supply=supply, lowv=lowv, sequencer_ns=0.0, wordline_ns=0.0, latch_ns=0.0, mode_gate_ns=0.0,
+                      rbl_farad=0.0, trip_share=0.0, dip_share=0.0, drivers=drivers, load=load,
+                      transfer=transfer_gap(folder))
 
 
 def static_runs(folder, supply):

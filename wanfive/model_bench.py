@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import measure, model, ngspice, trim
+from . import harness, measure, model, ngspice, pattern, trim
 
 ROOT = Path.cwd()
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -42,10 +42,10 @@ def column(name, bitline, wordline, stored):
     """A read column: the read cell, 15 idle cells as their access devices (each holds the opposite
     value, so its Q is at ground for a read 1), wire, the precharge and an idle write driver."""
     lines = [f"xcell_{name} {bitline} {wordline} vdd 0 0 q_{name} qb_{name} sram5t",
-             f"bset_{name} {'qb' if stored else 'q'}_{name} 0 i=time > 0 ? 0 : v({'qb' if stored else 'q'}_{name})*1m"]
+             harness.held_low(f"{'qb' if stored else 'q'}_{name}")]
     lines += [f"xidle_{name}_{row} {bitline} 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u"
               for row in range(15)]
-    lines += [f"cwire_{name} {bitline} 0 9.05f", f"xprecharge_{name} {bitline} pre 0 precharge",
+    lines += [f"cwire_{name} {bitline} 0 {pattern.BITLINE_F}", f"xprecharge_{name} {bitline} pre 0 precharge",
               f"xdriver_{name} {bitline} vdd vdd 0 0 vdd vdd 0 write_driver"]
     return lines
 
@@ -124,8 +124,7 @@ def read_deck(supply, lowv, header, netlist):
                   f"xreference{bit} vref col col_n vrefm{bit} vdd 0 ref_load",
                   f"xsense{bit} blm{bit} vrefm{bit} sae out{bit} out_n{bit} vdd 0 sense_amp",
                   f"xlatch{bit} out{bit} out_n{bit} dout{bit} vdd 0 dout_latch",
-                  f"bset_latch{bit} xlatch{bit}.{'state' if stored else 'state_n'} 0 "
-                  f"i=time > 0 ? 0 : v(xlatch{bit}.{'state' if stored else 'state_n'})*1m",
+                  harness.held_low(f"xlatch{bit}.{'state' if stored else 'state_n'}"),
                   f"xload{bit} load{bit} dout{bit} vdd 0 sg13g2_buf_1", f"cload{bit} load{bit} 0 2f"]
     half = supply / 2
     after = f"td={CLOCK_NS - 0.5}n"
@@ -248,14 +247,8 @@ def static_figures(params, supply):
 def blocks(supply, lowv, folder, header, netlist):
     """The model's written level and inverter B's trip point from the static block run alone."""
     ngspice.run(dc_deck(supply, header, netlist), folder, "model_dc")
-    transfer = model.read_columns(Path(folder) / "transfer.txt", ["v(q)", "v(gate)", "v(read_qb)"])
-    transfer["gap"] = [qb - q for q, qb in zip(transfer["v(q)"], transfer["v(read_qb)"])]
-    drivers, load = model.static_runs(Path(folder), supply)
-    params = model.Parameters(supply=supply, lowv=lowv, sequencer_ns=0.0, wordline_ns=0.0, latch_ns=0.0, mode_gate_ns=0.0,
-                              rbl_farad=0.0, trip_share=0.0, dip_share=0.0, drivers=drivers, load=load,
-                              transfer=model.by_supply(transfer, "v(q)", "gap"))
     print(f"supply_v = {supply}")
-    static_figures(params, supply)
+    static_figures(model.static_parameters(supply, lowv, folder), supply)
 
 
 def main():
