@@ -63,6 +63,8 @@ Read path deck, schematic, 30 samples at each corner and mode, both read cells a
 
 The access deck with the new replica and ref_load, schematic, runs to its end at both points tried. At ss, FAST, 1.08 V, -20 C it gives an access time of 3.48 ns, a stored 1 213.6 mV above VREFM and a stored 0 94.6 mV below it at SAE. At sf, LOWV, 0.9 V, -20 C, the point that stopped on VREF in the first landing, it gives 4.56 ns, 137.3 mV and 98.5 mV.
 
+- **Stored 0 at the top supply and at ff.** The stored-0 rows of the access deck hold the supply at 1.08 V and 0.9 V, while leakage onto a stored 0 is largest at the top of each range, and the read mismatch rows had left out ff. The read_path deck carries the whole read path for seconds a run, so two project rows now read its stored-0 margin at 1.32 V (FAST) and 1.0 V (LOWV) at every corner, and the read mismatch rows name ff. Nominal runs at all five corners (read_path, schematic, 10 runs, about 65 s of CPU in all): the stored-0 margin is 98.85 to 100.75 mV, least at ff in FAST (98.85 mV) and in LOWV (99.29 mV), and the stored-1 margin at least 165.9 mV (sf, LOWV, 1.0 V). With 30 samples at ff (read_path, schematic, each mode's own supply): no wrong decision in either mode, a stored 1 285.7 to 331.6 mV and a stored 0 98.55 to 98.96 mV in FAST, 184.2 to 228.1 mV and 99.05 to 99.37 mV in LOWV.
+
 One decode run takes about 40 s of CPU, one read_path run about 6 s and one offset run about 10 s, each counted over the whole signoff run. One access run took 330 to 375 s.
 
 ## Macro benches
