@@ -104,15 +104,15 @@ The kit's ntap1 carries nBuLay, so the well tie is drawn from plain layers. Inve
 
 | Figure (extracted array, signoff/sram_array.toml) | Result | Schematic estimate |
 |---|---|---|
-| Cell pitch | 4.075 um along a row, 2.2 um along a column | 2.5 and 1.2 um |
-| Array size, with the VSSC and VSS bars | 65.8 um by 37.8 um, 2487.2 um2 (array_area) | |
+| Cell pitch | 4.125 um along a row, 2.2 um along a column | 2.5 and 1.2 um |
+| Array size, with the VSSC and VSS bars | 66.6 um by 37.8 um, 2517.5 um2 (array_area) | |
 | DRC, kit KLayout deck (antenna and density rules not run) | 0 errors | |
 | LVS, Magic and netgen | circuits match uniquely, 1280 devices | |
-| Wiring capacitance, whole array | 648.7 fF | |
+| Wiring capacitance, whole array | 661.3 fF | |
 | One bitline | 9.05 fF (3.26 fF to VSSC, 2.13 fF to VSS, 2.9 fF to the wordlines) | 3.84 fF |
-| One wordline | 13.2 fF at rows 0 and 15, 15.7 fF inside | 8 fF |
-| One VCELL net | 14.6 fF, with no well junction in the extraction | 12 fF |
-| drc, lvs, pex time | 17.3, 2.9 and 2.6 s of CPU; 9, 2.4 and 2.1 s of wall time on an idle machine | |
+| One wordline | 13.25 fF at rows 0 and 15, 15.75 fF inside | 8 fF |
+| One VCELL net | 15.3 fF, with no well junction in the extraction | 12 fF |
+| drc, lvs, pex time | 27, 2 and 2 s of wall time in one `signoff run signoff/sram_array.toml -j 2` on a loaded machine | |
 
 The capacitances are sums over every capacitor on the net in `build/extracted/sram_array.spice` (`signoff extract signoff/sram_array.toml`), which carries capacitance only. The bitline's figure is more than twice the estimate because each bitline runs 0.5 um from its VSSC line and under 16 wordlines.
 
@@ -120,10 +120,10 @@ The configuration of kind analog, `signoff/sram_array.toml`, holds the array at 
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| bl_one_mv, worst of 8 columns (limit 160 mV) | 688.8 | 502.5 | 869.5 | 556.0 | 824.2 |
-| bl_zero_mv, worst of 8 columns | 0.36 | 0.39 | 1.11 | 0.56 | 0.25 |
+| bl_one_mv, worst of 8 columns (limit 160 mV) | 688.1 | 502.3 | 867.9 | 555.1 | 823.6 |
+| bl_zero_mv, worst of 8 columns | 0.40 | 0.42 | 1.16 | 0.59 | 0.29 |
 
-These come from `signoff run signoff/sram_array.toml --only spec` on the extracted array, FAST at each corner's supply. The planted fault `tests/faults/bitline_via_dropped.patch` drops the bitline via from the cell, and lvs catches it (every bitline lacks its 16 access devices). DRC also fails on it, since the bitline's Metal1 pad is then under the minimum area.
+These come from `signoff run signoff/sram_array.toml` on the extracted array with inverter A's pull-up at 0.45/0.26 um, FAST at each corner's supply. The wider pull-up added 0.05 um to the pitch along a row. The sleep decks take the new VCELL and VSSC loads (15.3 and 124.3 fF). The other decks that copy the extraction's wire loads still carry 14.6 fF for VCELL and 13.2 and 15.7 fF for the wordlines. The planted fault `tests/faults/bitline_via_dropped.patch` drops the bitline via from the cell, and lvs catches it (every bitline lacks its 16 access devices). DRC also fails on it, since the bitline's Metal1 pad is then under the minimum area.
 
 Failures met on the way:
 
@@ -136,23 +136,35 @@ Failures met on the way:
 
 ## Sleep
 
-In sleep the sequencer opens array_footer and the array ground VSSC rises until the array's leakage into it balances the clamp. The footer is a 96 um NMOS in 32 fingers, about 15 ohm at ss, 0.9 V, -20 C. The clamp is one minimum NMOS wired as a diode. We use no bias current, because the level then follows the leakage, so VSSC is highest at ff, 85 C where leakage must be cut and lowest at the cold corners where the cell supply is lowest. The price is settling time at ss, -20 C, about 3 ms from nothing to a settled VSSC, since a few hundred pA charge the whole VSSC net. Nothing switches during that time, so the sleep testbenches run 8 ms of sleep in about 100 to 130 time points, and they print the drift of VSSC over the last tenth of the sleep (at most 0.0008 mV in this landing's runs). A drift above 1 mV runs a measure that cannot succeed, which voids the run.
+In sleep the sequencer opens array_footer and the array ground VSSC rises on the array's own leakage until a clamp referenced to VDD stops it. The footer is a 96 um NMOS in 32 fingers, about 15 ohm at ss, 0.9 V, -20 C. The clamp is a 2/0.13 um PMOS source follower from VSSC to VSS, with its body on VSSC. Its gate hangs three NMOS diodes (0.15/0.13 um) below VDD, fed from VDD by a PMOS that SLEEP_N turns on and biased by the off current of a 0.6/0.52 um NMOS, so the chain draws nothing while awake and about 17 nA at ff, 1.32 V in sleep (0.07 nA a cell). Diodes and bias are NMOS of one kind, so their ratio, and with it the drop, moves little between sf and fs. VSSC then stops about 0.6 V below VDD at ff, 1.32 V, where leakage must be cut, and 0.36 to 0.6 V below VDD at the low supplies, where retention needs the cell supply (tables below). At the cold corners the leakage charges VSSC slowly: at ss, 0.9 V, -20 C it comes within 1 mV of its final level after about 6 ms (a copy of the retention run that reads VSSC along the sleep), and the sleep testbenches run 8 ms of sleep. They print the drift of VSSC over the last tenth of the sleep (at most 0.14 mV in this landing's runs, at ss), and a drift above 1 mV runs a measure that cannot succeed, which voids the run. When SLEEP_N rises the chain turns off, the clamp's gate falls on its bias, and the footer returns VSSC to within 10 mV of ground in at most 1.9 ns (retention bench, every corner).
 
 The sequencer samples SLEEP at CLK rising. With CLK low and no access under way it enters sleep at once, which covers a stopped clock. In sleep every PRE, wordline, ASSIST and SAE is low, so the bitlines float. The first edge after SLEEP falls closes the footer and takes no access, the precharge returns at CLK falling of that cycle, and the next edge takes the first access. RST_N does not change the sleep state. ASSIST, WEN_N and D_N now each come from a toggle pair that is set at CLK rising and released with the write, as the access window is. The synthesised sequencer grew from 108 to 190 kit cells, 40 of them flip-flops.
 
-Standby per cell in sleep (standby bench, schematic, every current from VDD and from the assist rail where it sources, VSSC settled):
+Standby per cell in sleep (standby bench, schematic, every current from VDD and from the assist rail where it sources, VSSC settled, one run at each corner at its own supply):
 
 | Corner | All 0s | All 1s | VSSC, all 0s | VSSC, all 1s | Awake, clock stopped |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.058 nA | 0.049 nA | 312 mV | 303 mV | 0.24 nA |
-| ss, 1.08 V, -20 C | 0.001 nA | 0.002 nA | 340 mV | 364 mV | 0.02 nA |
-| ff, 1.32 V, 85 C | 4.16 nA | 1.67 nA | 357 mV | 266 mV | 11.20 nA |
-| sf, 1.08 V, 85 C | 0.72 nA | 0.31 nA | 395 mV | 316 mV | 1.54 nA |
-| fs, 1.32 V, -20 C | 0.014 nA | 0.082 nA | 275 mV | 335 mV | 0.46 nA |
+| tt, 1.2 V, 27 C | 0.022 nA | 0.018 nA | 602 mV | 555 mV | 0.25 nA |
+| ss, 1.08 V, -20 C | 0.0007 nA | 0.0009 nA | 535 mV | 557 mV | 0.02 nA |
+| ff, 1.32 V, 85 C | 1.410 nA | 0.954 nA | 701 mV | 433 mV | 9.60 nA |
+| sf, 1.08 V, 85 C | 0.368 nA | 0.199 nA | 483 mV | 422 mV | 1.13 nA |
+| fs, 1.32 V, -20 C | 0.004 nA | 0.006 nA | 652 mV | 804 mV | 0.46 nA |
 
-The bench now types the array out from sram5t with the extraction's wire loads, and at ff it reads 4.1553 nA per cell against 4.1524 nA with the extracted array (one run each); a run takes about 25 s of CPU. The planted fault that puts the cell's pull-down sources back on VSS reads 1.538 nA at sf (0.718 nA without it), by hand on a copy of one run's cells. The row misses at ff without the fault, so the faults check cannot judge it, and the fault stands in the pending list.
+At ff, all 0s, the 361 nA of the array splits into about 227 nA in the cells (inverter B's pull-down and inverter A's pull-up), 35 nA from the VCELL nets into the assist rail through the headers' 0.55 V devices (0.14 nA a cell), 17 nA in the clamp's reference chain, and about 82 nA (0.32 nA a cell) in the idle write drivers and precharge devices of the floating bitlines. The cells' share and the chain's come from DC sweeps of one cell of each state and of the footer with VSSC forced (scaled to 256 cells), the assist share from the bench's rail current, and the rest by difference.
 
-Retention in sleep at 0.9 V (retention bench, schematic, 30 fixed-seed samples at each corner, VSSC settled, then woken and read from the cell nodes): no cell of either array lost its data at ss or fs, -20 C. VDD - VSSC was at least 509.2 mV at ss (VSSC up to 391 mV) and 577.3 mV at fs (VSSC up to 323 mV). After SLEEP_N rises VSSC is within 10 mV of ground in 1.7 ns at ss (two samples). On the typed-out array that the bench now uses, VDD - VSSC moved by under 1 mV (ss, samples 1 and 2: 569.2 and 539.1 mV against 570.0 and 540.1 mV), with no flip, and a run takes about 27 s of CPU.
+The bench now types the array out from sram5t with the extraction's wire loads, and at ff it reads 4.1553 nA per cell against 4.1524 nA with the extracted array (one run each). A run now takes about 15 s of CPU. The planted fault that puts the cell's pull-down sources back on VSS (`tests/faults/cell_sources_on_vss.patch`) is now judged on the standby row. By hand on a patched copy, the standby bench read 9.61 nA per cell at ff against 1.41 nA without it, and the row missed there.
+
+Retention and hold in sleep (retention and hold benches, schematic, VSSC settled, then woken and read from the cell nodes). The table gives VDD - VSSC, the worse of the two arrays, from one nominal run at each corner, and no cell lost its data in any of them:
+
+| Corner | FAST, 1.08 V | LOWV, 0.9 V | Hold, 0.8 V |
+|---|---|---|---|
+| tt, 27 C | 544.2 mV | 462.4 mV | 416.8 mV |
+| ss, -20 C | 523.5 mV | 473.3 mV | 445.0 mV |
+| ff, 85 C | 509.2 mV | 425.7 mV | 381.4 mV |
+| sf, 85 C | 596.8 mV | 520.6 mV | 475.6 mV |
+| fs, -20 C | 472.3 mV | 420.4 mV | 361.1 mV |
+
+VDD - VSSC is least at fs at every supply, so the mismatch rows run there. With 30 fixed-seed samples at fs no cell lost its data at 1.08 V (least 459.5 mV), 0.9 V (least 402.3 mV) or 0.8 V (least 333.1 mV). The cell's stored 0 is the weaker state: a DC sweep of one cell with VSSC raised loses a stored 0 at 0.23 to 0.28 V of cell supply at sf and 0.15 to 0.2 V at tt and ff, and keeps it to the end of the sweep at ss and fs. A retention run costs about 19 s of CPU and a hold run about 22 s (92 runs of the fs mismatch rows took 33.6 CPU minutes).
 
 The pattern bench now sleeps for three cycles after the writes of each phase and idles for the wake cycle before its reads. At tt it read back without error in both modes (trim code 3, no read without SAE). In three cycles at tt the leakage barely lifts VSSC from where the footer's gate edge leaves it, so the printed sleep level is -18.6 mV (FAST) and -13.2 mV (LOWV). VSSC stays within 1.2 mV of ground in every read, and within 5.8 mV above and 21.2 mV below it in the writes (FAST). One pattern run took 2336 s of CPU in FAST and 1854 s in LOWV, against about 11 minutes before the sleep cycles and the larger sequencer.
 
@@ -168,7 +180,7 @@ The pattern bench now sleeps for three cycles after the writes of each phase and
 
 ### Standby attempts
 
-Each attempt below is a standby run at ff, 1.32 V, 85 C on the schematic array (`signoff sim ... standby --corner ff --schematic`), all 0s the worse, with the footer of this landing unless it says otherwise. None was kept, because each trades the standby row against a row that the cell already meets.
+Each attempt below is a standby run at ff, 1.32 V, 85 C on the schematic array (`signoff sim ... standby --corner ff`), all 0s the worse. Attempts 0 to 4 used the one-diode clamp unless they say otherwise, and none of them was kept, because each traded the standby row against a row that the cell already met. Attempts 5 to 7 used the three levers together, and attempt 6 is the landed design.
 
 | Attempt | Change | Standby per cell | What it costs |
 |---|---|---|---|
@@ -177,8 +189,26 @@ Each attempt below is a standby run at ff, 1.32 V, 85 C on the schematic array (
 | 2 | inverter A pull-up 0.5/0.52, inverter B pull-down 0.3/0.52, header device at L 0.52 | 2.18 nA (VSSC 319 mV) | the write 1 at ss failed with a 0.45/0.39 pull-down in the first landing, so a 0.3/0.52 one is not expected to pass |
 | 3 | attempt 2 with a clamp of two stacked diodes | 1.26 nA (VSSC 549 mV) | as attempt 2, and VDD - VSSC falls toward the retention limit at the cold corners |
 | 4 | landing cell with the two-diode clamp alone | 2.54 nA (VSSC 659 mV; 608 mV at ss) | 0.47 V left across the cells at ss, 1.08 V, less at 0.9 V |
+| 5 | inverter A pull-up 0.45/0.26 um, header 0.55 V device 10/0.26 um, clamp a PMOS follower on three hv PMOS diodes below VDD | 1.697 nA (VSSC 591 mV) | the hv devices are outside the specification's sg13_lv rule, so no other row was run |
+| 6 | attempt 5 with the three diodes sg13_lv NMOS (0.15/0.13 um) on an off 0.6/0.52 um NMOS | 1.410 nA (VSSC 701 mV) | kept: every row below met |
+| 7 | attempt 6 with inverter A's pull-up at 0.45/0.39 um | 1.318 nA | read_margin_lowv at fs, 0.9 V, -20 C fell to 167.5 mV (5 samples), so it was not kept |
 
-The row stays open. The same device, inverter B's pull-down, sets the write 1 at ss, -20 C (strength near threshold, which grows with length in this kit) and the leakage of a stored 0 at ff, 85 C (which also grows with length). A cell that meets both needs another way to lift Q in a write 1 than the long pull-down, such as a stronger assist on QB's side, and goes to a review of its own.
+Rows run against attempt 6 (schematic, this landing's write deck with the drive of the previous landing, fixed seeds):
+
+| Row | Run | Result |
+|---|---|---|
+| standby | every corner, nominal | 1.410 nA at ff, met (limit 1.5 nA); the target of 1.0 nA is missed |
+| write_mismatch_*, write_reserve_* | ss, 30 samples, each mode | no failed write; slowest flip 55.9 % of the pulse in FAST (a write 0) and 59.4 % in LOWV (a write 1), against 51.5 % and 52.3 % for the previous cell in the notes below, with the first landing's wire loads |
+| write_mismatch_*, write_reserve_* | fs and sf, 2 samples, each mode | no failed write; at most 22.9 % |
+| read_margin_lowv | fs, 0.9 V, -20 C, 30 samples | 206.2 mV (167.0 mV with the previous cell) |
+| read_margin_* | every corner and point of the rows, 5 samples | least 332.2 mV in FAST and 232.0 mV in LOWV, both at fs, -20 C |
+| read_mismatch_* | ss, sf, fs and ff, 2 samples, each mode | no wrong decision |
+| read_zero_full_* | every corner, nominal | least 98.9 mV (FAST) and 99.3 mV (LOWV), both at ff |
+| retention_*, hold_* | tables above | no lost cell |
+
+The write reserve is what the longer pull-up costs. Its larger gate loads QB in a write 1, and its greater strength at the assist level most likely slows the write 0 that is now the slowest flip in FAST. A wider header device (14 in place of 10 um) did not help the write 0 (47.5 against 46.5 % at ss, FAST, nominal), so the header stays at 10 um. The drive of the write controls changes in parallel with this landing, and the write rows must be rerun with it. The cell gives the rest of the way to 1.0 nA only by a longer pull-up again (attempt 7) or a higher VSSC, and retention at fs and hold at 0.8 V leave little room for the second.
+
+- **The hv diodes of attempt 5.** The first VDD-referenced clamp took its drop from three sg13_hv PMOS diodes. The specification allows sg13_lv devices only, and a chain of lv PMOS diodes on an NMOS bias gave the least cell supply at sf (DC sweeps of one cell and the footer: 230 mV at 0.8 V with three 0.15/1 um diodes), because a slow NMOS bias and fast PMOS diodes shrink every drop together. NMOS diodes on an NMOS bias do not see that skew (DC sweep: 473 mV at sf, 0.8 V, and VSSC 720 mV at ff, 1.32 V).
 
 ## Write with the VCELL neighbour written the other way
 
