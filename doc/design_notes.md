@@ -152,6 +152,8 @@ Standby per cell in sleep (standby bench, schematic, every current from VDD and 
 
 At ff, all 0s, the 361 nA of the array splits into about 227 nA in the cells (inverter B's pull-down and inverter A's pull-up), 35 nA from the VCELL nets into the assist rail through the headers' 0.55 V devices (0.14 nA a cell), 17 nA in the clamp's reference chain, and about 82 nA (0.32 nA a cell) in the idle write drivers and precharge devices of the floating bitlines. The cells' share and the chain's come from DC sweeps of one cell of each state and of the footer with VSSC forced (scaled to 256 cells), the assist share from the bench's rail current, and the rest by difference.
 
+The macro's top still wires the footer without its VDD port. On a copy whose top passes VDD to the footer (`xfooter VSSC SLEEP_N VDD VSS array_footer`), the pattern bench at tt, FAST read back without error (trim code 3, no read without SAE, VSSC within 7.3 mV of ground in the accesses, 606 s of CPU), and the power deck at tt read back without error and drew 111.2 uA (252 s of CPU). The other macro decks were not run with this cell and footer.
+
 The bench now types the array out from sram5t with the extraction's wire loads, and at ff it reads 4.1553 nA per cell against 4.1524 nA with the extracted array (one run each). A run now takes about 15 s of CPU. The planted fault that puts the cell's pull-down sources back on VSS (`tests/faults/cell_sources_on_vss.patch`) is now judged on the standby row. By hand on a patched copy, the standby bench read 9.61 nA per cell at ff against 1.41 nA without it, and the row missed there.
 
 Retention and hold in sleep (retention and hold benches, schematic, VSSC settled, then woken and read from the cell nodes). The table gives VDD - VSSC, the worse of the two arrays, from one nominal run at each corner, and no cell lost its data in any of them:
