@@ -41,7 +41,7 @@ xidle12 bl 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.0
 xidle13 bl 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xidle14 bl 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xidle15 bl 0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
-* wire loads of the extracted array (bitline 9.05 fF, wordline 15.7 fF, VCELL 14.6 fF)
+* wire loads of the extracted array (bitline 9.05 fF, wordline 15.75 fF, VCELL 15.3 fF)
 cbl bl 0 9.05f
 xprecharge bl pre 0 precharge
 xdriver bl driver_off driver_off 0 0 0 vdd 0 write_driver
@@ -84,11 +84,11 @@ xgate12 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.0
 xgate13 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xgate14 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xgate15 0 wl 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
-cwl wl 0 15.7f
+cwl wl 0 15.75f
 
 * CELL SUPPLY
 xheader vcell assist vdd vassist 0 assist_header
-cvcell vcell 0 14.6f
+cvcell vcell 0 15.3f
 * The storage nodes and wells of the 30 idle cells on VCELL. 90 fF matches the dip of the
 * whole two columns within 3 mV at all five corners.
 cidle vcell 0 90f

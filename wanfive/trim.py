@@ -32,7 +32,7 @@ def column():
     lines += [f"xcell_{row}_1 0 {'wl0' if row == 0 else '0'} vcell0 0 0 q_{row}_1 qb_{row}_1 sram5t" for row in range(16)]
     lines += [f"xaccess_0_{column} 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u"
               for column in range(2, 16)]
-    lines += ["cbl0 bl0 0 9.05f", "cwl0 wl0 0 13.2f", "cvcell0 vcell0 0 14.6f"]
+    lines += ["cbl0 bl0 0 9.05f", "cwl0 wl0 0 13.25f", "cvcell0 vcell0 0 15.3f"]
     return lines
 
 
