@@ -46,44 +46,74 @@ xbd7 d7 hi_src vddd 0 sg13g2_buf_1
 * SEQUENCER
 xseq clk rst_n en we sleep a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 mode wl_done rbl_done
 + row0 row1 row2 row3 wlen pre0 pre1 pre2 pre3 pre4 pre5 pre6 pre7 pre8 pre9 pre10
-+ pre11 pre12 pre13 pre14 pre15 wen_n0 wen_n1 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7
-+ assist0 assist1 col col_n rpre_n sae mode_q sleep_n vddd 0 sequencer
++ pre11 pre12 pre13 pre14 pre15 wen_n0_seq wen_n1_seq d_n0_seq d_n1_seq d_n2_seq d_n3_seq
++ d_n4_seq d_n5_seq d_n6_seq d_n7_seq assist0_seq assist1_seq col_seq col_n_seq rpre_n sae_seq
++ mode_q sleep_n_seq vddd 0 sequencer
+
+* CONTROL DRIVERS
+* The heavy control lines reach their columns through a control_driver each, as in the macro.
+xdrive_wen_n0 wen_n0_seq wen_n0 vdd 0 control_driver
+xdrive_wen_n1 wen_n1_seq wen_n1 vdd 0 control_driver
+xdrive_d_n0 d_n0_seq d_n0 vdd 0 control_driver
+xdrive_d_n1 d_n1_seq d_n1 vdd 0 control_driver
+xdrive_d_n2 d_n2_seq d_n2 vdd 0 control_driver
+xdrive_d_n3 d_n3_seq d_n3 vdd 0 control_driver
+xdrive_d_n4 d_n4_seq d_n4 vdd 0 control_driver
+xdrive_d_n5 d_n5_seq d_n5 vdd 0 control_driver
+xdrive_d_n6 d_n6_seq d_n6 vdd 0 control_driver
+xdrive_d_n7 d_n7_seq d_n7 vdd 0 control_driver
+xdrive_assist0 assist0_seq assist0 vdd 0 control_driver
+xdrive_assist1 assist1_seq assist1 vdd 0 control_driver
+xdrive_col col_seq col vdd 0 control_driver
+xdrive_col_n col_n_seq col_n vdd 0 control_driver
+xdrive_sae sae_seq sae vdd 0 control_driver
+xdrive_sleep_n sleep_n_seq sleep_n vdd 0 control_driver
 
 * COLUMN CONTROL LOADS
-* precharge gate, two write drivers a bit, eight a half, four headers a half,
-* eight muxes with the reference load, eight sense amplifiers
-Cpre0 pre0 0 4f
-Cpre1 pre1 0 4f
-Cpre2 pre2 0 4f
-Cpre3 pre3 0 4f
-Cpre4 pre4 0 4f
-Cpre5 pre5 0 4f
-Cpre6 pre6 0 4f
-Cpre7 pre7 0 4f
-Cpre8 pre8 0 4f
-Cpre9 pre9 0 4f
-Cpre10 pre10 0 4f
-Cpre11 pre11 0 4f
-Cpre12 pre12 0 4f
-Cpre13 pre13 0 4f
-Cpre14 pre14 0 4f
-Cpre15 pre15 0 4f
-Cdn0 d_n0 0 6f
-Cdn1 d_n1 0 6f
-Cdn2 d_n2 0 6f
-Cdn3 d_n3 0 6f
-Cdn4 d_n4 0 6f
-Cdn5 d_n5 0 6f
-Cdn6 d_n6 0 6f
-Cdn7 d_n7 0 6f
-Cwen0 wen_n0 0 12f
-Cwen1 wen_n1 0 12f
-Cas0 assist0 0 20f
-Cas1 assist1 0 20f
-Ccol col 0 10f
-Ccoln col_n 0 10f
-Csae sae 0 15f
-Cmodeq mode_q 0 3f
+* Gate charge of each line's blocks at tt, 1.2 V, and a wire across the array (65.8 um at
+* the extracted array's 0.24 fF/um): a precharge gate on PRE, eight write drivers writing 1
+* on WEN_N, two drivers on D_N, four headers on ASSIST, eight muxes and eight reference loads
+* on COL and COL_N, eight sense amplifiers on SAE, and the footer on SLEEP_N. The row lines
+* reach their blocks in this deck through 10 um of wire.
+Cpre0 pre0 0 17f
+Cpre1 pre1 0 17f
+Cpre2 pre2 0 17f
+Cpre3 pre3 0 17f
+Cpre4 pre4 0 17f
+Cpre5 pre5 0 17f
+Cpre6 pre6 0 17f
+Cpre7 pre7 0 17f
+Cpre8 pre8 0 17f
+Cpre9 pre9 0 17f
+Cpre10 pre10 0 17f
+Cpre11 pre11 0 17f
+Cpre12 pre12 0 17f
+Cpre13 pre13 0 17f
+Cpre14 pre14 0 17f
+Cpre15 pre15 0 17f
+Cwen_n0 wen_n0 0 71f
+Cwen_n1 wen_n1 0 71f
+Cd_n0 d_n0 0 29f
+Cd_n1 d_n1 0 29f
+Cd_n2 d_n2 0 29f
+Cd_n3 d_n3 0 29f
+Cd_n4 d_n4 0 29f
+Cd_n5 d_n5 0 29f
+Cd_n6 d_n6 0 29f
+Cd_n7 d_n7 0 29f
+Cassist0 assist0 0 44f
+Cassist1 assist1 0 44f
+Ccol col 0 54f
+Ccol_n col_n 0 54f
+Csae sae 0 64f
+Csleep_n sleep_n 0 141f
+Crow0 row0 0 2.4f
+Crow1 row1 0 2.4f
+Crow2 row2 0 2.4f
+Crow3 row3 0 2.4f
+Cwlen wlen 0 2.4f
+Crpre rpre_n 0 2.4f
+Cmodeq mode_q 0 2.4f
 
 * ROWS
 xdec row0 row1 row2 row3 wlen wlin0 wlin1 wlin2 wlin3 wlin4 wlin5 wlin6 wlin7 wlin8
@@ -268,6 +298,10 @@ end
 let glitch = max(glitch, vecmax(v(wl15) * (after - mine1)))
 let glitch = max(glitch, vecmax(v(wl0) * (after - mine2)))
 
+* ASSIST AHEAD OF THE WRITTEN WORDLINE
+meas tran assiston when v(assist1)=$&half rise=1 td=$&edge1
+meas tran wlhalf when v(wl15)=$&half rise=1 td=$&edge1
+
 * SENSE ENABLE IN THE READ
 meas tran saeon when v(sae)=$&half rise=1 td=$&edge2
 
@@ -277,11 +311,13 @@ let wl_done_lag_ns = 1e9*(doneoff - wloff)
 let clk_to_wl_ns = 1e9*clk_to_wl
 let clk_to_sae_ns = 1e9*(saeon - edge2)
 let glitch_mv = 1e3*glitch
+let assist_lead_ns = 1e9*(wlhalf - assiston)
 echo "precharge_lead_ns = $&precharge_lead_ns"
 echo "release_margin_ns = $&release_margin_ns"
 echo "wl_done_lag_ns = $&wl_done_lag_ns"
 echo "clk_to_wl_ns = $&clk_to_wl_ns"
 echo "clk_to_sae_ns = $&clk_to_sae_ns"
 echo "glitch_mv = $&glitch_mv"
+echo "assist_lead_ns = $&assist_lead_ns"
 .endc
 .end

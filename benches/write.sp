@@ -2,7 +2,6 @@ write: one cell and its VCELL neighbour written the opposite way in the same cyc
 .param lowv=0 vlow=0.95 trim=4
 .param vsup={lowv*vlow + (1-lowv)*vdd}
 .param phase={lowv*20n + (1-lowv)*5n}
-.param wlen_width={phase-0.3n}
 .param release={lowv*2.5n + (1-lowv)*1n}
 .param edge=100p
 .param first=1n
@@ -15,44 +14,76 @@ vassist vassist_src 0 0.55
 rassist vassist_src vassist 20
 
 * CONTROLS
-* WLEN, ASSIST and the column controls switch together, as the sequencer's
-* outputs do, so the wordline trails ASSIST by the real decoder and driver
-* delay. WLEN is as wide as the access phase less 0.3 ns of sequencer skew, and
-* the columns are released only once the wordline is down.
+* Each source stands for a register of the sequencer and switches at CLK rising, and each
+* control then passes the kit cells that drive it in the synthesised netlist: ASSIST an
+* xor2_1, WEN_N an inv_1 on ASSIST, D_N an xnor2_1, and WLEN an xnor2_1, nand3b_1 and
+* a21oi_1 after the access register, with CLK on the nand3b_1 ending the wordline.
+* ASSIST, WEN_N and D_N then reach their columns through a control_driver each. The
+* window's registers clear once the wordline is down.
 * Cycle 1: cell A writes 1 and its neighbour B writes 0. Cycle 2: the reverse.
-vwlen wlen_src 0 PWL(0 0 {first} 0 {first+edge} {vsup} {first+wlen_width} {vsup} {first+wlen_width+edge} 0
-+ {second} 0 {second+edge} {vsup} {second+wlen_width} {vsup} {second+wlen_width+edge} 0)
-rwlen wlen_src wlen_in 200
-xbuf_wlen wlen wlen_in vdd 0 sg13g2_buf_1
-vassist_ctl assist_src 0 PWL(0 0 {first} 0 {first+edge} {vsup}
-+ {first+wlen_width+release} {vsup} {first+wlen_width+release+edge} 0
+vclk clk_src 0 PWL(0 0 {first} 0 {first+edge} {vsup} {first+phase} {vsup} {first+phase+edge} 0
++ {second} 0 {second+edge} {vsup} {second+phase} {vsup} {second+phase+edge} 0)
+rclk clk_src clk_in 200
+xbuf_clk clk clk_in vdd 0 sg13g2_buf_1
+vwindow window_src 0 PWL(0 0 {first} 0 {first+edge} {vsup}
++ {first+phase+release} {vsup} {first+phase+release+edge} 0
 + {second} 0 {second+edge} {vsup}
-+ {second+wlen_width+release} {vsup} {second+wlen_width+release+edge} 0)
-rassist_ctl assist_src assist_in 200
-xbuf_assist assist assist_in vdd 0 sg13g2_buf_1
-vwen_n wen_src 0 PWL(0 {vsup} {first} {vsup} {first+edge} 0
-+ {first+wlen_width+release} 0 {first+wlen_width+release+edge} {vsup}
-+ {second} {vsup} {second+edge} 0
-+ {second+wlen_width+release} 0 {second+wlen_width+release+edge} {vsup})
-rwen_n wen_src wen_in 200
-xbuf_wen wen_n wen_in vdd 0 sg13g2_buf_1
++ {second+phase+release} {vsup} {second+phase+release+edge} 0)
+rwindow window_src window_in 200
+xbuf_window window window_in vdd 0 sg13g2_buf_1
+xidle idle window 0 vdd 0 sg13g2_xnor2_1
+xgate gate idle vdd clk vdd 0 sg13g2_nand3b_1
+xwlen wlen 0 vdd gate vdd 0 sg13g2_a21oi_1
+xassist_cell assist_seq window 0 vdd 0 sg13g2_xor2_1
+xwen_cell wen_seq assist_seq vdd 0 sg13g2_inv_1
+xdrive_assist assist_seq assist vdd 0 control_driver
+xdrive_wen wen_seq wen_n vdd 0 control_driver
 * a column writing 1 drops its precharge and drives; a column writing 0 keeps its precharge
 vpre_a pre_a_src 0 PWL(0 {vsup} {first} {vsup} {first+edge} 0
-+ {first+wlen_width+release} 0 {first+wlen_width+release+edge} {vsup})
++ {first+phase+release} 0 {first+phase+release+edge} {vsup})
 rpre_a pre_a_src pre_a_in 200
 xbuf_pre_a pre_a pre_a_in vdd 0 sg13g2_buf_1
-vdata_a data_a_src 0 PWL(0 {vsup} {first} {vsup} {first+edge} 0
-+ {first+wlen_width+release} 0 {first+wlen_width+release+edge} {vsup})
+vdata_a data_a_src 0 PWL(0 0 {first} 0 {first+edge} {vsup}
++ {first+phase+release} {vsup} {first+phase+release+edge} 0)
 rdata_a data_a_src data_a_in 200
 xbuf_data_a data_a data_a_in vdd 0 sg13g2_buf_1
+xdata_a_cell data_a_seq data_a 0 vdd 0 sg13g2_xnor2_1
+xdrive_data_a data_a_seq d_n_a vdd 0 control_driver
 vpre_b pre_b_src 0 PWL(0 {vsup} {second} {vsup} {second+edge} 0
-+ {second+wlen_width+release} 0 {second+wlen_width+release+edge} {vsup})
++ {second+phase+release} 0 {second+phase+release+edge} {vsup})
 rpre_b pre_b_src pre_b_in 200
 xbuf_pre_b pre_b pre_b_in vdd 0 sg13g2_buf_1
-vdata_b data_b_src 0 PWL(0 {vsup} {second} {vsup} {second+edge} 0
-+ {second+wlen_width+release} 0 {second+wlen_width+release+edge} {vsup})
+vdata_b data_b_src 0 PWL(0 0 {second} 0 {second+edge} {vsup}
++ {second+phase+release} {vsup} {second+phase+release+edge} 0)
 rdata_b data_b_src data_b_in 200
 xbuf_data_b data_b data_b_in vdd 0 sg13g2_buf_1
+xdata_b_cell data_b_seq data_b 0 vdd 0 sg13g2_xnor2_1
+xdrive_data_b data_b_seq d_n_b vdd 0 control_driver
+
+* CONTROL LOADS
+* WEN_N reaches the eight write drivers of its half, each D_N a second driver in the other
+* half, and ASSIST the four headers of its half. The six other drivers on WEN_N write a 1,
+* the heaviest gate load, into a grounded bitline. The three other headers carry their
+* own VCELL wire and their 32 cells as a capacitance. Each line's wire crosses the array
+* (65.8 um at the extracted array's 0.24 fF/um).
+xdriver_c2 0 0 wen_n trim0 trim1 trim2 vdd 0 write_driver
+xdriver_c3 0 0 wen_n trim0 trim1 trim2 vdd 0 write_driver
+xdriver_c4 0 0 wen_n trim0 trim1 trim2 vdd 0 write_driver
+xdriver_c5 0 0 wen_n trim0 trim1 trim2 vdd 0 write_driver
+xdriver_c6 0 0 wen_n trim0 trim1 trim2 vdd 0 write_driver
+xdriver_c7 0 0 wen_n trim0 trim1 trim2 vdd 0 write_driver
+cwen_n wen_n 0 16f
+xdriver_other_a 0 d_n_a vdd trim0 trim1 trim2 vdd 0 write_driver
+cd_n_a d_n_a 0 16f
+xdriver_other_b 0 d_n_b vdd trim0 trim1 trim2 vdd 0 write_driver
+cd_n_b d_n_b 0 16f
+xheader1 vcell1 assist vdd vassist 0 assist_header
+cvcell1 vcell1 0 159f
+xheader2 vcell2 assist vdd vassist 0 assist_header
+cvcell2 vcell2 0 159f
+xheader3 vcell3 assist vdd vassist 0 assist_header
+cvcell3 vcell3 0 159f
+cassist assist 0 16f
 
 * TRIM PINS
 vtrim2 trim2_src 0 {vsup*floor(trim/4)}
@@ -88,7 +119,7 @@ xcell15 bl_a 0 vcell 0 0 q15 qb15 sram5t
 * wire loads of the extracted array (bitline 9.05 fF, wordline 15.7 fF, VCELL 14.6 fF)
 cbl_a bl_a 0 9.05f
 xprecharge_a bl_a pre_a 0 precharge
-xdriver_a bl_a data_a wen_n trim0 trim1 trim2 vdd 0 write_driver
+xdriver_a bl_a d_n_a wen_n trim0 trim1 trim2 vdd 0 write_driver
 
 * COLUMN B
 * the VCELL neighbour, on the same wordline and header
@@ -110,7 +141,7 @@ xpair14 bl_pair 0 vcell 0 0 p14 pb14 sram5t
 xpair15 bl_pair 0 vcell 0 0 p15 pb15 sram5t
 cbl_pair bl_pair 0 9.05f
 xprecharge_b bl_pair pre_b 0 precharge
-xdriver_b bl_pair data_b wen_n trim0 trim1 trim2 vdd 0 write_driver
+xdriver_b bl_pair d_n_b wen_n trim0 trim1 trim2 vdd 0 write_driver
 
 * REST OF THE ROW
 * fourteen more cells load the wordline through their access gates (sram5t's, 0.2/0.39)
@@ -210,6 +241,9 @@ let flip_share_pct = share*100
 meas tran vcell_high1 max v(vcell) from=$&wl_rise1 to=$&wl_fall1
 meas tran vcell_high2 max v(vcell) from=$&wl_rise2 to=$&wl_fall2
 meas tran bl_level find v(bl_a) at=$&wl_fall1
+meas tran vcell_rise1 find v(vcell) at=$&wl_rise1
+meas tran vcell_rise2 find v(vcell) at=$&wl_rise2
+let vcell_at_wl_mv = 1000*max(vcell_rise1, vcell_rise2)
 let vcell_write_mv = 1000*vcell_high1
 if vcell_high2 gt vcell_high1
   let vcell_write_mv = 1000*vcell_high2
@@ -219,6 +253,7 @@ echo "write_failures = $&write_failures"
 echo "flip_share_pct = $&flip_share_pct"
 echo "wl_pulse_ns = $&wl_pulse_ns"
 echo "vcell_write_mv = $&vcell_write_mv"
+echo "vcell_at_wl_mv = $&vcell_at_wl_mv"
 echo "bl_level_v = $&bl_level"
 let a_up_ns = (a_up - wl_rise1)*1e9
 let b_down_ns = (b_down - wl_rise1)*1e9

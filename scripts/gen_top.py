@@ -6,6 +6,10 @@ COLUMNS = 16
 ROWS = 16
 BITS = 8
 
+# Sequencer outputs whose load is heavy for a kit cell. Each reaches its blocks through a
+# control_driver, and the sequencer's side of the driver is NET_UNBUFFERED.
+DRIVEN = ["WEN_N0", "WEN_N1"] + [f"D_N{data}" for data in range(BITS)] + ["ASSIST0", "ASSIST1", "COL", "COL_N", "SAE", "SLEEP_N"]
+
 
 def half(column):
     return (column // 2) % 2
@@ -19,6 +23,10 @@ def names(stem, count):
     return " ".join(f"{stem}{index}" for index in range(count))
 
 
+def outputs(text):
+    return " ".join(f"{net}_UNBUFFERED" if net in DRIVEN else net for net in text.split())
+
+
 def top():
     ports = ["CLK RST_N EN WE SLEEP", names("ADDR", 5), names("DIN", BITS), "MODE", names("TRIM", 3),
              names("DOUT", BITS), "VDD VSS VDDD VASSIST VREF"]
@@ -28,8 +36,13 @@ def top():
         "",
         "* SEQUENCER",
         "xsequencer CLK RST_N EN WE SLEEP " + names("ADDR", 5) + " " + names("DIN", BITS) + " MODE WL_DONE RBL_DONE "
-        + names("ROW", 4) + " WLEN " + names("PRE", COLUMNS) + " WEN_N0 WEN_N1 " + names("D_N", BITS)
-        + " ASSIST0 ASSIST1 COL COL_N RPRE_N SAE MODE_Q SLEEP_N VDDD VSS sequencer",
+        + outputs(names("ROW", 4) + " WLEN " + names("PRE", COLUMNS) + " WEN_N0 WEN_N1 " + names("D_N", BITS)
+                  + " ASSIST0 ASSIST1 COL COL_N RPRE_N SAE MODE_Q SLEEP_N") + " VDDD VSS sequencer",
+        "",
+        "* CONTROL DRIVERS",
+    ]
+    lines += [f"xdrive_{net.lower()} {net}_UNBUFFERED {net} VDD VSS control_driver" for net in DRIVEN]
+    lines += [
         "",
         "* ROWS",
         "xdecoder " + names("ROW", 4) + " WLEN " + names("WLIN", ROWS) + " VDD VSS row_decoder",

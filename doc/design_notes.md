@@ -276,3 +276,73 @@ Details that bear on the figures:
 Note on the figures: the spans in a CI check are taken with all eight cores busy, and a run costs more CPU there than alone. The same access deck (tt, FAST, 85 C, before this landing's change) took 245 s of CPU with one other simulation running, and 488 s as its span in the check of e4b05cd. A machine with two cores runs two simulations at a time, so its sum would lie between the two. The budget is still compared with the CI check's own figure.
 
 What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, and the whole macro in ten pattern and twenty access runs. The next step is a critical-path access deck with only the critical row and column extracted, as the specification describes, which needs a drawn slice of the array because signoff hands a deck the whole extracted array.
+
+## Control drivers
+
+The sequencer's kit cells are one-drive cells, and several of its outputs reach a whole row of column blocks. Each such line now passes a `control_driver` beside the sequencer, an inverter pair on VDD with a 2/1 um input stage (6.0 fF of gate) and an 8/4 um output stage. The input is under two inv_1 inputs, so the kit cell sees a light load, and the output stage is a fanout of four on the input stage. One size serves every line, from D_N (29 fF) to SLEEP_N (141 fF), because SLEEP_N has no edge that the access waits for.
+
+Loads were measured as the gate charge of each line's blocks over a full swing (tt, 1.2 V), with a wire at the extracted array's 0.24 fF/um (its wordline, 15.7 fF over 65.8 um). Column lines cross the array, and row lines run about 10 um to the decoder and replica. The drivers sit beside the sequencer, so a driven port sees the driver's input and a 5 um hop.
+
+| Line | Blocks | Gates | Wire | Load | Sequencer cell | Driven |
+|---|---|---|---|---|---|---|
+| WEN_N0, WEN_N1 | eight write drivers writing 1 (22.4 fF when writing 0) | 54.7 fF | 15.8 fF | 71 fF | inv_1 on ASSIST | yes |
+| D_N0 to D_N7 | two write drivers | 13.5 fF | 15.8 fF | 29 fF | xnor2_1 | yes |
+| ASSIST0, ASSIST1 | four assist headers | 27.8 fF | 15.8 fF | 44 fF | xor2_1 | yes |
+| COL, COL_N | eight muxes and eight reference loads | 38.0 fF | 15.8 fF | 54 fF | dfrbpq_1, inv_1 | yes |
+| SAE | eight sense amplifiers | 47.8 fF | 15.8 fF | 64 fF | nor3_1 | yes |
+| SLEEP_N | footer, 96 um | 124.7 fF | 15.8 fF | 141 fF | dfrbpq_1 | yes |
+| PRE0 to PRE15 | one precharge device | 1.0 fF | 15.8 fF | 17 fF | a21oi_1 | no |
+| ROW0 to ROW3 | row decoder | 5.6 fF | 2.4 fF | 8 fF | dfrbpq_1 | no |
+| WLEN | row decoder and replica | 3.6 fF | 2.4 fF | 6 fF | a21oi_1 | no |
+| RPRE_N, MODE_Q | replica | 1.9, 2.2 fF | 2.4 fF | 4.3, 4.6 fF | buf_2, dfrbpq_1 | no |
+
+COL and COL_N were not on the review's list but carry 54 fF each, so they are driven as well. The flow's SDC and the decode bench carry the loads of this table (7.2 fF on a driven port).
+
+Each kit cell alone into its line against the same cell through the driver (ss, 0.9 V, -20 C, nominal, one run of a short deck of these paths):
+
+| Line | Cell alone, delay / 10-90 % edge | Through the driver |
+|---|---|---|
+| SAE, nor3_1 rising | 2.06 ns / 3.14 ns (after an inv_1) | 1.04 ns / 0.21 ns |
+| SLEEP_N, inv_1 standing for the flop | 1.10 to 1.20 ns / 1.70 ns | 0.57 to 0.58 ns / 0.30 ns |
+| WEN_N, inv_1 | 0.65 to 0.68 ns / 0.89 ns | 0.50 to 0.51 ns / 0.19 ns |
+| D_N, xnor2_1 into 16 fF | 0.41 to 0.45 ns / 0.46 to 0.60 ns | 0.57 to 0.61 ns / 0.10 to 0.12 ns |
+
+In the write bench at ss, 1.08 V, -20 C (nominal) the xor2_1 takes 210 ps, the driver on ASSIST 243 ps (95 ps edge), the inv_1 97 ps and the driver on WEN_N 179 ps (100 ps edge). ASSIST at the headers leads the wordline by 525 ps there, and VCELL reaches 0.6 V 813 ps after it, after the wordline, because the header's own inverter drives the 8 um 0.55 V device.
+
+A driver leaks 29.8 nA with its output low (the 8 um PMOS) and 18.8 nA with it high, at ff, 1.32 V, 85 C (operating point of one driver). In sleep ASSIST, SAE, SLEEP_N and one of COL and COL_N are low and the other eleven lines high, about 356 nA from VDD in all. The standby row counts the array alone, so this is not in it, but it is as large as the array's budget.
+
+- **Write bench driven harder than the macro.** The write deck gave ASSIST, WEN_N and each D_N its own buf_1, a quarter of the real load, and lead the wordline with WLEN through a buf_1. It now passes each control through the kit cells of the synthesised netlist (xor2_1, inv_1 on ASSIST, xnor2_1, and xnor2_1, nand3b_1 and a21oi_1 for WLEN with CLK on the nand3b_1) and a control_driver, into all eight write drivers on WEN_N, a second driver on each D_N, the four headers on ASSIST (the three others with their VCELL wire and 32 cells as 159 fF) and the wire of the table. The window is released 1 ns (FAST) or 2.5 ns (LOWV) after CLK falls. The wordline now rises later after ASSIST than in the macro, so the bench errs on the slow side: 525 ps against 670 ps in the decode bench at ss, FAST.
+- **COL, COL_N, SAE and SLEEP_N undriven.** The same sizing serves them, and the driven lines keep their plain names at the blocks, so the benches that probe SAE see it at the sense amplifiers.
+- **Precharge lead thinned by the PRE wire.** With 17 fF on each PRE line in place of 4 fF, the decode bench's precharge lead at ff, FAST fell to 0.050 ns. The same run with 4 fF on PRE and the drivers in place gives 0.139 ns (0.130 ns in the last whole run), so the wire takes it, not the drivers. PRE is not driven, because a driver would delay its fall further. A stronger gate than the a21oi_1 that synthesis gives PRE would restore the lead.
+
+Write rows with the real drive (write bench, schematic, 30 samples at ss, fs and sf, FAST at 1.08 V and LOWV at 0.9 V, neighbour written the other way). No write failed in any of the 180 runs.
+
+| Corner | FAST slowest flip | FAST VCELL in the write | LOWV slowest flip | LOWV VCELL in the write |
+|---|---|---|---|---|
+| ss, before | 51.43 % | 652.5 mV | 51.73 % | 601.7 mV |
+| ss | 52.73 % (sample 13) | 671.0 mV | 51.08 % (sample 13) | 612.0 mV |
+| fs | 21.27 % | 672.2 mV | 12.03 % | 611.7 mV |
+| sf | 16.02 % | 615.1 mV | 6.24 % | 574.5 mV |
+
+The "before" row is the previous write bench at ss, 30 samples, run on this branch. Without mismatch at ss the write 1 takes 1.450 ns against 1.424 ns in FAST (30.3 % of the pulse against 29.7 %, VCELL 661 mV against 648 mV) and 4.717 ns against 4.701 ns in LOWV (24.1 % against 23.7 %). The slowest write 1 at ss takes 2.53 ns of a 4.73 to 4.82 ns wordline in FAST and 10.0 ns of 19.4 to 19.7 ns in LOWV. The review's scaled figure of about 63 % came from the kit cells driving the whole load directly, and the drivers bring the edges back to about 0.1 ns.
+
+Decode bench with the drivers and the loads of the table (schematic, nominal):
+
+| Corner | Mode | Precharge lead | Release margin | CLK to wordline | CLK to SAE | ASSIST ahead of the wordline |
+|---|---|---|---|---|---|---|
+| tt | FAST | 0.083 ns | 0.516 ns | 1.109 ns | 1.621 ns | 0.435 ns |
+| tt | LOWV | 0.153 ns | 0.842 ns | 2.011 ns | 2.934 ns | 0.770 ns |
+| ss | FAST | 0.143 ns | 0.795 ns | 1.821 ns | 2.631 ns | 0.670 ns |
+| ss | LOWV | 0.270 ns | 1.369 ns | 3.509 ns | 5.037 ns | 1.271 ns |
+| ff | FAST | 0.050 ns | 0.366 ns | 0.782 ns | 1.147 ns | 0.329 ns |
+| ff | LOWV | 0.093 ns | 0.562 ns | 1.302 ns | 1.931 ns | 0.539 ns |
+| sf | FAST | 0.094 ns | 0.625 ns | 1.404 ns | 2.032 ns | 0.570 ns |
+| sf | LOWV | 0.144 ns | 0.896 ns | 2.225 ns | 3.247 ns | 0.909 ns |
+| fs | FAST | 0.069 ns | 0.424 ns | 0.883 ns | 1.305 ns | 0.345 ns |
+| fs | LOWV | 0.144 ns | 0.770 ns | 1.794 ns | 2.625 ns | 0.656 ns |
+
+Both decode rows stay above 0 at every point, least at ff, FAST. The flow with the new SDC (flow bench, one run) has no violation, a setup slack of 0.728 ns and a hold slack of 0.0099 ns, against 0.665 and 0.0095 ns with 15 fF on every output.
+
+The driven SAE also shortens the read. The access bench on the macro (one run each, FAST, 1.08 V) gives 2.979 ns against 3.573 ns without the drivers at ss, -20 C, and 1.861 ns against 2.162 ns at ff, 85 C. SAE now fires earlier in the bitline's rise, so the stored-1 swing at SAE falls from 209.2 to 185.9 mV (ss) and from 238.4 to 203.0 mV (ff), and the stored-0 margin moves from 94.8 to 95.7 mV (ss) and from 86.9 to 88.5 mV (ff), all above the rows' 60 mV.
+
+A write run costs about twice its former CPU (11.6 s against 6.0 s at ss, nominal, one run at a time), for the eight more write drivers and three more headers. A decode run at fs, LOWV took 74.5 s against 67.7 s.
