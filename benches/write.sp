@@ -19,7 +19,7 @@ rassist vassist_src vassist 20
 * xor2_1, WEN_N an inv_1 on ASSIST, D_N an xnor2_1, and WLEN an xnor2_1, nand3b_1 and
 * a21oi_1 after the access register, with CLK on the nand3b_1 ending the wordline.
 * ASSIST, WEN_N and D_N then reach their columns through a control_driver each. The
-* window's registers clear once the wordline is down.
+* window closes 1 ns (FAST) or 2.5 ns (LOWV) after CLK falls, once the wordline is down.
 * Cycle 1: cell A writes 1 and its neighbour B writes 0. Cycle 2: the reverse.
 vclk clk_src 0 PWL(0 0 {first} 0 {first+edge} {vsup} {first+phase} {vsup} {first+phase+edge} 0
 + {second} 0 {second+edge} {vsup} {second+phase} {vsup} {second+phase+edge} 0)

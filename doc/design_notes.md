@@ -307,12 +307,12 @@ Each kit cell alone into its line against the same cell through the driver (ss, 
 | WEN_N, inv_1 | 0.65 to 0.68 ns / 0.89 ns | 0.50 to 0.51 ns / 0.19 ns |
 | D_N, xnor2_1 into 16 fF | 0.41 to 0.45 ns / 0.46 to 0.60 ns | 0.57 to 0.61 ns / 0.10 to 0.12 ns |
 
-In the write bench at ss, 1.08 V, -20 C (nominal) the xor2_1 takes 210 ps, the driver on ASSIST 243 ps (95 ps edge), the inv_1 97 ps and the driver on WEN_N 179 ps (100 ps edge). ASSIST at the headers leads the wordline by 525 ps there, and VCELL reaches 0.6 V 813 ps after it, after the wordline, because the header's own inverter drives the 8 um 0.55 V device.
+In a copy of the write bench that saves the control nodes (ss, 1.08 V, -20 C, nominal) the xor2_1 takes 210 ps, the driver on ASSIST 243 ps (95 ps edge), the inv_1 97 ps and the driver on WEN_N 179 ps (100 ps edge). ASSIST at the headers leads the wordline by 525 ps there, and VCELL reaches 0.6 V 813 ps after it, after the wordline, because the header's own inverter drives the 8 um 0.55 V device.
 
 A driver leaks 29.8 nA with its output low (the 8 um PMOS) and 18.8 nA with it high, at ff, 1.32 V, 85 C (operating point of one driver). In sleep ASSIST, SAE, SLEEP_N and one of COL and COL_N are low and the other eleven lines high, about 356 nA from VDD in all. The standby row counts the array alone, so this is not in it, but it is as large as the array's budget.
 
-- **Write bench driven harder than the macro.** The write deck gave ASSIST, WEN_N and each D_N its own buf_1, a quarter of the real load, and lead the wordline with WLEN through a buf_1. It now passes each control through the kit cells of the synthesised netlist (xor2_1, inv_1 on ASSIST, xnor2_1, and xnor2_1, nand3b_1 and a21oi_1 for WLEN with CLK on the nand3b_1) and a control_driver, into all eight write drivers on WEN_N, a second driver on each D_N, the four headers on ASSIST (the three others with their VCELL wire and 32 cells as 159 fF) and the wire of the table. The window is released 1 ns (FAST) or 2.5 ns (LOWV) after CLK falls. The wordline now rises later after ASSIST than in the macro, so the bench errs on the slow side: 525 ps against 670 ps in the decode bench at ss, FAST.
-- **COL, COL_N, SAE and SLEEP_N undriven.** The same sizing serves them, and the driven lines keep their plain names at the blocks, so the benches that probe SAE see it at the sense amplifiers.
+- **Write bench driven harder than the macro.** The write deck gave ASSIST, WEN_N and each D_N its own buf_1, a quarter of the real load, and led the wordline with WLEN through a buf_1. It now passes each control through the kit cells of the synthesised netlist (xor2_1, inv_1 on ASSIST, xnor2_1, and xnor2_1, nand3b_1 and a21oi_1 for WLEN with CLK on the nand3b_1) and a control_driver, into all eight write drivers on WEN_N, a second driver on each D_N, the four headers on ASSIST (the three others with their VCELL wire and 32 cells as 159 fF) and the wire of the table. The window is released 1 ns (FAST) or 2.5 ns (LOWV) after CLK falls. The wordline now rises later after ASSIST than in the macro, so the bench errs on the slow side: 525 ps against 670 ps in the decode bench at ss, FAST.
+- **SAE, COL, COL_N and SLEEP_N on one-drive cells.** SAE rose with a 3.1 ns edge from its nor3_1 at ss, 0.9 V, -20 C, and SLEEP_N with 1.7 ns into the footer. They pass the same driver. The driven lines keep their plain names at the blocks, so the benches that probe SAE see it at the sense amplifiers.
 - **Precharge lead thinned by the PRE wire.** With 17 fF on each PRE line in place of 4 fF, the decode bench's precharge lead at ff, FAST fell to 0.050 ns. The same run with 4 fF on PRE and the drivers in place gives 0.139 ns (0.130 ns in the last whole run), so the wire takes it, not the drivers. PRE is not driven, because a driver would delay its fall further. A stronger gate than the a21oi_1 that synthesis gives PRE would restore the lead.
 
 Write rows with the real drive (write bench, schematic, 30 samples at ss, fs and sf, FAST at 1.08 V and LOWV at 0.9 V, neighbour written the other way). No write failed in any of the 180 runs.
@@ -343,6 +343,8 @@ Decode bench with the drivers and the loads of the table (schematic, nominal):
 
 Both decode rows stay above 0 at every point, least at ff, FAST. The flow with the new SDC (flow bench, one run) has no violation, a setup slack of 0.728 ns and a hold slack of 0.0099 ns, against 0.665 and 0.0095 ns with 15 fF on every output.
 
-The driven SAE also shortens the read. The access bench on the macro (one run each, FAST, 1.08 V) gives 2.979 ns against 3.573 ns without the drivers at ss, -20 C, and 1.861 ns against 2.162 ns at ff, 85 C. SAE now fires earlier in the bitline's rise, so the stored-1 swing at SAE falls from 209.2 to 185.9 mV (ss) and from 238.4 to 203.0 mV (ff), and the stored-0 margin moves from 94.8 to 95.7 mV (ss) and from 86.9 to 88.5 mV (ff), all above the rows' 60 mV.
+The driven SAE also shortens the read. The access bench on the macro (one run each as signoff sim runs it, FAST, 1.08 V, nominal, against the previous macro top) gives 2.979 ns against 3.573 ns without the drivers at ss, -20 C, and 1.861 ns against 2.162 ns at ff, 85 C. SAE now fires earlier in the bitline's rise, so the stored-1 swing at SAE falls from 209.2 to 185.9 mV (ss) and from 238.4 to 203.0 mV (ff), and the stored-0 margin moves from 94.8 to 95.7 mV (ss) and from 86.9 to 88.5 mV (ff), all above the rows' 60 mV.
+
+The drivers draw the control lines' charge from VDD, where the sequencer drew it from VDDD, which the supply-current row leaves out. The power bench (tt, FAST, 100 MHz, one run) reads 138.16 uA against 109.47 uA with the previous macro top, within the 200 uA limit but above the plan's budget of 130 uA. No read was wrong in either run.
 
 A write run costs about twice its former CPU (11.6 s against 6.0 s at ss, nominal, one run at a time), for the eight more write drivers and three more headers. A decode run at fs, LOWV took 74.5 s against 67.7 s.
