@@ -159,11 +159,11 @@ xgate12 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.
 xgate13 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xgate14 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xgate15 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.39u ad=0.068p as=0.068p pd=1.08u ps=1.08u
-cwl wl0 0 15.7f
+cwl wl0 0 15.75f
 
 * CELL SUPPLY
 xheader vcell assist vdd vassist 0 assist_header
-cvcell vcell 0 14.6f
+cvcell vcell 0 15.3f
 
 * A starts at 0 and B at 1; the idle cells of both columns alternate.
 .ic v(q)=0 v(pb)=0

@@ -55,7 +55,7 @@ def top():
     lines += [f"xheader{pair} VCELL{pair} ASSIST{pair % 2} VDD VASSIST VSS assist_header" for pair in range(COLUMNS // 2)]
     lines += ["", "* ARRAY",
               "xarray " + names("BL", COLUMNS) + " " + names("WL", ROWS) + " " + names("VCELL", COLUMNS // 2) + " VSSC VSS sram_array",
-              "xfooter VSSC SLEEP_N VSS array_footer",
+              "xfooter VSSC SLEEP_N VDD VSS array_footer",
               "", "* READ PATH"]
     for data in range(BITS):
         first = 4 * (data // 2) + data % 2
