@@ -345,6 +345,8 @@ Both decode rows stay above 0 at every point, least at ff, FAST. The flow with t
 
 The driven SAE also shortens the read. The access bench on the macro (one run each as signoff sim runs it, FAST, 1.08 V, nominal, against the previous macro top) gives 2.979 ns against 3.573 ns without the drivers at ss, -20 C, and 1.861 ns against 2.162 ns at ff, 85 C. SAE now fires earlier in the bitline's rise, so the stored-1 swing at SAE falls from 209.2 to 185.9 mV (ss) and from 238.4 to 203.0 mV (ff), and the stored-0 margin moves from 94.8 to 95.7 mV (ss) and from 86.9 to 88.5 mV (ff), all above the rows' 60 mV.
 
+- **Model block run without the SAE driver.** The model bench's read block run copies the sequencer's cone from RBL_DONE to SAE and drives the sense enables straight from the nor3_1. With the driver in the macro its model_access at ss missed, 20.07 % in FAST and 19.89 % in LOWV (model 3.577 ns against 2.979 ns on transistors in FAST). A copy of the block run with the nor3_1 into a control_driver and 15.8 fF of wire on SAE gives 2.62 % and 2.98 % at ss. The block run has to take the driver as the macro does.
+
 The drivers draw the control lines' charge from VDD, where the sequencer drew it from VDDD, which the supply-current row leaves out. The power bench (tt, FAST, 100 MHz, one run) reads 138.16 uA against 109.47 uA with the previous macro top, within the 200 uA limit but above the plan's budget of 130 uA. No read was wrong in either run.
 
 A write run costs about twice its former CPU (11.6 s against 6.0 s at ss, nominal, one run at a time), for the eight more write drivers and three more headers. A decode run at fs, LOWV took 74.5 s against 67.7 s.
