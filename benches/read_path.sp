@@ -31,10 +31,13 @@ xbmode mode mode_src vdd 0 sg13g2_buf_1
 
 * SENSE ENABLE
 * the sequencer's own gates: SAE is the NOR of a write, RBL_DONE inverted and
-* the access enable, and WLEN falls once SAE rises
+* the access enable, and WLEN falls once SAE rises. SAE reaches the sense
+* amplifiers through the macro's control driver and the column's wire.
 xrbldone rbl_done_n rbl_done vdd 0 sg13g2_inv_1
-xsaegate sae 0 rbl_done_n start_n vdd 0 sg13g2_nor3_1
-xwlengate wlen start_n sae vdd 0 sg13g2_nor2_1
+xsaegate sae_seq 0 rbl_done_n start_n vdd 0 sg13g2_nor3_1
+xwlengate wlen start_n sae_seq vdd 0 sg13g2_nor2_1
+xdrive_sae sae_seq sae vdd 0 control_driver
+csae_wire sae 0 15.8f
 * WL_DONE input of the sequencer
 xdoneload done_load wl_done vdd 0 sg13g2_buf_1
 * enable inverters of the six other sense amplifiers

@@ -91,7 +91,9 @@ def read_deck(supply, lowv, header, netlist):
         "xactive_load_b active_load_b 0 0 active_n vdd 0 sg13g2_nand3_1",
         "xdone_n rbl_done_n rbl_done vdd 0 sg13g2_inv_1",
         "xgate gate_n active_n vdd clk vdd 0 sg13g2_nand3b_1",
-        "xsense_gate sae 0 rbl_done_n gate_n vdd 0 sg13g2_nor3_1",
+        "xsense_gate sae_seq 0 rbl_done_n gate_n vdd 0 sg13g2_nor3_1",
+        "xdrive_sae sae_seq sae vdd 0 control_driver",
+        "csae_wire sae 0 15.8f",
         "xwlen_gate wlen vdd rbl_done gate_n vdd 0 sg13g2_a21oi_1",
         "cwl_done wl_done 0 1f",
 
