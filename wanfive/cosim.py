@@ -12,17 +12,32 @@ from pathlib import Path
 BUFFER = "sg13g2_buf_1"
 
 
-def ports(netlist_json, rtl):
-    """(name, direction, width) of the sequencer's ports, in the order of its RTL header."""
-    module = json.loads(Path(netlist_json).read_text())["modules"]["sequencer"]["ports"]
+def header_ports(rtl):
+    """(name, direction, width) of the sequencer's ports as its RTL header declares them."""
     text = re.sub(r"//[^\n]*", "", Path(rtl).read_text())
     header = re.search(r"\bmodule\s+sequencer\b[^(]*\((.*?)\)\s*;", text, re.S)
     if header is None:
         raise ValueError(f"{rtl} has no module sequencer")
-    order = [re.findall(r"\w+", declaration)[-1] for declaration in header.group(1).split(",")]
-    if sorted(order) != sorted(module):
-        raise ValueError(f"the RTL ports {order} differ from the netlist ports {sorted(module)}")
-    return [(name, module[name]["direction"], len(module[name]["bits"])) for name in order]
+    found = []
+    for declaration in header.group(1).split(","):
+        match = re.fullmatch(r"\s*(input|output)\s+(?:logic|wire)?\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*", declaration)
+        if match is None:
+            raise ValueError(f"{rtl}: cannot read the port declaration '{declaration.strip()}'")
+        direction, high, low, name = match.groups()
+        width = abs(int(high) - int(low)) + 1 if high is not None else 1
+        found.append((name, direction, width))
+    return found
+
+
+def ports(netlist_json, rtl):
+    """(name, direction, width) of the sequencer's ports, in the order of its RTL header, checked
+    against the synthesised netlist."""
+    module = json.loads(Path(netlist_json).read_text())["modules"]["sequencer"]["ports"]
+    declared = header_ports(rtl)
+    netlist = sorted((name, port["direction"], len(port["bits"])) for name, port in module.items())
+    if sorted(declared) != netlist:
+        raise ValueError(f"the RTL ports {declared} differ from the netlist ports {netlist}")
+    return declared
 
 
 def bits(name, width):
@@ -30,12 +45,12 @@ def bits(name, width):
     return [name] if width == 1 else [f"{name}{index}" for index in range(width)]
 
 
-def compile_rtl(rtl, folder):
+def compile_rtl(rtl, folder, name="sequencer"):
     """Compile the RTL for Icarus; the command file gives the timescale that ivlng needs."""
     folder = Path(folder)
     commands = folder / "sequencer_cosim.f"
     commands.write_text("+timescale+1ns/1ps\n")
-    target = folder / "sequencer"
+    target = folder / name
     result = subprocess.run(["iverilog", "-g2012", "-c", str(commands), "-o", str(target), str(rtl)],
                             capture_output=True, text=True)
     if result.returncode != 0:
@@ -43,8 +58,14 @@ def compile_rtl(rtl, folder):
     return target
 
 
-def subcircuit(port_list, vvp, vdd, delay_ns, edge_ns):
-    """A .subckt sequencer with the synthesised netlist's ports, VDDD and VSS last."""
+def subcircuit(port_list, vvp, vdd, delay_ns, edge_ns, buffer=BUFFER):
+    """A .subckt sequencer with the synthesised netlist's ports, VDDD and VSS last. vvp is the compiled
+    design's name inside the folder that ngspice runs in, since ngspice lowercases the path in
+    sim_args and a folder with a capital letter would lose the design. buffer=None leaves the kit
+    buffers out, for a run without the kit's models."""
+    vvp = Path(vvp).name
+    if vvp != vvp.lower():
+        raise ValueError(f"the compiled design's name {vvp} does not survive ngspice's lowercasing")
     inputs = [(name, width) for name, direction, width in port_list if direction == "input"]
     outputs = [(name, width) for name, direction, width in port_list if direction == "output"]
     nodes = [node for name, _, width in port_list for node in bits(name, width)]
@@ -56,12 +77,15 @@ def subcircuit(port_list, vvp, vdd, delay_ns, edge_ns):
         digital_in += [f"d_{node}" for node in reversed(bits(name, width))]
     for name, width in outputs:
         for node in bits(name, width):
-            lines.append(f"aout_{node} [d_{node}] [a_{node}] bridge_out")
-            lines.append(f"xbuf_{node} {node} a_{node} VDDD VSS {BUFFER}")
+            if buffer:
+                lines.append(f"aout_{node} [d_{node}] [a_{node}] bridge_out")
+                lines.append(f"xbuf_{node} {node} a_{node} VDDD VSS {buffer}")
+            else:
+                lines.append(f"aout_{node} [d_{node}] [{node}] bridge_out")
         digital_out += [f"d_{node}" for node in reversed(bits(name, width))]
     lines += [
         f"acosim [{' '.join(digital_in)}] [{' '.join(digital_out)}] sequencer_rtl",
-        f'.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f'.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["./{vvp}"]',
         f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g}"
         f" rise_delay={delay_ns:.4g}n fall_delay={delay_ns:.4g}n",
         f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g}"

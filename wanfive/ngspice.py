@@ -5,8 +5,11 @@ import re
 import subprocess
 from pathlib import Path
 
+# ngspice only warns when d_cosim finds no compiled design (its path is lowercased), and runs on with
+# the digital block dead, so that warning fails the run.
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small"
-                   r"|unable to find definition|could not find|no such vector|failed!|^\s*warning: (?!redefinition of \.subckt).*ignored", re.I | re.M)
+                   r"|unable to find definition|could not find|no such vector|failed!|mismatched xspice/co-simulator"
+                   r"|^\s*warning: (?!redefinition of \.subckt).*ignored", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -21,20 +24,32 @@ def environment():
         raise SimulationError(f"{error.args[0]} is not set: run this through signoff") from error
 
 
-def run(deck_text, folder, name, limit_points=None):
+def run(deck_text, folder, name):
     """Write and run one deck in batch mode; any error line in its log fails the run."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
+
+    # The log is read as it comes, and the run is ended at its first error line. With no compiled
+    # design behind d_cosim, ngspice warns once and then waits for the co-simulator for ever.
+    lines, bad = [], None
+    with subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace") as process:
+        for line in process.stdout:
+            lines.append(line)
+            if ERROR.search(line):
+                bad = line.strip()
+                process.kill()
+                break
+        process.stdout.read()
+        returncode = process.wait()
+    text = "".join(lines)
     log.write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if bad:
-        raise SimulationError(f"{deck}: {bad[0]}")
+        raise SimulationError(f"{deck}: {bad}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {deck}; see {log}")
     return text
 
 
