@@ -78,21 +78,44 @@ def test_array_carries_a_load_on_every_line():
     assert pattern.array()[-1] == ".ends"
 
 
-def test_schedule_sleeps_between_writes_and_reads():
-    cycles, sleep = pattern.schedule()
+def test_schedule_wakes_from_sleep_and_reads():
+    cycles, sleep, stored = pattern.schedule()
     assert len(cycles) == len(sleep)
-    for phase in range(2):
-        start = pattern.RESET_CYCLES + phase * len(cycles[pattern.RESET_CYCLES:]) // 2
-        block = cycles[start:start + len(cycles[pattern.RESET_CYCLES:]) // 2]
-        flags = sleep[start:start + len(block)]
-        writes = [index for index, cycle in enumerate(block) if cycle[0] and cycle[1]]
-        reads = [index for index, cycle in enumerate(block) if cycle[0] and not cycle[1]]
-        asleep = [index for index, flag in enumerate(flags) if flag]
-        assert len(writes) == len(reads) == 6 and asleep
-        assert max(writes) < min(asleep) and max(asleep) + 1 < min(reads)
-        assert not any(cycle[0] for cycle in block[min(asleep):min(reads)])
-        read_words = {(block[index][2], block[index][3]) for index in reads}
-        assert {0, 15} <= {row for row, _ in read_words} and {half for _, half in read_words} == {0, 1}
+    woken = sleep.index(0)
+    assert woken == pattern.RESET_CYCLES and not any(sleep[woken:])
+    assert not any(cycle[0] for cycle in cycles[:woken + 1])
+    first = cycles[woken + 1]
+    assert first[0] and not first[1] and first[4] == stored[first[2]]
+
+
+def test_schedule_reads_each_write_in_the_next_cycle():
+    cycles, _, stored = pattern.schedule()
+    writes = [index for index, cycle in enumerate(cycles) if cycle[0] and cycle[1]]
+    assert len(writes) == 6
+    for index in writes:
+        written, read = cycles[index], cycles[index + 1]
+        assert read[0] and not read[1] and read[2:] == written[2:]
+        assert written[4] == stored[written[2]] ^ 0xFF
+    words = {cycle[2:4] for cycle in cycles if cycle[0]}
+    assert {0, 15} <= {row for row, _ in words} and {half for _, half in words} == {0, 1}
+
+
+def test_review_program_writes_and_reads_every_word():
+    cycles, sleep, stored = pattern.review_schedule()
+    writes = [cycle[2:] for cycle in cycles if cycle[0] and cycle[1]]
+    reads = [cycle[2:] for cycle in cycles if cycle[0] and not cycle[1]]
+    assert stored is None and not any(sleep)
+    assert len({(row, half) for row, half, _ in writes}) == 32 and sorted(reads) == sorted(writes)
+    for bit in range(8):
+        assert {data >> bit & 1 for _, _, data in writes} == {0, 1}
+
+
+def test_preset_pulls_each_low_node_to_the_array_ground():
+    lines = pattern.preset({row: pattern.checkerboard(row) for row in range(pattern.ROWS)})
+    assert len(lines) == pattern.ROWS * pattern.COLUMNS
+    low = {line.split()[1] for line in lines}
+    assert "q_0_0" in low and "qb_0_1" in low and "qb_1_0" in low
+    assert all(line.split()[2] == "VSSC" for line in lines)
 
 
 def test_access_ends_where_sleep_begins():
@@ -110,3 +133,15 @@ def test_vssc_outside_the_run_fails():
     table = {"time": [0.0, 1.5 * PERIOD], "v(xmacro.vssc)": [0.0, 0.0]}
     with pytest.raises(measure.MeasureError):
         pattern.vssc_levels(table, cycles, [0, 1], [PERIOD, 2 * PERIOD], PERIOD)
+
+
+def test_sleep_deck_holds_the_sequencer_asleep():
+    text = pattern.sleep_deck({0: 0xAA}, 0.9, 1, "header.spice", "cells.spice")
+    sources = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("v") and " VSS " in line}
+    assert sources["SLEEP_N"] == 0 and sources["WLEN"] == 0 and sources["PRE0"] == 0 and sources["ASSIST1"] == 0
+    assert sources["WEN_N0"] == sources["D_N7"] == sources["COL_N"] == sources["MODE_Q"] == 0.9
+
+
+def test_settled_levels_act_in_the_operating_point_alone():
+    line, = pattern.settled({"xmacro.vssc": 0.25})
+    assert line.startswith("bsettle_xmacro_vssc xmacro.vssc 0 ") and "time > 0 ? 0 :" in line and "-0.25)" in line

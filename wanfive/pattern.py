@@ -1,4 +1,4 @@
-"""Pattern bench: trim at this corner and supply, then write and read a checkerboard and its inverse."""
+"""Pattern bench: trim at this corner and supply, wake from a settled sleep, read a checkerboard and write and read its inverse."""
 
 import os
 import sys
@@ -7,9 +7,8 @@ from pathlib import Path
 from . import cosim, harness, measure, ngspice, trim
 
 ROOT = Path.cwd()
-WORDS = [(0, 0), (0, 1), (15, 0), (15, 1), (7, 0), (8, 1)]
+WORDS = [(0, 0), (15, 0), (0, 1), (15, 1), (8, 1), (7, 0)]
 RESET_CYCLES = 2
-SLEEP_CYCLES = 1
 # Inputs change with CLK falling, so that their edges and the clock's share the solver's short steps
 INPUT_CHANGE = 0.5
 DOUTS = [f"v(dout{bit})" for bit in range(8)]
@@ -23,8 +22,13 @@ BITLINE_F = "9.05f"
 END_WORDLINE_F = "13.2f"
 INNER_WORDLINE_F = "15.7f"
 VCELL_F = "14.6f"
-SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl1)",
+SLEEP_NODES = ["xmacro.vssc", *[f"xmacro.bl{column}" for column in range(COLUMNS)]]
+SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl0)",
          "v(xmacro.vssc)"]
+# Sequencer outputs in reset and sleep, as fractions of the supply; every other output is low
+SLEEP_OUTPUTS = {"WEN_N": 1, "D_N": 1, "COL_N": 1}
+REVIEW_WORDS = 32
+REVIEW_SAVED = ["v(vref)", "v(xmacro.xreference0.refline)", "v(xmacro.vrefm0)", "v(xmacro.blm0)"]
 
 
 def checkerboard(row, inverse=False):
@@ -33,26 +37,58 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFF if inverse else word
 
 
+def column(bit, half):
+    return 4 * (bit // 2) + bit % 2 + 2 * half
+
+
 def schedule():
-    """(enable, write, row, half, data) per cycle, and SLEEP per cycle. Each read expects the inverse
-    of the read before it, and each phase ends with a write of the word that is read next. Between
-    the writes and the reads the macro sleeps, then idles for the wake cycle."""
-    reads = [(0, 0), (15, 0), (0, 1), (15, 1), (8, 1), (7, 0)]
-    inverse_reads = [(7, 0), (8, 1), (15, 1), (0, 1), (15, 0), (0, 0)]
+    """(enable, write, row, half, data) per cycle, SLEEP per cycle, and the word each row holds at the
+    start. The macro starts asleep with the checkerboard stored and is reset in its sleep. After the
+    wake cycle it reads the six words, then writes each word's inverse and reads it in the next
+    cycle. Every read expects the inverse of the read before it."""
     idle = (0, 0, 0, 0, 0)
+    cycles = [idle] * (RESET_CYCLES + 1)
+    sleep = [1] * RESET_CYCLES + [0]
+    cycles += [(1, 0, row, half, checkerboard(row)) for row, half in WORDS]
+    for row, half in reversed(WORDS):
+        word = checkerboard(row, inverse=True)
+        cycles += [(1, 1, row, half, word), (1, 0, row, half, word)]
+    sleep += [0] * (len(cycles) - len(sleep))
+    return cycles, sleep, {row: checkerboard(row) for row in range(ROWS)}
+
+
+def review_schedule(words=REVIEW_WORDS):
+    """Writes every word and then reads every word, awake from the start. Word w (row w // 2, half
+    w % 2) takes a value of its own, (0x9D w) xor 0x5A, so every bit is written both ways."""
+    idle = (0, 0, 0, 0, 0)
+    data = [(0x9D * word ^ 0x5A) & 0xFF for word in range(words)]
     cycles = [idle] * RESET_CYCLES
-    sleep = [0] * RESET_CYCLES
-    for order, inverse in ((reads, False), (inverse_reads, True)):
-        writes = [word for word in WORDS if word != order[0]] + [order[0]]
-        cycles += [(1, 1, row, half, checkerboard(row, inverse)) for row, half in writes]
-        cycles += [idle] * (SLEEP_CYCLES + 1)
-        cycles += [(1, 0, row, half, checkerboard(row, inverse)) for row, half in order]
-        sleep += [0] * len(writes) + [1] * SLEEP_CYCLES + [0] * (1 + len(order))
-    return cycles, sleep
+    cycles += [(1, 1, word // 2, word % 2, data[word]) for word in range(words)]
+    cycles += [(1, 0, word // 2, word % 2, data[word]) for word in range(words)]
+    return cycles, [0] * len(cycles), None
 
 
-def array():
-    """spice/sram_array.spice with the extraction's wire load lumped on each bitline, wordline and VCELL."""
+def preset(stored):
+    """Operating-point pulls that store each row's word in the array, released from the first time
+    step. A cell's low node is pulled to VSSC and not to ground, so that the operating point finds
+    VSSC where the array's leakage and the open footer settle it."""
+    lines = []
+    for row, word in stored.items():
+        for half in range(2):
+            for bit in range(8):
+                node = f"{'qb' if word >> bit & 1 else 'q'}_{row}_{column(bit, half)}"
+                lines.append(f"bpreset_{row}_{column(bit, half)} {node} VSSC i=time > 0 ? 0 : (v({node})-v(VSSC))*1m")
+    return lines
+
+
+def latches(word):
+    """DOUT latch states that hold `word`."""
+    return [harness.held_low(f"xmacro.xlatch{bit}.{'state_n' if word >> bit & 1 else 'state'}") for bit in range(8)]
+
+
+def array(stored=None):
+    """spice/sram_array.spice with the extraction's wire load lumped on each bitline, wordline and VCELL,
+    and the stored words preset if there are any."""
     lines = (ROOT / "spice" / "sram_array.spice").read_text().splitlines()
     if lines[-1] != ".ends":
         raise ValueError("spice/sram_array.spice does not end its subcircuit on its last line")
@@ -60,7 +96,8 @@ def array():
     loads += [f"cwl{row} WL{row} VSS {END_WORDLINE_F if row in (0, ROWS - 1) else INNER_WORDLINE_F}"
               for row in range(ROWS)]
     loads += [f"cvcell{pair} VCELL{pair} VSS {VCELL_F}" for pair in range(COLUMNS // 2)]
-    return lines[:-1] + ["", "* WIRE LOADS", *loads, ".ends"]
+    presets = ["", "* PRESET", *preset(stored)] if stored else []
+    return lines[:-1] + ["", "* WIRE LOADS", *loads, *presets, ".ends"]
 
 
 def program():
@@ -86,10 +123,53 @@ def sequencer_model(vdd, folder, header, netlist):
     return path, delay
 
 
-def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, options):
+def sleep_deck(stored, vdd, lowv, header, netlist):
+    """An operating point of the macro asleep, its sequencer's outputs held at their sleep levels."""
+    ports = cosim.header_ports(ROOT / "rtl" / "sequencer.sv")
+    nodes = [(node, SLEEP_OUTPUTS.get(name, lowv if name == "MODE_Q" else 0))
+             for name, direction, width in ports if direction == "output" for node in cosim.bits(name, width)]
+    lines = [
+        "* macro asleep",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{trim.STDCELLS}"',
+        f".include {ROOT / 'spice' / 'wanfive_sram.spice'}",
+        *array(stored),
+        ".subckt sequencer " + " ".join(node for name, _, width in ports for node in cosim.bits(name, width)) + " VDDD VSS",
+        *[f"v{node} {node} VSS {level * vdd:.4g}" for node, level in nodes],
+        ".ends",
+        *harness.OPTIONS,
+        *harness.rails(str(vdd)),
+        *harness.macro(),
+        ".control",
+        "op",
+        *[f'echo "sleep {name} = $&v({name})"' for name in SLEEP_NODES],
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def sleep_levels(stored, vdd, lowv, folder, header, netlist):
+    """VSSC and the floating bitlines where the array's leakage and the open footer settle them."""
+    text = ngspice.run(sleep_deck(stored, vdd, lowv, header, netlist), folder, "sleep_level")
+    found = ngspice.results(text, "sleep")
+    return {name: found[name] for name in SLEEP_NODES}
+
+
+def settled(levels):
+    """Operating-point pulls that start the run from the settled sleep, released from the first time step."""
+    return [f"bsettle_{name.replace('.', '_')} {name} 0 i=time > 0 ? 0 : (v({name})-{level:.6g})*1m"
+            for name, level in levels.items()]
+
+
+def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels=None):
     """The macro deck with numbers filled in; cycle k's clock rises at (k + 1) periods."""
+    cycles, sleep, stored = program
     period = period_ns(lowv)
     program_with_mode = [(*cycle, lowv) for cycle in cycles]
+    first_read = next(cycle[4] for cycle in cycles if cycle[0] and not cycle[1])
     lines = [
         "* pattern on the macro",
         f'.include "{header}"',
@@ -97,20 +177,22 @@ def deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, options):
         f'.include "{trim.STDCELLS}"',
         f".include {sequencer}",
         f".include {ROOT / 'spice' / 'wanfive_sram.spice'}",
-        *array(),
+        *array(stored),
         *options,
         f".param vsup={vdd} per={period}n",
         *harness.rails(str(vdd)),
         *harness.stimulus(program_with_mode, RESET_CYCLES, code, sleep, INPUT_CHANGE),
         *harness.macro(),
+        *latches(first_read ^ 0xFF),
+        *settled(levels or {}),
         ".control",
-        "save " + " ".join(SAVED + DOUTS),
+        "save " + " ".join(saved),
         # ngspice tightens trtol from 7 to 1 once XSPICE devices are present, which doubled the run's CPU.
         "set xtrtol=7",
         f"tran 50p {(len(cycles) + 1.05) * period}n 0 {period / 20}n",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata pattern.txt " + " ".join(SAVED + DOUTS),
+        "wrdata pattern.txt " + " ".join(saved),
         ".endc",
         ".end",
         "",
@@ -147,8 +229,8 @@ def judge(table, cycles, starts, period, vdd):
         if data & 1:
             releases.append(measure.crossing(time, table["v(xmacro.pre0)"], 0.1 * vdd, "rise", start + 0.2 * period, start + period))
         margins.append(min(releases) - wordline_low)
-        if data >> 1 & 1:
-            levels.append(measure.value_at(time, table["v(xmacro.bl1)"], end - 0.05 * period))
+        if data & 1:
+            levels.append(measure.value_at(time, table["v(xmacro.bl0)"], end - 0.05 * period))
     return errors, missing_sae, margins, levels
 
 
@@ -165,29 +247,55 @@ def vssc_levels(table, cycles, sleep, starts, period):
     return measure.worst(asleep, lowest=False), measure.worst(accesses, lowest=False)
 
 
-def main():
-    header, netlist, folder = ngspice.environment()
-    lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
-    vdd = float(os.environ["SIGNOFF_VLOW"] if lowv else os.environ["SIGNOFF_VDD"])
-    levels, _, code = trim.search(vdd, folder, header, netlist)
-    cycles, sleep = schedule()
-    sequencer, delay = sequencer_model(vdd, folder, header, netlist)
-    text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, KLU_OPTIONS)
+def wake(table, sleep, starts):
+    """VSSC at the start of the run, at the wake edge and at the first access edge after it."""
+    time, vssc = table["time"], table["v(xmacro.vssc)"]
+    woken = sleep.index(0)
+    return (measure.value_at(time, vssc, time[1]), measure.value_at(time, vssc, starts[woken]),
+            measure.value_at(time, vssc, starts[woken + 1]))
+
+
+def run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, review, levels):
+    """One pattern run on KLU, repeated on the sparse solver after a time-step stop. The review program
+    runs once, on KLU with the macro decks' own options."""
+    options = harness.OPTIONS if review else KLU_OPTIONS
+    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels)
     try:
         ngspice.run(text, folder, "pattern")
-        sparse_rerun = 0
+        return starts, period, 0
     except ngspice.SimulationError as error:
-        if "timestep too small" not in (folder / "pattern.log").read_text().lower():
+        if review or "timestep too small" not in (folder / "pattern.log").read_text().lower():
             raise error
-        text, starts, period = deck(cycles, sleep, vdd, lowv, code, header, netlist, sequencer, SPARSE_OPTIONS)
-        ngspice.run(text, folder, "pattern")
-        sparse_rerun = 1
-    table = measure.read_table(folder / "pattern.txt", SAVED + DOUTS)
+    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, SPARSE_OPTIONS, saved, levels)
+    ngspice.run(text, folder, "pattern")
+    return starts, period, 1
+
+
+def main():
+    """Under signoff, --at words=32 runs the review program of every word in place of the pattern,
+    on KLU alone, and --at synthesised=1 runs the synthesised sequencer in place of its RTL."""
+    header, netlist, folder = ngspice.environment()
+    lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
+    review = int(float(os.environ.get("SIGNOFF_WORDS", "0")))
+    synthesised = int(float(os.environ.get("SIGNOFF_SYNTHESISED", "0")))
+    vdd = float(os.environ["SIGNOFF_VLOW"] if lowv else os.environ["SIGNOFF_VDD"])
+    trim_levels, _, code = trim.search(vdd, folder, header, netlist)
+    program = review_schedule(review) if review else schedule()
+    saved = SAVED + DOUTS + (REVIEW_SAVED if review else [])
+    if synthesised:
+        sequencer, delay = ROOT / "build" / "sequencer.spice", None
+    else:
+        sequencer, delay = sequencer_model(vdd, folder, header, netlist)
+    cycles, sleep, stored = program
+    levels = sleep_levels(stored, vdd, lowv, folder, header, netlist) if any(sleep) else {}
+    starts, period, sparse_rerun = run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, review,
+                                       levels)
+    table = measure.read_table(folder / "pattern.txt", saved)
     seconds = [start * 1e-9 for start in starts]
     errors, missing_sae, margins, written = judge(table, cycles, seconds, period * 1e-9, vdd)
-    vssc_sleep, vssc_access = vssc_levels(table, cycles, sleep, seconds, period * 1e-9)
     print(f"trim_code = {code}")
-    print(f"bridge_delay_ns = {delay:.3f}")
+    if delay is not None:
+        print(f"bridge_delay_ns = {delay:.3f}")
     print(f"sparse_rerun = {sparse_rerun}")
     print(f"bit_errors = {errors}")
     print(f"reads_without_sae = {missing_sae}")
@@ -195,9 +303,16 @@ def main():
         print(f"wl_low_to_release_ns = {measure.worst(margins) * 1e9:.3f}")
     if written:
         print(f"written_level_mv = {measure.worst(written) * 1000:.1f}")
-    print(f"trim_level_mv = {levels[code] * 1000:.1f}")
-    print(f"vssc_sleep_mv = {vssc_sleep * 1000:.1f}")
-    print(f"vssc_access_mv = {vssc_access * 1000:.2f}")
+    print(f"trim_level_mv = {trim_levels[code] * 1000:.1f}")
+    if any(sleep):
+        start_level, woken, first_access = wake(table, sleep, seconds)
+        vssc_sleep, vssc_access = vssc_levels(table, cycles, sleep, seconds, period * 1e-9)
+        print(f"vssc_settled_mv = {levels['xmacro.vssc'] * 1000:.1f}")
+        print(f"vssc_sleep_mv = {vssc_sleep * 1000:.1f}")
+        print(f"vssc_sleep_drift_mv = {(woken - start_level) * 1000:.2f}")
+        print(f"vssc_first_access_mv = {first_access * 1000:.2f}")
+        print(f"vssc_access_mv = {vssc_access * 1000:.2f}")
+    print(f"end_time_ns = {table['time'][-1] * 1e9:.1f}")
 
 
 if __name__ == "__main__":
