@@ -145,3 +145,15 @@ def test_sleep_deck_holds_the_sequencer_asleep():
 def test_settled_levels_act_in_the_operating_point_alone():
     line, = pattern.settled({"xmacro.vssc": 0.25})
     assert line.startswith("bsettle_xmacro_vssc xmacro.vssc 0 ") and "time > 0 ? 0 :" in line and "-0.25)" in line
+
+
+def test_stopped_review_judges_the_reads_it_finished(tmp_path, capsys):
+    cycles = reads([0xAA, 0x55, 0xAA, 0x55])
+    table, _ = table_for(cycles, [0xAA, 0x54, 0xAA, 0x55], {0, 1, 2, 3})
+    names = ["v(xmacro.sae)", *pattern.DOUTS]
+    kept = [index for index, when in enumerate(table["time"]) if when < 3.5 * PERIOD]
+    rows = [" ".join(f"{table[name][index]:.6e}" for name in ["time", *names]) for index in kept]
+    (tmp_path / "pattern.txt").write_text("\n".join([" ".join(["time", *names]), *rows]) + "\n")
+    pattern.stopped(tmp_path, names, cycles, VDD, 0)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["reads_done"] == "2" and printed["bit_errors"] == "1" and printed["reads_without_sae"] == "0"

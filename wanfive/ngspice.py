@@ -5,11 +5,12 @@ import re
 import subprocess
 from pathlib import Path
 
-# ngspice only warns when d_cosim finds no compiled design (its path is lowercased), and runs on with
-# the digital block dead, so that warning fails the run.
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small"
                    r"|unable to find definition|could not find|no such vector|failed!|mismatched xspice/co-simulator"
                    r"|^\s*warning: (?!redefinition of \.subckt).*ignored", re.I | re.M)
+# ngspice only warns when d_cosim finds no compiled design (its path is lowercased), and then waits
+# for the co-simulator for ever, so that warning ends the run at once.
+HANG = re.compile(r"mismatched xspice/co-simulator", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -31,23 +32,21 @@ def run(deck_text, folder, name):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
 
-    # The log is read as it comes, and the run is ended at its first error line. With no compiled
-    # design behind d_cosim, ngspice warns once and then waits for the co-simulator for ever.
-    lines, bad = [], None
+    lines = []
     with subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, errors="replace") as process:
         for line in process.stdout:
             lines.append(line)
-            if ERROR.search(line):
-                bad = line.strip()
+            if HANG.search(line):
                 process.kill()
                 break
         process.stdout.read()
         returncode = process.wait()
     text = "".join(lines)
     log.write_text(text)
+    bad = [line.strip() for line in lines if ERROR.search(line)]
     if bad:
-        raise SimulationError(f"{deck}: {bad}")
+        raise SimulationError(f"{deck}: {bad[0]}")
     if returncode != 0:
         raise SimulationError(f"ngspice exited {returncode} on {deck}; see {log}")
     return text

@@ -28,6 +28,10 @@ SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro
 # Sequencer outputs in reset and sleep, as fractions of the supply; every other output is low
 SLEEP_OUTPUTS = {"WEN_N": 1, "D_N": 1, "COL_N": 1}
 REVIEW_WORDS = 32
+# Time points per period at most. The review program stopped in a write 1 at the assist level at ss,
+# LOWV, after a 0.87 ns step reached the written cell's flip; steps of a hundredth carried it past.
+STEPS = 20
+REVIEW_STEPS = 100
 REVIEW_SAVED = ["v(vref)", "v(xmacro.xreference0.refline)", "v(xmacro.vrefm0)", "v(xmacro.blm0)"]
 
 
@@ -164,7 +168,7 @@ def settled(levels):
             for name, level in levels.items()]
 
 
-def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels=None):
+def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels=None, steps=STEPS):
     """The macro deck with numbers filled in; cycle k's clock rises at (k + 1) periods."""
     cycles, sleep, stored = program
     period = period_ns(lowv)
@@ -189,7 +193,7 @@ def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, l
         "save " + " ".join(saved),
         # ngspice tightens trtol from 7 to 1 once XSPICE devices are present, which doubled the run's CPU.
         "set xtrtol=7",
-        f"tran 50p {(len(cycles) + 1.05) * period}n 0 {period / 20}n",
+        f"tran 50p {(len(cycles) + 1.05) * period}n 0 {period / steps}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pattern.txt " + " ".join(saved),
@@ -258,8 +262,8 @@ def wake(table, sleep, starts):
 def run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, review, levels):
     """One pattern run on KLU, repeated on the sparse solver after a time-step stop. The review program
     runs once, on KLU with the macro decks' own options."""
-    options = harness.OPTIONS if review else KLU_OPTIONS
-    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels)
+    options, steps = (harness.OPTIONS, REVIEW_STEPS) if review else (KLU_OPTIONS, STEPS)
+    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels, steps)
     try:
         ngspice.run(text, folder, "pattern")
         return starts, period, 0
@@ -269,6 +273,18 @@ def run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, rev
     text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, SPARSE_OPTIONS, saved, levels)
     ngspice.run(text, folder, "pattern")
     return starts, period, 1
+
+
+def stopped(folder, saved, cycles, vdd, lowv):
+    """Figures of a review run that stopped: where it stopped, and the reads it finished."""
+    table = measure.read_table(folder / "pattern.txt", saved)
+    period = period_ns(lowv) * 1e-9
+    done = [index for index in range(len(cycles)) if (index + 2) * period <= table["time"][-1]]
+    errors, missing_sae, _, _ = judge(table, cycles[:len(done)], [(index + 1) * period for index in done], period, vdd)
+    print(f"end_time_ns = {table['time'][-1] * 1e9:.1f}")
+    print(f"reads_done = {sum(1 for cycle in cycles[:len(done)] if cycle[0] and not cycle[1])}")
+    print(f"bit_errors = {errors}")
+    print(f"reads_without_sae = {missing_sae}")
 
 
 def main():
@@ -288,8 +304,13 @@ def main():
         sequencer, delay = sequencer_model(vdd, folder, header, netlist)
     cycles, sleep, stored = program
     levels = sleep_levels(stored, vdd, lowv, folder, header, netlist) if any(sleep) else {}
-    starts, period, sparse_rerun = run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, review,
-                                       levels)
+    try:
+        starts, period, sparse_rerun = run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved,
+                                           review, levels)
+    except ngspice.SimulationError:
+        if review:
+            stopped(folder, saved, cycles, vdd, lowv)
+        raise
     table = measure.read_table(folder / "pattern.txt", saved)
     seconds = [start * 1e-9 for start in starts]
     errors, missing_sae, margins, written = judge(table, cycles, seconds, period * 1e-9, vdd)

@@ -276,3 +276,38 @@ Details that bear on the figures:
 Note on the figures: the spans in a CI check are taken with all eight cores busy, and a run costs more CPU there than alone. The same access deck (tt, FAST, 85 C, before this landing's change) took 245 s of CPU with one other simulation running, and 488 s as its span in the check of e4b05cd. A machine with two cores runs two simulations at a time, so its sum would lie between the two. The budget is still compared with the CI check's own figure.
 
 What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, and the whole macro in ten pattern and twenty access runs. The next step is a critical-path access deck with only the critical row and column extracted, as the specification describes, which needs a drawn slice of the array because signoff hands a deck the whole extracted array.
+
+## Pattern wake, co-simulation path and the VREF stop
+
+The pattern now starts asleep. Every row holds the physical checkerboard from the operating point, the sequencer is reset in its sleep, SLEEP falls before the third cycle, and that cycle is the wake. The macro then reads the six words, each expected word the inverse of the one before, and writes each word's inverse and reads it in the next cycle, so every run wakes from a settled VSSC, reads across the wake, and reads a word right after its write. The run is 21 cycles against 30, and the written level and release margin are now taken on BL0, the column that the inverse of row 0 writes to 1.
+
+VSSC and the floating bitlines start where the array's leakage and the open footer settle them. A short operating point of the macro, with its sequencer replaced by sources at the reset and sleep levels (SLEEP_N, PRE, WLEN, ASSIST, SAE and RPRE_N low, WEN_N, D_N and COL_N high), gives VSSC and the 16 bitline levels, and the pattern deck pulls those nodes there through 1 kohm in its own operating point, released from the first time step. The extra operating point costs about 41 s of CPU a run, most of it reading the macro. A drift of VSSC over the sleep, and VSSC at the first access edge, are printed with the other figures.
+
+| Run (pattern bench, schematic array, nominal) | Bit errors | Reads without SAE | VSSC settled | Drift in sleep | VSSC at first access | Highest VSSC in an access | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, FAST, 1.2 V | 0 | 0 | 307.2 mV | -0.53 mV | 0.00 mV | 5.93 mV | 577 s |
+| ss, LOWV, 0.9 V, -20 C | 0 | 0 | 259.2 mV | 0.00 mV | 0.00 mV | 2.94 mV | about 564 s |
+
+The tt figure matches the standby bench's settled levels at 1.2 V (312 mV for all 0s, 303 mV for all 1s). Both runs kept trim code 3 (written level 788.6 mV at tt, 600.8 mV at ss). The CPU at tt is the user time of the whole `signoff sim` run, and the ss figure is the run's span on one otherwise idle core (trim search to the last figure). The previous pattern took 1,106 s (tt, FAST) and 18.6 minutes (ss, LOWV).
+
+- **Sleep level from the macro's own operating point.** The first version let the pattern deck's operating point find VSSC with the footer open. The d_cosim outputs are all low until Icarus first runs, so in that operating point WEN_N and D_N were low, every write driver held its bitline near 2/3 VDD, and the result was not the sleep state: VSSC came out at 13.0 mV at ss, LOWV (against 259.2 mV from the sleep-state operating point), although it happened to agree at tt. The sleep level now comes from the separate operating point above.
+
+The compiled RTL is passed to d_cosim as `./sequencer`, relative to the run folder, since ngspice lowercases the path in `sim_args`. The subcircuit writer refuses a design name with a capital letter. With no design behind d_cosim, ngspice prints 'mismatched XSPICE/co-simulator input counts: 21/0' and then waits with no CPU for ever (seen on a deck with a missing design), so the wrapper ends the run at that line and fails it. tests/test_cosim.py runs the RTL for nine cycles of reset and reads from a folder named CosimRun under pytest's temporary path, and fails unless SLEEP_N, SAE, PRE0, ROW0 and COL toggle and SAE pulses at least three times. The three co-simulation tests take about 0.1 s.
+
+### The time-step stop on VREF
+
+The review program is reached through the pattern bench with `--at words=32` (for example `signoff sim signoff/wanfive_sram.toml pattern --corner ss --at lowv=1 --at words=32 -j 1`). It resets the macro awake, writes all 32 words and then reads them in the same order, word w (row w div 2, half w mod 2) holding (0x9D w) xor 0x5A, so every bit is written both ways. It runs once, on KLU with the macro decks' own options (1 Tohm shunt, default gmin) and no sparse rerun. A run that stops prints where it stopped and the bit errors of the reads it finished. `--at synthesised=1` puts the synthesised sequencer in place of d_cosim, in the pattern and in the review program.
+
+What we measured (review program, schematic array, LOWV, 0.9 V, -20 C, nominal):
+
+| Run | Sequencer | Step limit | VREF rail | Result |
+|---|---|---|---|---|
+| ss | RTL | 2 ns (a twentieth of the period) | 0.1 V, 100 ohm, 1 pF | stopped at 326.6 ns, 6.6 ns into the write of word 5, node named VREF |
+| ss | synthesised | 2 ns | 0.1 V, 100 ohm, 1 pF | stopped at 566.5 ns, 6.5 ns into the write of word 11, node named VREF |
+| ss, by hand | RTL | 2 ns | 0.1 V source on the pin | stopped at 446.0 ns, 6.0 ns into the write of word 8, node named TRIM0 |
+| ss, by hand to 345 ns | RTL | 0.4 ns | 0.1 V, 100 ohm, 1 pF | past 326.6 ns to 345 ns, 188 s of CPU |
+| ss | RTL | 0.4 ns (a hundredth) | 0.1 V, 100 ohm, 1 pF | ran to its end (2,682 ns), 0 bit errors in 32 reads, every read with its SAE pulse, 1,674 s of CPU |
+
+- **The named node is not the cause.** ngspice names the first node, in the order the deck creates them, that fails its convergence test. VREF is the first node of the deck that no source holds, and with VREF held by a source the next such node, TRIM0 behind its 1 kohm, was named instead, in the same phase of another write. Across the stopped write VREF moved by 0.12 mV (100.127 to 100.007 mV) and the reference line by 2.9 mV.
+- **The stop starts at the flip of a written cell at the assist level.** In the stopped write of word 5 the cell in row 2, column 2 was being written to 1 with VCELL at 0.551 V and its bitline at 0.58 V. Over the last accepted step, 0.87 ns long, its Q rose from 0.30 to 0.37 V and QB fell from 0.65 to 0.56 V, which is the start of the regenerative flip, slow at ss, -20 C with 0.55 V across the cell. The next step did not converge, and the time step was cut until it fell below the smallest that ngspice allows (2.5e-21 s reported). All three stops fall 6.0 to 6.6 ns into a write, where the written cells flip.
+- **Step limit.** With time steps held to a hundredth of the period, the same program at ss ran to its end on KLU at the default gmin, and every read was right. This is a limit on the time step, not a cure in the circuit. The same deck took 188 s of CPU to 345 ns with the 0.4 ns limit and 181 s to 330 ns with the 2 ns one, and no whole program has run with the 2 ns limit to compare. The pattern bench keeps its limit of a twentieth of the period, gmin 1e-10 and the sparse rerun, since the limit has not been run on the pattern at every corner.
