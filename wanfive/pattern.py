@@ -1,4 +1,4 @@
-"""Pattern bench: trim at this corner and supply, wake from a settled sleep, read a checkerboard and write and read its inverse."""
+"""Pattern bench: trim, wake from a settled sleep, read a checkerboard, then write and read its inverse."""
 
 import os
 import sys
@@ -128,7 +128,8 @@ def sequencer_model(vdd, folder, header, netlist):
 
 
 def sleep_deck(stored, vdd, lowv, header, netlist):
-    """An operating point of the macro asleep, its sequencer's outputs held at their sleep levels."""
+    """An operating point of the macro asleep, its sequencer's outputs held at their sleep levels, its
+    inputs on VSS through 1 Mohm, and the DOUT latches set, so that no node is left to the shunts."""
     ports = cosim.header_ports(ROOT / "rtl" / "sequencer.sv")
     nodes = [(node, SLEEP_OUTPUTS.get(name, lowv if name == "MODE_Q" else 0))
              for name, direction, width in ports if direction == "output" for node in cosim.bits(name, width)]
@@ -141,10 +142,13 @@ def sleep_deck(stored, vdd, lowv, header, netlist):
         *array(stored),
         ".subckt sequencer " + " ".join(node for name, _, width in ports for node in cosim.bits(name, width)) + " VDDD VSS",
         *[f"v{node} {node} VSS {level * vdd:.4g}" for node, level in nodes],
+        *[f"r{node} {node} VSS 1meg" for name, direction, width in ports if direction == "input"
+          for node in cosim.bits(name, width)],
         ".ends",
         *harness.OPTIONS,
         *harness.rails(str(vdd)),
         *harness.macro(),
+        *latches(0),
         ".control",
         "op",
         *[f'echo "sleep {name} = $&v({name})"' for name in SLEEP_NODES],

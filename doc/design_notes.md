@@ -291,6 +291,17 @@ VSSC and the floating bitlines start where the array's leakage and the open foot
 The tt figure matches the standby bench's settled levels at 1.2 V (312 mV for all 0s, 303 mV for all 1s). Both runs kept trim code 3 (written level 788.6 mV at tt, 600.8 mV at ss). The CPU at tt is the user time of the whole `signoff sim` run, and the ss figure is the run's span on one otherwise idle core (trim search to the last figure). The previous pattern took 1,106 s (tt, FAST) and 18.6 minutes (ss, LOWV).
 
 - **Sleep level from the macro's own operating point.** The first version let the pattern deck's operating point find VSSC with the footer open. The d_cosim outputs are all low until Icarus first runs, so in that operating point WEN_N and D_N were low, every write driver held its bitline near 2/3 VDD, and the result was not the sleep state: VSSC came out at 13.0 mV at ss, LOWV (against 259.2 mV from the sleep-state operating point), although it happened to agree at tt. The sleep level now comes from the separate operating point above.
+- **Sleep operating point failed at ss, FAST.** The first sleep deck left the macro's inputs on nothing but the 1 Tohm shunts and the DOUT latches free, and at ss, 1.08 V, -20 C gmin stepping, source stepping and the transient operating point all failed. The stub sequencer now ties its inputs to VSS through 1 Mohm and the DOUT latches are set, and the same point converged by source stepping (VSSC 332.8 mV, 50 s of CPU).
+
+The sleep deck alone, with the checkerboard stored, converged at every point the pattern rows run (nominal, by hand through the corner's kit sections). The ss LOWV figure is from the pattern run above, whose sleep deck still left the inputs on the shunts.
+
+| Point | VSSC | BL0 | Point | VSSC | BL0 |
+|---|---|---|---|---|---|
+| tt, 1.2 V | 307.2 mV | 389.9 mV | tt, 0.95 V | 285.4 mV | 252.6 mV |
+| ss, 1.08 V | 332.8 mV | 200.2 mV | ss, 0.9 V | 259.2 mV | 113.7 mV |
+| ff, 1.32 V | 329.1 mV | 457.4 mV | ff, 1.0 V | 314.8 mV | 395.4 mV |
+| sf, 1.08 V | 372.3 mV | 1058.2 mV | sf, 0.9 V | 366.7 mV | 881.9 mV |
+| fs, 1.32 V | 319.4 mV | 528.6 mV | fs, 1.0 V | 272.9 mV | 286.7 mV |
 
 The compiled RTL is passed to d_cosim as `./sequencer`, relative to the run folder, since ngspice lowercases the path in `sim_args`. The subcircuit writer refuses a design name with a capital letter. With no design behind d_cosim, ngspice prints 'mismatched XSPICE/co-simulator input counts: 21/0' and then waits with no CPU for ever (seen on a deck with a missing design), so the wrapper ends the run at that line and fails it. tests/test_cosim.py runs the RTL for nine cycles of reset and reads from a folder named CosimRun under pytest's temporary path, and fails unless SLEEP_N, SAE, PRE0, ROW0 and COL toggle and SAE pulses at least three times. The three co-simulation tests take about 0.1 s.
 
@@ -307,6 +318,7 @@ What we measured (review program, schematic array, LOWV, 0.9 V, -20 C, nominal):
 | ss, by hand | RTL | 2 ns | 0.1 V source on the pin | stopped at 446.0 ns, 6.0 ns into the write of word 8, node named TRIM0 |
 | ss, by hand to 345 ns | RTL | 0.4 ns | 0.1 V, 100 ohm, 1 pF | past 326.6 ns to 345 ns, 188 s of CPU |
 | ss | RTL | 0.4 ns (a hundredth) | 0.1 V, 100 ohm, 1 pF | ran to its end (2,682 ns), 0 bit errors in 32 reads, every read with its SAE pulse, 1,674 s of CPU |
+| fs, 1.0 V (the corner's LOWV supply) | RTL | 0.4 ns | 0.1 V, 100 ohm, 1 pF | ran to its end (2,682 ns), 0 bit errors in 32 reads, every read with its SAE pulse, 1,697 s of CPU |
 
 - **The named node is not the cause.** ngspice names the first node, in the order the deck creates them, that fails its convergence test. VREF is the first node of the deck that no source holds, and with VREF held by a source the next such node, TRIM0 behind its 1 kohm, was named instead, in the same phase of another write. Across the stopped write VREF moved by 0.12 mV (100.127 to 100.007 mV) and the reference line by 2.9 mV.
 - **The stop starts at the flip of a written cell at the assist level.** In the stopped write of word 5 the cell in row 2, column 2 was being written to 1 with VCELL at 0.551 V and its bitline at 0.58 V. Over the last accepted step, 0.87 ns long, its Q rose from 0.30 to 0.37 V and QB fell from 0.65 to 0.56 V, which is the start of the regenerative flip, slow at ss, -20 C with 0.55 V across the cell. The next step did not converge, and the time step was cut until it fell below the smallest that ngspice allows (2.5e-21 s reported). All three stops fall 6.0 to 6.6 ns into a write, where the written cells flip.
