@@ -319,7 +319,9 @@ What we measured (review program, schematic array, LOWV, 0.9 V, -20 C, nominal):
 | ss, by hand to 345 ns | RTL | 0.4 ns | 0.1 V, 100 ohm, 1 pF | past 326.6 ns to 345 ns, 188 s of CPU |
 | ss | RTL | 0.4 ns (a hundredth) | 0.1 V, 100 ohm, 1 pF | ran to its end (2,682 ns), 0 bit errors in 32 reads, every read with its SAE pulse, 1,674 s of CPU |
 | fs, 1.0 V (the corner's LOWV supply) | RTL | 0.4 ns | 0.1 V, 100 ohm, 1 pF | ran to its end (2,682 ns), 0 bit errors in 32 reads, every read with its SAE pulse, 1,697 s of CPU |
+| fs, 0.9 V | RTL | 0.4 ns | 0.1 V, 100 ohm, 1 pF | ran to its end (2,682 ns), 0 bit errors in 32 reads, every read with its SAE pulse, 1,611 s of CPU |
 
 - **The named node is not the cause.** ngspice names the first node, in the order the deck creates them, that fails its convergence test. VREF is the first node of the deck that no source holds, and with VREF held by a source the next such node, TRIM0 behind its 1 kohm, was named instead, in the same phase of another write. Across the stopped write VREF moved by 0.12 mV (100.127 to 100.007 mV) and the reference line by 2.9 mV.
 - **The stop starts at the flip of a written cell at the assist level.** In the stopped write of word 5 the cell in row 2, column 2 was being written to 1 with VCELL at 0.551 V and its bitline at 0.58 V. Over the last accepted step, 0.87 ns long, its Q rose from 0.30 to 0.37 V and QB fell from 0.65 to 0.56 V, which is the start of the regenerative flip, slow at ss, -20 C with 0.55 V across the cell. The next step did not converge, and the time step was cut until it fell below the smallest that ngspice allows (2.5e-21 s reported). All three stops fall 6.0 to 6.6 ns into a write, where the written cells flip.
 - **Step limit.** With time steps held to a hundredth of the period, the same program at ss ran to its end on KLU at the default gmin, and every read was right. This is a limit on the time step, not a cure in the circuit. The same deck took 188 s of CPU to 345 ns with the 0.4 ns limit and 181 s to 330 ns with the 2 ns one, and no whole program has run with the 2 ns limit to compare. The pattern bench keeps its limit of a twentieth of the period, gmin 1e-10 and the sparse rerun, since the limit has not been run on the pattern at every corner.
+- **The limit is not enough in FAST with the synthesised sequencer.** The pattern at ss, FAST, 1.08 V, -20 C with the synthesised sequencer (`--at synthesised=1`, the review run for the real drive) stopped on KLU with gmin 1e-10 and again on the sparse solver, the second time at 122.9 ns, 2.9 ns into the write of row 8, half 1, with a step limit of 0.5 ns (a twentieth of the 10 ns period). The whole run took 1,303 s of CPU. So the stop follows the written cell's flip at ss whichever sequencer runs, and a step limit moves it rather than removes it. The stop stays open: the next step is a deck that holds one written column and its row at ss, -20 C, where the flip can be stepped through at a fixed small step to see which device's model the Newton iteration cannot follow.
