@@ -286,14 +286,14 @@ VSSC and the floating bitlines start where the array's leakage and the open foot
 | Run (pattern bench, schematic array, nominal) | Bit errors | Reads without SAE | VSSC settled | Drift in sleep | VSSC at first access | Highest VSSC in an access | CPU |
 |---|---|---|---|---|---|---|---|
 | tt, FAST, 1.2 V | 0 | 0 | 307.2 mV | -0.53 mV | 0.00 mV | 5.93 mV | 577 s |
-| ss, LOWV, 0.9 V, -20 C | 0 | 0 | 259.2 mV | 0.00 mV | 0.00 mV | 2.94 mV | about 564 s |
+| ss, LOWV, 0.9 V, -20 C | 0 | 0 | 259.2 mV | 0.00 mV | 0.00 mV | 2.94 mV | 528 s |
 
-The tt figure matches the standby bench's settled levels at 1.2 V (312 mV for all 0s, 303 mV for all 1s). Both runs kept trim code 3 (written level 788.6 mV at tt, 600.8 mV at ss). The CPU at tt is the user time of the whole `signoff sim` run, and the ss figure is the run's span on one otherwise idle core (trim search to the last figure). The previous pattern took 1,106 s (tt, FAST) and 18.6 minutes (ss, LOWV).
+The tt figure matches the standby bench's settled levels at 1.2 V (312 mV for all 0s, 303 mV for all 1s). Both runs kept trim code 3 (written level 788.6 mV at tt, 600.8 mV at ss). The CPU is the user time of the whole `signoff sim` run, trim search and sleep operating point included. The previous pattern took 1,106 s (tt, FAST) and 18.6 minutes (ss, LOWV).
 
 - **Sleep level from the macro's own operating point.** The first version let the pattern deck's operating point find VSSC with the footer open. The d_cosim outputs are all low until Icarus first runs, so in that operating point WEN_N and D_N were low, every write driver held its bitline near 2/3 VDD, and the result was not the sleep state: VSSC came out at 13.0 mV at ss, LOWV (against 259.2 mV from the sleep-state operating point), although it happened to agree at tt. The sleep level now comes from the separate operating point above.
 - **Sleep operating point failed at ss, FAST.** The first sleep deck left the macro's inputs on nothing but the 1 Tohm shunts and the DOUT latches free, and at ss, 1.08 V, -20 C gmin stepping, source stepping and the transient operating point all failed. The stub sequencer now ties its inputs to VSS through 1 Mohm and the DOUT latches are set, and the same point converged by source stepping (VSSC 332.8 mV, 50 s of CPU).
 
-The sleep deck alone, with the checkerboard stored, converged at every point the pattern rows run (nominal, by hand through the corner's kit sections). The ss LOWV figure is from the pattern run above, whose sleep deck still left the inputs on the shunts.
+The sleep deck alone, with the checkerboard stored, converged at every point the pattern rows run (nominal, by hand through the corner's kit sections).
 
 | Point | VSSC | BL0 | Point | VSSC | BL0 |
 |---|---|---|---|---|---|
