@@ -19,9 +19,9 @@ SPARSE_OPTIONS = [".options rshunt=1e12"]
 ROWS = COLUMNS = 16
 # Wire loads of the extracted array (design notes, Extracted array), lumped on each net
 BITLINE_F = "9.05f"
-END_WORDLINE_F = "13.2f"
-INNER_WORDLINE_F = "15.7f"
-VCELL_F = "14.6f"
+END_WORDLINE_F = "13.25f"
+INNER_WORDLINE_F = "15.75f"
+VCELL_F = "15.3f"
 SLEEP_NODES = ["xmacro.vssc", *[f"xmacro.bl{column}" for column in range(COLUMNS)]]
 SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro.vcell0)", "v(xmacro.bl0)",
          "v(xmacro.vssc)"]
