@@ -59,7 +59,7 @@ def test_stale_output_is_caught_by_the_read_order():
 
 def test_program_alternates_expected_words():
     expected = [cycle[4] for cycle in pattern.program() if cycle[0] and not cycle[1]]
-    assert len(expected) == 12
+    assert len(expected) == 13
     assert all(later == earlier ^ 0xFF for earlier, later in zip(expected, expected[1:]))
 
 
@@ -91,13 +91,25 @@ def test_schedule_wakes_from_sleep_and_reads():
 def test_schedule_reads_each_write_in_the_next_cycle():
     cycles, _, stored = pattern.schedule()
     writes = [index for index, cycle in enumerate(cycles) if cycle[0] and cycle[1]]
-    assert len(writes) == 6
+    assert len(writes) == 12
     for index in writes:
         written, read = cycles[index], cycles[index + 1]
         assert read[0] and not read[1] and read[2:] == written[2:]
-        assert written[4] == stored[written[2]] ^ 0xFF
     words = {cycle[2:4] for cycle in cycles if cycle[0]}
     assert {0, 15} <= {row for row, _ in words} and {half for _, half in words} == {0, 1}
+
+
+def test_schedule_writes_the_checkerboard_and_its_inverse_over_the_stored_word():
+    cycles, _, stored = pattern.schedule()
+    held = dict(stored)
+    written = {True: set(), False: set()}
+    for cycle in cycles:
+        enable, write, row, half, data = cycle
+        if enable and write:
+            assert data == held.get((row, half), stored[row]) ^ 0xFF
+            held[(row, half)] = data
+            written[data == pattern.checkerboard(row)].add((row, half))
+    assert written[True] == written[False] == set(pattern.WORDS)
 
 
 def test_review_program_writes_and_reads_every_word():

@@ -1,4 +1,4 @@
-"""Pattern bench: trim, wake from a settled sleep, read a checkerboard, then write and read its inverse."""
+"""Pattern bench: trim, wake from a settled sleep, then write and read back a checkerboard and its inverse."""
 
 import os
 import sys
@@ -7,7 +7,10 @@ from pathlib import Path
 from . import cosim, harness, measure, ngspice, trim
 
 ROOT = Path.cwd()
-WORDS = [(0, 0), (15, 0), (0, 1), (15, 1), (8, 1), (7, 0)]
+# Written in this order with the checkerboard and in the reverse order with its inverse
+WORDS = [(15, 0), (0, 0), (15, 1), (0, 1), (7, 0), (8, 1)]
+# Read right after the wake, before any write
+HELD_WORD = (7, 0)
 RESET_CYCLES = 2
 # Inputs change with CLK falling, so that their edges and the clock's share the solver's short steps
 INPUT_CHANGE = 0.5
@@ -47,18 +50,21 @@ def column(bit, half):
 
 def schedule():
     """(enable, write, row, half, data) per cycle, SLEEP per cycle, and the word each row holds at the
-    start. The macro starts asleep with the checkerboard stored and is reset in its sleep. After the
-    wake cycle it reads the six words, then writes each word's inverse and reads it in the next
-    cycle. Every read expects the inverse of the read before it."""
+    start. The macro starts asleep with the inverse checkerboard stored and is reset in its sleep.
+    After the wake cycle it reads one word that the sleep held, then writes each of the six words
+    with the checkerboard and reads it in the next cycle, and then does the same with the inverse.
+    Every write flips every bit of its word, and every read expects the inverse of the read before it."""
     idle = (0, 0, 0, 0, 0)
+    stored = {row: checkerboard(row, inverse=True) for row in range(ROWS)}
     cycles = [idle] * (RESET_CYCLES + 1)
     sleep = [1] * RESET_CYCLES + [0]
-    cycles += [(1, 0, row, half, checkerboard(row)) for row, half in WORDS]
-    for row, half in reversed(WORDS):
-        word = checkerboard(row, inverse=True)
-        cycles += [(1, 1, row, half, word), (1, 0, row, half, word)]
+    cycles.append((1, 0, *HELD_WORD, stored[HELD_WORD[0]]))
+    for order, inverse in ((WORDS, False), (list(reversed(WORDS)), True)):
+        for row, half in order:
+            word = checkerboard(row, inverse)
+            cycles += [(1, 1, row, half, word), (1, 0, row, half, word)]
     sleep += [0] * (len(cycles) - len(sleep))
-    return cycles, sleep, {row: checkerboard(row) for row in range(ROWS)}
+    return cycles, sleep, stored
 
 
 def review_schedule(words=REVIEW_WORDS):
