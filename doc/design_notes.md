@@ -383,9 +383,15 @@ The drivers draw the control lines' charge from VDD, where the sequencer drew it
 
 A write run costs about twice its former CPU (11.6 s against 6.0 s at ss, nominal, one run at a time), for the eight more write drivers and three more headers. A decode run at fs, LOWV took 74.5 s against 67.7 s.
 
+With the cell of the Sleep section (inverter A's pull-up 0.45/0.26 um, the header's 0.55 V device 10/0.26 um) and these drivers together, the write bench at ss, 30 samples, gives no failed write and a slowest flip of 61.16 % of the wordline pulse in FAST (1.08 V, sample 16) and 58.70 % in LOWV (0.9 V, sample 13), against the rows' 66.7 % (write bench, schematic, merged branches). The longer pull-up costs most of the step from 52.7 % and 51.1 %.
+
+The read_path deck and the model's read block run now take SAE through a control_driver with 15.8 fF of wire, as the macro does, and WLEN still falls on the sequencer's own SAE. At ss (nominal, FAST) the model's access time is 2.9007 ns against 2.9786 ns on transistors, 2.62 % (model bench, extracted array). At ss the read_path deck gives no wrong decision in 30 samples in either mode and a stored-0 margin of 100.49 to 100.83 mV at each mode's top supply (read_path, schematic).
+
 ## Pattern wake, co-simulation path and the VREF stop
 
-The pattern now starts asleep. Every row holds the physical checkerboard from the operating point, the sequencer is reset in its sleep, SLEEP falls before the third cycle, and that cycle is the wake. The macro then reads the six words, each expected word the inverse of the one before, and writes each word's inverse and reads it in the next cycle, so every run wakes from a settled VSSC, reads across the wake, and reads a word right after its write. The run is 21 cycles against 30, and the written level and release margin are now taken on BL0, the column that the inverse of row 0 writes to 1.
+The pattern now starts asleep. Every row holds the inverse of the physical checkerboard from the operating point, the sequencer is reset in its sleep, SLEEP falls before the third cycle, and that cycle is the wake. The macro then reads one word that the sleep held, writes each of the six words with the checkerboard and reads it in the next cycle, and then does the same with the inverse in the reverse order. Every write flips every bit of its word, each expected word is the inverse of the one read before it, and every run wakes from a settled VSSC, reads across the wake, and reads each word right after its write. The run is 28 cycles against 30 before. The written level and release margin are taken on BL0, which the inverse of row 0 writes to 1.
+
+- **Checkerboard only stored.** The first schedule of this change stored the checkerboard by the operating point, read it after the wake and wrote only its inverse (21 cycles), so the checkerboard itself was never written, which the pattern rows ask for. The schedule above writes both and reads one stored word after the wake, for 7 more cycles. The figures in the tables below come from the 21-cycle schedule.
 
 VSSC and the floating bitlines start where the array's leakage and the open footer settle them. A short operating point of the macro, with its sequencer replaced by sources at the reset and sleep levels (SLEEP_N, PRE, WLEN, ASSIST, SAE and RPRE_N low, WEN_N, D_N and COL_N high), gives VSSC and the 16 bitline levels, and the pattern deck pulls those nodes there through 1 kohm in its own operating point, released from the first time step. The extra operating point costs about 41 s of CPU a run, most of it reading the macro. A drift of VSSC over the sleep, and VSSC at the first access edge, are printed with the other figures.
 
