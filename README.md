@@ -119,7 +119,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `spice/` | one hand-written subcircuit a block; `wanfive_sram.spice` (the top) and `sram_array.spice` are typed out by `scripts/gen_top.py` and `scripts/gen_array.py` |
 | `rtl/sequencer.sv` | the sequencer, synthesised by `synth/sequencer.ys` and turned into SPICE by `scripts/netlist_to_spice.py` |
 | `scripts/draw_array.py` | draws the 16x16 array from the kit's PCells (`make layout`); `scripts/picture_array.py` makes `doc/sram_array.png` |
-| `benches/` | ngspice decks; `access.sp`, `power.sp` and `hold.sp` are typed out by `scripts/gen_decks.py`, `standby.sp` and `retention.sp` by `scripts/gen_sleep.py`, `array_read.sp` by `scripts/gen_array_bench.py` |
+| `benches/` | ngspice decks; `access.sp` and `power.sp` are typed out by `scripts/gen_decks.py`, `standby.sp`, `retention.sp` and `hold.sp` by `scripts/gen_sleep.py`, `array_read.sp` by `scripts/gen_array_bench.py` |
 | `wanfive/` | the trim procedure, the pattern bench with the sequencer's RTL in d_cosim, the Python model and its bench (`model.py`, `model_bench.py`), the logic and flow benches, and their measurement code |
 | `tb/` | the sequencer's self-checking Icarus bench around a behavioural array (`sequencer_tb.sv`, `array_model.sv`) and its reset test (`reset_tb.sv`) |
 | `flow/` | configuration and SDC for the kit's stock OpenROAD flow on the sequencer, run by `wanfive/flow.py` inside its run folder |

@@ -23,7 +23,7 @@ The 256 cells form a 16 by 16 array. ADDR[4:1] selects a row and ADDR[0] one hal
 
 ![Drawn 16 by 16 array](sram_array.png)
 
-The array is drawn from the kit's PCells by `scripts/draw_array.py` and pictured by `make picture`. It measures 65.80 by 37.80 um (the layout step of the run named under Results), with 4.075 by 2.200 um cells. The periphery is schematic.
+The array is drawn from the kit's PCells by `scripts/draw_array.py` and pictured by `make picture`. It measures 66.60 by 37.80 um (the layout step of the run named under Results), with 4.125 by 2.200 um cells. The periphery is schematic.
 
 ## Ports
 
@@ -71,13 +71,13 @@ The write level is a tap of a kit poly-resistor divider, and TRIM moves segments
 
 ## Sleep
 
-While SLEEP is high, every PRE, wordline, ASSIST and SAE is low, the footer opens, and VSSC, the source of the cells' pull-down devices, rises until the array leakage balances the footer's clamp. The bitlines float. The raised VSSC back-biases every cell NMOS and puts a negative gate voltage on the access devices, which is what cuts the leakage of the long access device.
+While SLEEP is high, every PRE, wordline, ASSIST and SAE is low, the footer opens, and VSSC, the source of the cells' pull-down devices, rises on the array's own leakage until a clamp stops it about 0.6 V below VDD. The clamp is a PMOS source follower from VSSC to VSS whose gate sits three NMOS diodes below VDD, switched on by SLEEP_N alone, so its reference draws nothing while the macro is awake. The bitlines float. The raised VSSC puts a negative gate voltage on the access devices and back-biases the cells' NMOS, and with the long inverter A pull-up (0.45/0.26 um) and the long 0.55 V header device (10/0.26 um) it holds the array's standby under the limit at ff.
 
 - SLEEP takes effect at the next CLK rising edge, or at once while CLK is low and no access is under way, so a stopped clock does not hold it off.
 - After SLEEP falls, SLEEP_N rises at the next CLK rising edge and the footer grounds VSSC during that high phase. The bitlines are grounded again at that cycle's CLK falling.
 - The first access after SLEEP falls is taken at the second rising edge. An access requested in the wake cycle is ignored.
 
-Retention in sleep is checked at 0.9 V at the cold corners, where VSSC rises furthest (retention_flips and retention_supply under Results).
+Because VSSC follows VDD, the cell supply left in sleep is least at fs, and retention is checked in sleep at every corner at each mode's low supply (1.08 V and 0.9 V), with mismatch samples at fs (retention_flips, retention_supply and the retention_mismatch rows under Results). hold_0v8 is the same check at a 0.8 V supply. The standby row counts the array with its footer, clamp, headers and the column blocks on the floating bitlines. The 16 control drivers beside the sequencer are outside it, and they leak about 356 nA together in sleep at ff, 1.32 V, 85 C (an operating point of one driver in each output state, summed over the sixteen lines' sleep levels; design notes, Control drivers).
 
 ## Results
 
