@@ -431,3 +431,29 @@ What we measured (review program, schematic array, LOWV, 0.9 V, -20 C, nominal):
 - **The stop starts at the flip of a written cell at the assist level.** In the stopped write of word 5 the cell in row 2, column 2 was being written to 1 with VCELL at 0.551 V and its bitline at 0.58 V. Over the last accepted step, 0.87 ns long, its Q rose from 0.30 to 0.37 V and QB fell from 0.65 to 0.56 V, which is the start of the regenerative flip, slow at ss, -20 C with 0.55 V across the cell. The next step did not converge, and the time step was cut until it fell below the smallest that ngspice allows (2.5e-21 s reported). All three stops fall 6.0 to 6.6 ns into a write, where the written cells flip.
 - **Step limit.** With time steps held to a hundredth of the period, the same program at ss ran to its end on KLU at the default gmin, and every read was right. This is a limit on the time step, not a cure in the circuit. The same deck took 188 s of CPU to 345 ns with the 0.4 ns limit and 181 s to 330 ns with the 2 ns one, and no whole program has run with the 2 ns limit to compare. The pattern bench keeps its limit of a twentieth of the period, gmin 1e-10 and the sparse rerun, since the limit has not been run on the pattern at every corner.
 - **The limit is not enough in FAST with the synthesised sequencer.** The pattern at ss, FAST, 1.08 V, -20 C with the synthesised sequencer (`--at synthesised=1`, the review run for the real drive) stopped on KLU with gmin 1e-10 and again on the sparse solver, the second time at 122.9 ns, 2.9 ns into the write of row 8, half 1, with a step limit of 0.5 ns (a twentieth of the 10 ns period). The whole run took 1,303 s of CPU. So the stop follows the written cell's flip at ss whichever sequencer runs, and a step limit moves it rather than removes it. The stop stays open: the next step is a deck that holds one written column and its row at ss, -20 C, where the flip can be stepped through at a fixed small step to see which device's model the Newton iteration cannot follow.
+
+## Time-step stop in a LOWV write at ss (E11)
+
+We looked for the cause of the stop with decks cut from the review program's own deck (ss, LOWV, 0.9 V, -20 C, RTL sequencer, KLU, default gmin, 1 Tohm shunt, step limit 2 ns, schematic array with the lumped wire loads), run to 345 ns, one thread each. No cure was found, and the review program keeps its step limit of a hundredth of the period.
+
+The review program takes whatever state its operating point leaves in each cell, so whether a write flips a cell depends on that state. For the cut decks we therefore pulled each word to its inverse in the operating point (the pattern's preset pulls, released from the first step), so that every written bit flips its cell.
+
+| Deck (cut review program, ss, LOWV, 0.9 V, -20 C, nominal) | Result | ngspice CPU |
+|---|---|---|
+| blocks before the control drivers and the new cell, header and footer | stopped at 166.5 ns (write of word 1) | not recorded |
+| as above with the control drivers | stopped at 326.3 ns (write of word 5) | not recorded |
+| as above with the current cell alone | ran to 345 ns, row 2 column 2 held 1 from the operating point | not recorded |
+| current blocks, every written bit flips | stopped at 166.6 ns (write of word 1) | 157 s |
+| same, 40 Newton iterations a time point in place of 10 | stopped at 166.6 ns | 156 s |
+| same, bitline 3 load 9.10 fF in place of 9.05 fF | stopped at 166.6 ns | 156 s |
+| same, gmin 1e-10 (the pattern's KLU option) | stopped at 206.6 ns (write of word 2) | 122 s |
+| same, step limit 0.4 ns (a hundredth of the period) | ran to 345 ns, row 2 column 2 flipped to 1 in the write of word 5 | 260 s |
+
+The whole review program on the current blocks, without the preset (`signoff sim ... pattern --corner ss --at lowv=1 --at words=32 -j 1`, review program limit set to a twentieth for the run), ran to its end at 2,682 ns with 0 bit errors in 32 reads and every read with its SAE pulse. Its ngspice process had used 1,351 s of CPU six minutes before it ended, and the final figure was not recorded. The same program cut to six words, with the same limit, also ran to its end (602 ns, 0 bit errors). The fs run at 0.9 V was started and stopped unfinished to free a core for the cut decks.
+
+- **The stop is still there on the current blocks.** The new cell, header and footer only moved it, because the operating point left the cells of the earlier stops holding 1. With every written bit flipping, the current blocks stop in the second write, that of word 1 (0xC7).
+- **Every stop has the same state.** The written cells (row 0, columns 2 and 3 at 166.6 ns, row 2, column 2 at 326.3 ns) sat at Q 0.322 V and QB 0.628 V, 3.4 to 3.6 ns after their wordline rose, with VCELL1 at 0.550 to 0.551 V and the bitline at 0.571 V and still rising. The last accepted step was 0.77 to 0.90 ns long. Every sequencer output that was saved (WLEN, RPRE_N, ASSIST1, WEN_N1, D_N0, PRE2, COL, COL_N), WL_DONE, RBL_DONE and VSSC were steady over that step, and the write driver's divider nodes followed the bitline.
+- **More iterations do not help.** With 40 Newton iterations a point the stop fell on the same time to six digits, so the iteration fails from the accepted point even as the step is cut to the smallest that ngspice allows. This points to the solution at the accepted point, or a device that cannot be solved near it, and not to a slow Newton iteration.
+- **Not a symmetry of the pair.** Both cells on VCELL1 are written to 1 in the writes of words 1 and 5 and move identically, but a 0.5 % larger load on one of the two bitlines did not move the stop, and the write of word 2 (0x60), where gmin 1e-10 stopped, writes no pair the same way.
+- **The same phase of the write.** With every bit flipping, the last accepted point fell 6.601 ns after the clock edge both at default gmin (word 1) and at gmin 1e-10 (word 2), and the earlier stops fell 6.0 to 6.6 ns in. The next deck should record the time the failing step aims at, and every node, at that point, to see whether a breakpoint or one device's model sits there.
+- **What the write deck lacks.** The write bench runs with a step limit of a hundredth of the phase (0.2 ns in LOWV) on the sparse solver, so it never takes the 0.8 to 0.9 ns steps that reach this state. It also never writes both cells of one VCELL to 1 in the same cycle.
