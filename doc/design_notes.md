@@ -456,4 +456,5 @@ The whole review program on the current blocks, without the preset (`signoff sim
 - **More iterations do not help.** With 40 Newton iterations a point the stop fell on the same time to six digits, so the iteration fails from the accepted point even as the step is cut to the smallest that ngspice allows. This points to the solution at the accepted point, or a device that cannot be solved near it, and not to a slow Newton iteration.
 - **Not a symmetry of the pair.** Both cells on VCELL1 are written to 1 in the writes of words 1 and 5 and move identically, but a 0.5 % larger load on one of the two bitlines did not move the stop, and the write of word 2 (0x60), where gmin 1e-10 stopped, writes no pair the same way.
 - **The same phase of the write.** With every bit flipping, the last accepted point fell 6.601 ns after the clock edge both at default gmin (word 1) and at gmin 1e-10 (word 2), and the earlier stops fell 6.0 to 6.6 ns in. The next deck should record the time the failing step aims at, and every node, at that point, to see whether a breakpoint or one device's model sits there.
+- **Nodes moving at the stop.** A deck that saved every node from 164 ns (156 s of CPU) stopped at the same point. Over the last accepted step the fastest nodes were the QB nodes of row 0's cells written to 0, column 7 rising at 0.25 V/ns from -9 mV and columns 10 and 11 (one VCELL) at 0.17 V/ns from -84 mV, below VSS, so the written 0s flip in the same step as the written 1s. Next came the divider nodes of the unselected half's write drivers 1, 5, 8 and 12, which float with both switches off and rose at 50 mV/ns with their bitlines.
 - **What the write deck lacks.** The write bench runs with a step limit of a hundredth of the phase (0.2 ns in LOWV) on the sparse solver, so it never takes the 0.8 to 0.9 ns steps that reach this state. It also never writes both cells of one VCELL to 1 in the same cycle.
