@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it. The table keeps each finding that held, with its fix and the run that covers it. A second review of the plan (cases C1 and C2) was taken along with the first transistor build, and a review of the first whole circuit (cases D1 to D14) before the array was drawn. Rows R1 to C2 give results from the schematic of the first landing. Rows D1 to D14 name their runs, on the blocks of this landing with the drawn array extracted wherever a bench uses the array.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it. The table keeps each finding that held, with its fix and the run that covers it. A second review of the plan (cases C1 and C2) was taken along with the first transistor build, a review of the first whole circuit (cases D1 to D14) before the array was drawn, and a review of the corners, array and model landings (cases E1 to E11) after it was drawn. Rows R1 to C2 give results from the schematic of the first landing. Rows D1 to E11 name their runs, on the blocks of this landing with the drawn array extracted wherever a bench uses the array.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +96,12 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - CI will not fit a machine with 2 cores.
      - serious
      - A CPU budget, and the benches' own levers: a bisecting trim in one ngspice session, a read_margin deck with idle cells reduced to the devices that touch their lines and a refined trip-point sweep, shorter access, power, decode and write programs, sleep decks without `.ic` on the array, an offset bisection that never re-expands the netlist, the pattern running the sequencer's RTL through d_cosim on the schematic array, and an access deck that sets its cells without `.ic`.
-     - README, CPU time. Open: the .ci/run of acc3907 took 460 CPU minutes of user time and 63.7 minutes on 8 cores, the model bench and flow included. Every kit transistor costs what the kit's OSDI PSP103 costs, and the pattern (14 to 19 minutes a run) and access (3 to 5) simulate the whole macro, so the whole run stays far over 150 CPU minutes (design notes, Run time).
+     - README, CPU time. Open: the .ci/run of acc3907 took 460 CPU minutes of user time and 63.7 minutes on 8 cores, the model bench and flow included. Every kit transistor costs what the kit's OSDI PSP103 costs, and the pattern (14 to 19 minutes a run) and access (3 to 5) simulate the whole macro, so the whole run stays far over 150 CPU minutes (design notes, Run time). The .ci/run of 4a5e9ba took 353 CPU minutes and 48.8 minutes on 8 cores, within the plan's 60 minutes there but over the 240 CPU minutes that 2 cores run in CI's 120.
    * - D7
      - The write 1 at ss has no reserve of a third of the wordline pulse.
      - serious
      - The write and trim benches take the wordline pulse and ASSIST's lead from the macro's own decode path. Project rows write_reserve_fast and write_reserve_lowv hold the slowest flip within two thirds of the pulse.
-     - write bench, 30 samples at ss: slowest flip 51.5 % of the pulse in FAST and 52.3 % in LOWV (before the extracted wire loads), and 51.4 % and 51.7 % with them in this landing's CI check.
+     - write bench, 30 samples at ss: slowest flip 51.5 % of the pulse in FAST and 52.3 % in LOWV (before the extracted wire loads), 51.4 % and 51.7 % with them in the CI check of acc3907, and 61.2 % and 58.7 % with the sleep cell of case E1 and the real drive of case E2 in the CI check of 4a5e9ba.
    * - D8
      - assist_header returns its inverter to node 0.
      - minor
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - ASSIST, WEN_N and D_N combine signals that switch on one edge.
      - minor
      - Each comes from a toggle pair set at CLK rising and released with the write.
-     - decode bench, pattern bench and logic bench (0 failures in the CI check of acc3907).
+     - decode bench, pattern bench and logic bench (0 failures in the CI checks of acc3907 and 4a5e9ba).
    * - D13
      - TRIM is chosen per supply, and the demo prints pattern_lowv from a FAST run.
      - minor
@@ -136,4 +136,59 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - The read margin was held at tt alone.
      - serious
      - The locked read-margin rows run 30 samples at all five corners, and the deck is cheap enough for 1,200 runs.
-     - read_margin rows in CI; 5 samples at fs before the full run: worst 172.7 mV in LOWV at 0.9 V, -20 C. In this landing's CI check, 30 samples at five corners: worst 167.0 mV (fs, LOWV, 0.9 V, -20 C) and 336.8 mV in FAST.
+     - read_margin rows in CI; 5 samples at fs before the full run: worst 172.7 mV in LOWV at 0.9 V, -20 C. In the CI check of acc3907, 30 samples at five corners: worst 167.0 mV (fs, LOWV, 0.9 V, -20 C) and 336.8 mV in FAST. In the CI check of 4a5e9ba, with inverter A's pull-up at 0.45/0.26 um: worst 206.5 mV (fs, LOWV, 0.9 V, -20 C) and 318.6 mV in FAST.
+   * - E1
+     - Standby misses in sleep (4.16 nA per cell at ff), because a raised VSSC cuts inverter B's pull-down only about fourfold while its gate sits on VSSC, and inverter A's short pull-up and the headers' 0.55 V devices leak whatever VSSC is.
+     - serious
+     - In sleep a clamp referenced to VDD holds the cell supply near 0.6 V (a PMOS follower from VSSC to VSS, its gate three NMOS diodes below VDD), so VSSC rises to about 0.7 V at ff, 1.32 V. Inverter A's pull-up is 0.45/0.26 um and the header's 0.55 V device 10/0.26 um.
+     - standby in CI: 1.41 nA per cell at ff, 1.32 V, 85 C (limit 1.5 nA, met at every corner; the plan's 1.0 nA target is missed), and the planted fault with the cell's pull-down sources on VSS reads 9.61 nA there and is caught (CI check of 4a5e9ba, schematic array). Write, read and retention rows on the same cell in CI (rows E2, E3 and E8). Attempts with the rows each was run against: design notes, Standby attempts.
+   * - E2
+     - The write and sense controls are driven harder in the benches than by the sequencer's kit cells into the macro's loads (WEN_N about 71 fF, ASSIST 44 fF, SAE 64 fF).
+     - serious
+     - A control_driver (inverter pair, 2/1 um into 8/4 um) on WEN_N, D_N, ASSIST, COL, COL_N, SAE and SLEEP_N. The flow's SDC and the decode deck carry each output's load, and the write deck drives its controls through the synthesised netlist's own cells and the driver into the real load.
+     - write_reserve_* and write_mismatch_* in CI: no failed write in 180 samples, slowest flip 61.2 % of the wordline pulse in FAST and 58.7 % in LOWV, both at ss (limit 66.7 %), against 52.7 % and 51.1 % with the previous cell and the same drive (design notes, Control drivers). decode rows in CI: precharge lead at least 0.050 ns and release margin at least 0.366 ns, both at ff, FAST. Review run, pattern with the synthesised sequencer in place of d_cosim at ss: one run in each mode, with the 21-cycle schedule that preceded the 28-cycle one and with the drivers and cell of this landing, read 0 bit errors with every SAE pulse and no sparse rerun (FAST 19.2 and LOWV 18.5 minutes as spans on a shared machine).
+   * - E3
+     - Retention was judged at ss and fs, -20 C only, while a 30-sample run at sf, 0.9 V, 85 C left 446.8 mV across the cells.
+     - serious
+     - retention_flips and retention_supply at all five corners at 1.08 V (FAST) and 0.9 V (LOWV), with 30 samples at fs, where nominal runs at all five corners put VDD - VSSC least at both supplies.
+     - retention rows in CI: no cell lost its data at any corner in either mode, VDD - VSSC at least 420.5 mV (fs, 0.9 V); with 30 samples at fs none was lost and VDD - VSSC was at least 459.5 mV at 1.08 V and 402.3 mV at 0.9 V.
+   * - E4
+     - The pattern never woke from a settled sleep and never read a word right after its write.
+     - serious
+     - The pattern starts asleep with VSSC and the floating bitlines at the levels of an operating point of the sleeping macro, wakes, reads six words and then writes each word's inverse and reads it in the next cycle. The run shrank from 30 to 21 cycles.
+     - pattern_fast and pattern_lowv in CI at every corner: 0 bit errors and no read without SAE at all ten points. Before the landing, the pattern at tt, FAST woke from VSSC at 307.2 mV and at ss, LOWV from 259.2 mV (21-cycle schedule, design notes).
+   * - E5
+     - Under a folder whose name holds a capital letter the co-simulated sequencer is dead, because ngspice lowercases the path in d_cosim's sim_args.
+     - serious
+     - The compiled RTL is passed relative to the run folder, and the simulation wrapper fails a run at the 'mismatched XSPICE/co-simulator' line.
+     - tests/test_cosim.py in `make test`: a co-simulation from a folder named CosimRun whose outputs must toggle (passed in CI). `make demo` from a clone under a folder with a capital letter was not rerun.
+   * - E6
+     - hold_0v8 held the awake array with VSSC on ground.
+     - serious
+     - The hold bench is the retention testbench in sleep at a 0.8 V supply, VSSC settled, nominal at every corner and 30 samples at fs.
+     - hold_0v8 and hold_mismatch in CI: no flip at any corner nor in 30 samples at fs; VDD - VSSC at least 361.1 mV nominal (fs).
+   * - E7
+     - The model's access time at its own supply sums segments that its block run measures directly.
+     - minor
+     - Not taken in this landing. The model's block runs are to give device and gate parameters at one supply and the row to compare at another (plan, Model, trim and logic).
+     - open; model_access in CI still compares at the block runs' own supply: at most 3.16 % (ff, LOWV).
+   * - E8
+     - The stored-0 rows held the supply at 1.08 V and 0.9 V, and read_mismatch_* left out ff.
+     - minor
+     - Project rows read_zero_full_fast and read_zero_full_lowv read the stored-0 margin on the read_path deck at 1.32 V and 1.0 V at every corner, and read_mismatch_* name ff.
+     - those rows in CI: stored-0 margin at least 98.5 mV (FAST, 1.32 V) and 99.3 mV (LOWV, 1.0 V), both at ff; no wrong decision in 240 read_path samples.
+   * - E9
+     - The SLEEP_N flop drives the 96 um footer gate (about 141 fF with its wire).
+     - minor
+     - SLEEP_N goes through a control_driver (E2).
+     - decode deck at ss, 0.9 V, -20 C, nominal: SLEEP_N edge 0.30 ns through the driver against 1.70 ns from the flop alone; the pattern's wake in CI (E4).
+   * - E10
+     - The pending list counted three standby attempts where the notes listed four, and one was never run against the write.
+     - minor
+     - Each attempt is recorded with the rows it was run against (design notes, Standby attempts).
+     - design notes.
+   * - E11
+     - The macro deck stopped with 'timestep too small' on VREF at ss and fs, LOWV, -20 C under longer write-and-read programs.
+     - serious
+     - Not cured. Cut review decks locate the stop 6.6 ns into a LOWV write at ss whose bits all flip, with the written cells at Q 0.32 V and QB 0.63 V on the 0.55 V assist; VREF is only the first undriven node that ngspice names. More Newton iterations, gmin 1e-10 and a heavier bitline do not remove it.
+     - review program of all 32 words (pattern bench, `--at words=32`, KLU, default gmin): runs to its end with every read right at ss, 0.9 V and at fs, 0.9 and 1.0 V only with a step limit of a hundredth of the period; with a twentieth it stops at ss. Open in the pending list (design notes, Time-step stop in a LOWV write at ss).

@@ -1,6 +1,6 @@
 # wanfive_sram
 
-wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's local buffer on IHP SG13G2, built from sg13_lv MOS only. Each bit is a five-transistor cell on one bitline that rests at ground. A read releases the bitline and a stored 1 charges it through the cell's long access device. A write grounds the bitline for a 0 or drives it to about 2/3 VDD for a 1, while a PMOS header drops the selected columns' cell supply to a 0.55 V rail so that a grounded bitline can pull a stored 1 down. StrongARM latches sense each bit against a reference, fired by a replica bitline, and a SystemVerilog sequencer synthesised to the kit's standard cells times every event. The macro runs in two modes: FAST at 1.08 to 1.32 V (100 MHz) and LOWV at 0.9 to 1.0 V (25 MHz), from -20 to 85 C.
+wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's local buffer on IHP SG13G2, built from sg13_lv MOS only. Each bit is a five-transistor cell on one bitline that rests at ground. A read releases the bitline and a stored 1 charges it through the cell's long access device. A write grounds the bitline for a 0 or drives it to about 2/3 VDD for a 1, while a PMOS header drops the selected columns' cell supply to a 0.55 V rail so that a grounded bitline can pull a stored 1 down. StrongARM latches sense each bit against a reference, fired by a replica bitline, and a SystemVerilog sequencer synthesised to the kit's standard cells times every event. Its heavy outputs reach the columns through sized control drivers. In sleep the array ground VSSC rises until a clamp referenced to VDD holds the cells about 0.6 V below VDD, which keeps the data and cuts the array's leakage. The macro runs in two modes: FAST at 1.08 to 1.32 V (100 MHz) and LOWV at 0.9 to 1.0 V (25 MHz), from -20 to 85 C.
 
 ```
  CLK RST_N EN WE SLEEP ADDR[4:0] DIN[7:0] MODE    TRIM[2:0]  VASSIST  VREF
@@ -18,68 +18,73 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from one whole .ci/run on a clean clone of commit acc3907 with an empty HOME on 2026-12-25, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. The array is drawn, and the benches whose rows ask for the extracted column (access, the model bench's access deck, and power and hold, which share the access deck's macro) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby and retention benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model's figures come from its own block runs at each corner. The logic rows come from Icarus on the RTL, and the flow rows from the kit's stock OpenROAD flow on the sequencer.
+The figures come from one whole .ci/run on a clean clone of commit 4a5e9ba with an empty HOME on 2026-12-26, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Both configurations ended SIGNOFF PASS. The array is drawn, and the benches whose rows ask for the extracted column (access, the model bench's access deck and power) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby, retention and hold benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model's figures come from its own block runs at each corner. The logic rows come from Icarus on the RTL, and the flow rows from the kit's stock OpenROAD flow on the sequencer.
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
-| access_fast, CLK to DOUT, FAST 1.08 V, extracted array | 5 ns | 3.57 ns (ss, -20 C) | met |
-| access_lowv, CLK to DOUT, LOWV 0.9 V, extracted array | 15 ns | 6.85 ns (ss, -20 C) | met |
-| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 336.8 mV (fs, 1.08 V, -20 C) / 167.0 mV (fs, 0.9 V, -20 C) | met, stretch (150 mV) met |
+| access_fast, CLK to DOUT, FAST 1.08 V, extracted array | 5 ns | 2.98 ns (ss, -20 C) | met |
+| access_lowv, CLK to DOUT, LOWV 0.9 V, extracted array | 15 ns | 5.68 ns (ss, -20 C) | met |
+| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 318.6 mV (fs, 1.08 V, -20 C) / 206.5 mV (fs, 0.9 V, -20 C) | met, stretch (150 mV) met |
 | function_typical, pattern at tt, FAST, after trim | 0 errors | 0 | met |
 | pattern_fast / pattern_lowv, every corner, schematic array | 0 errors | 0 at all five corners in both modes | met |
-| write_level, after trim, 25 points | 40 mV | 20.45 mV (fs, 1.32 V) | met |
-| write_level_untrimmed, middle code | reported | 51.94 mV | reported |
-| standby in sleep, per cell | 1.5 nA | 4.16 nA (ff, 1.32 V, 85 C), met at the other four corners | open, three recorded attempts |
-| supply_current, 100 MHz, tt, FAST | 200 uA | 109.47 uA | met |
-| model_access, model against the access deck on the extracted array, every corner, both modes | 15 % | 0.61 % (sf, LOWV) | met |
+| write_level, after trim, 25 points | 40 mV | 18.77 mV (sf, 1.32 V) | met |
+| write_level_untrimmed, middle code | reported | 48.99 mV | reported |
+| standby in sleep, per cell | 1.5 nA | 1.41 nA (ff, 1.32 V, 85 C) | met |
+| supply_current, 100 MHz, tt, FAST | 200 uA | 139.83 uA | met |
+| model_access, model against the access deck on the extracted array, every corner, both modes | 15 % | 3.16 % (ff, LOWV) | met |
 | logic_bench, self-checking Icarus bench, both modes | 0 failures | 0 | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | met |
-| flow_violations / flow_setup_slack / flow_hold_slack, stock OpenROAD flow, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.665 ns (slow) / 0.0095 ns (fast) | met |
+| flow_violations / flow_setup_slack / flow_hold_slack, stock OpenROAD flow, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.728 ns (slow) / 0.0099 ns (fast) | met |
 | sense_offset, 30 samples at tt | reported | -32.7 to 17.3 mV | reported |
-| hold_0v8 | 0 flips | 0 at every corner | stretch met |
-| array_area (analog configuration) | reported | 2487 um2 | reported |
-| array_bitline_swing (analog configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.5 mV (ss) | met |
+| hold_0v8, array in sleep at a 0.8 V supply | 0 flips | 0 at every corner, and in 30 samples at fs (hold_mismatch) | stretch met |
+| array_area (analog configuration) | reported | 2518 um2 | reported |
+| array_bitline_swing (analog configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.3 mV (ss) | met |
 
 Project rows:
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
-| write_mismatch_fast / _lowv, 30 samples at ss, fs, sf, neighbour written the other way | 0 failed writes | 0 | met |
-| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 51.4 % / 51.7 % (ss) | met |
-| read_mismatch_fast / _lowv, 30 samples at ss, sf, fs | 0 wrong decisions | 0 | met |
-| read_swing_* / read_zero_*, margin at SAE | 60 mV | 137.0 mV (stored 1, sf, LOWV, 85 C), 86.9 mV (stored 0, ff, FAST, 85 C) | met |
-| decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.130 ns / 0.349 ns (ff, FAST) | met |
-| model_write_level, the model's written level after trim, every corner, both modes | 40 mV | 21.47 mV (fs, FAST) | met |
-| retention_flips, 30 samples at ss and fs, 0.9 V, in sleep | 0 | 0 in all 60 samples (VDD - VSSC at least 509.2 mV) | met |
+| write_mismatch_fast / _lowv, 30 samples at ss, fs, sf, neighbour written the other way, controls through the sequencer's cells and the control drivers | 0 failed writes | 0 | met |
+| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 61.2 % / 58.7 % (ss) | met |
+| read_mismatch_fast / _lowv, 30 samples at ss, sf, fs and ff | 0 wrong decisions | 0 | met |
+| read_swing_* / read_zero_*, margin at SAE on the access deck | 60 mV | 123.0 mV (stored 1, sf, LOWV, 85 C), 88.6 mV (stored 0, ff, FAST, 85 C) | met |
+| read_zero_full_fast / _lowv, stored 0 on the read path at 1.32 V and 1.0 V, every corner | 60 mV | 98.5 mV / 99.3 mV (ff) | met |
+| decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.050 ns / 0.366 ns (ff, FAST) | met |
+| model_write_level, the model's written level after trim, every corner, both modes | 40 mV | 17.92 mV (fs, FAST) | met |
+| retention_flips, in sleep at 1.08 V and 0.9 V, every corner | 0 | 0 (VDD - VSSC at least 420.5 mV, fs, 0.9 V) | met |
+| retention_mismatch_fast / _lowv, 30 samples at fs | 0 | 0 (VDD - VSSC at least 459.5 mV / 402.3 mV) | met |
+| hold_mismatch, 30 samples at fs, 0.8 V | 0 | 0 | met |
 | power_read_errors | 0 | 0 | met |
 
-The four planted faults were caught: a sense amplifier with its inputs swapped by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (294.9 to 495.7 mV at every point), a dropped bitline via by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures). The standby row and the CPU budget stand in `signoff/pending`, and so does a fifth planted fault, the cell's pull-down sources on VSS, whose row (standby) is not met without it.
+The five planted faults were caught: a sense amplifier with its inputs swapped by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (295.1 to 501.1 mV at every point), the cell's pull-down sources on VSS by standby (9.61 nA at ff), a dropped bitline via by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures). The CPU budget for a machine with 2 cores and the time-step stop of the design review's case E11 stand in `signoff/pending`.
+
+The precharge lead of 0.050 ns at ff, FAST is the thinnest margin of the run. The PRE lines are the sequencer's own a21oi_1 outputs into 17 fF of wire, and the same decode run with 4 fF on PRE gives 0.139 ns (design notes, Control drivers).
 
 ## CPU time
 
-The plan holds the whole `signoff run` to 150 CPU minutes once the array is drawn and to 200 with the model, logic and flow, so that CI ends within its 120 minutes on a machine with 2 cores. This landing misses that budget by a wide margin, and CI would not land on 2 cores. The whole .ci/run of acc3907 took 460 CPU minutes of user time (27,601 s, and 140 s of system time, from /usr/bin/time around it) and 63.7 minutes on 8 cores, against 514 CPU minutes and 71.4 minutes for the check of e4b05cd, although the model bench (10 runs) and the flow now run as well. The access deck no longer sets its cells with `.ic`, which took a third of each access run. The table gives each bench's time in that run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load (an access run took 189 s of CPU with a few other simulations running, against spans of 3 to 5 minutes here). Single runs of each bench before and after the changes are compared in the design notes (Run time).
+The whole .ci/run of 4a5e9ba took 48.8 minutes on 8 cores and 353 CPU minutes of user time (21,206 s, and 84 s of system time, from /usr/bin/time around it), within the plan's 60 minutes on 8 cores. A machine with 2 cores runs at most about 240 CPU minutes within CI's 120, and the plan first held the signoff run to 150, so CI would still not land on 2 cores. The check of acc3907 took 460 CPU minutes and 63.7 minutes. The pattern now runs 28 cycles against 30, from a settled sleep with one wake, and its ten runs fell from 173.4 to 130.9 minutes. The access and model runs took 48.7 and 27.7 minutes against 83.5 and 44.8 in that check; their decks now carry the control drivers, and single runs before and after were not compared, so the cause of that drop is not settled. The write deck now carries its controls' real loads (on KLU, same figures to six digits), the read path runs at ff too, and retention and hold run at every corner with samples at fs. The table gives each bench's time in that run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. The faults (263 s) and the array's configuration are not in the table.
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
-| pattern | 10 | 18.6 min | ss_lowv_0 | 173.4 min |
-| access | 20 | 5.0 min | ss_lowv_1_temp_-20_vlow_0.9 | 83.5 min |
-| model | 10 | 4.9 min | ss_lowv_0 | 44.8 min |
-| write | 180 | 0.3 min | sf_lowv_0_vdd_1.08_sample_20 | 33.6 min |
-| read_path | 180 | 0.2 min | ss_lowv_0_sample_7 | 28.5 min |
-| retention | 60 | 0.6 min | fs_lowv_1_vlow_0.9_sample_3 | 25.8 min |
-| read_margin | 1200 | 0.0 min | sf_lowv_0_temp_-20_vdd_1.08_sample_15 | 24.4 min |
-| decode | 10 | 1.8 min | fs_lowv_1 | 16.4 min |
-| trim | 25 | 0.4 min | fs_vdd_1.0 | 7.0 min |
-| power | 1 | 6.6 min | tt_lowv_0 | 6.6 min |
-| offset | 30 | 0.1 min | tt_sample_21 | 2.7 min |
-| standby | 5 | 0.6 min | fs | 2.7 min |
-| flow | 1 | 2.5 min | tt | 2.5 min |
-| hold | 5 | 0.3 min | sf | 1.1 min |
-| model_blocks | 10 | 0.1 min | tt_lowv_0 | 0.7 min |
+| pattern | 10 | 15.1 min | ss_lowv_1 | 130.9 min |
+| access | 20 | 2.6 min | ss_lowv_1_temp_-20_vlow_0.9 | 48.7 min |
+| write | 180 | 0.3 min | sf_lowv_1_vlow_0.9_sample_24 | 37.2 min |
+| model | 10 | 2.9 min | ss_lowv_0 | 27.7 min |
+| retention | 70 | 0.4 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_7 | 26.6 min |
+| read_path | 250 | 0.1 min | ss_lowv_0_sample_29 | 22.0 min |
+| read_margin | 1200 | 0.0 min | fs_lowv_1_temp_-20_vlow_0.9_sample_25 | 14.6 min |
+| hold | 35 | 0.4 min | fs_sample_27 | 14.4 min |
+| decode | 10 | 1.4 min | ss_lowv_1 | 12.3 min |
+| power | 1 | 4.5 min | tt_lowv_0 | 4.5 min |
+| trim | 25 | 0.1 min | ss_vdd_1.0 | 3.0 min |
+| offset | 30 | 0.1 min | tt_sample_30 | 1.9 min |
+| flow | 1 | 1.3 min | tt | 1.3 min |
+| standby | 5 | 0.3 min | ff | 1.3 min |
+| model_blocks | 10 | 0.0 min | ff_lowv_0 | 0.5 min |
 | logic | 1 | 0.0 min | tt | 0.0 min |
-| all | | | | 453.7 min |
+| all | | | | 346.8 min |
 
-Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put 2,800 to 3,700 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write and 180 read_path samples. The design notes (Run time) give where each run's time goes and the attempts so far.
+Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put 2,800 to 3,700 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write, 240 read_path and 90 retention and hold samples. The design notes (Run time) give where each run's time goes and the attempts so far.
 
 ## Running it
 

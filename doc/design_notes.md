@@ -63,7 +63,7 @@ Read path deck, schematic, 30 samples at each corner and mode, both read cells a
 
 The access deck with the new replica and ref_load, schematic, runs to its end at both points tried. At ss, FAST, 1.08 V, -20 C it gives an access time of 3.48 ns, a stored 1 213.6 mV above VREFM and a stored 0 94.6 mV below it at SAE. At sf, LOWV, 0.9 V, -20 C, the point that stopped on VREF in the first landing, it gives 4.56 ns, 137.3 mV and 98.5 mV.
 
-- **Stored 0 at the top supply and at ff.** The stored-0 rows of the access deck hold the supply at 1.08 V and 0.9 V, while leakage onto a stored 0 is largest at the top of each range, and the read mismatch rows had left out ff. The read_path deck carries the whole read path for seconds a run, so two project rows now read its stored-0 margin at 1.32 V (FAST) and 1.0 V (LOWV) at every corner, and the read mismatch rows name ff. Nominal runs at all five corners (read_path, schematic, 10 runs, about 65 s of CPU in all): the stored-0 margin is 98.85 to 100.75 mV, least at ff in FAST (98.85 mV) and in LOWV (99.29 mV), and the stored-1 margin at least 165.9 mV (sf, LOWV, 1.0 V). With 30 samples at ff (read_path, schematic, each mode's own supply): no wrong decision in either mode, a stored 1 285.7 to 331.6 mV and a stored 0 98.55 to 98.96 mV in FAST, 184.2 to 228.1 mV and 99.05 to 99.37 mV in LOWV.
+- **Stored 0 at the top supply and at ff.** The stored-0 rows of the access deck hold the supply at 1.08 V and 0.9 V, while leakage onto a stored 0 is largest at the top of each range, and the read mismatch rows had left out ff. The read_path deck carries the whole read path for seconds a run, so two project rows now read its stored-0 margin at 1.32 V (FAST) and 1.0 V (LOWV) at every corner, and the read mismatch rows name ff. Nominal runs at all five corners (read_path, schematic, 10 runs, about 65 s of CPU in all): the stored-0 margin is 98.85 to 100.75 mV, least at ff in FAST (98.85 mV) and in LOWV (99.29 mV), and the stored-1 margin at least 165.9 mV (sf, LOWV, 1.0 V). With 30 samples at ff (read_path, schematic, each mode's own supply): no wrong decision in either mode, a stored 1 285.7 to 331.6 mV and a stored 0 98.55 to 98.96 mV in FAST, 184.2 to 228.1 mV and 99.05 to 99.37 mV in LOWV. These runs used the cell before the Sleep section's changes. In the CI check of 4a5e9ba, with the new cell and SAE through its control driver, the stored-0 rows read at least 98.5 mV (FAST, 1.32 V) and 99.3 mV (LOWV, 1.0 V), both at ff, and no read_path sample decided wrong at ss, sf, fs or ff.
 
 One decode run takes about 40 s of CPU, one read_path run about 6 s and one offset run about 10 s, each counted over the whole signoff run. One access run took 330 to 375 s.
 
@@ -304,6 +304,8 @@ Details that bear on the figures:
 3. Tolerances, measured and not applied, since the configuration holds reltol 1e-4 for the time-step stops on VREF: reltol 1e-3 cut a write run from 12.0 to 8.8 s (the write 1 flip moved from 0.630 to 0.617 ns) and a retention run from 28.7 to 20.2 s with the same figures. Even at that rate the whole run stays far above 150 minutes.
 
 4. This landing: the access deck's 264 `.ic` nodes, which cost 78 s of a 245 s run in the operating point, became pulls that act in the operating point alone (table above). The four access runs at tt gave the same tacc, SAE time and read swings to six digits. A pattern run at tt, FAST with `rusage all` (852 s of CPU) spent 822 s in its transient: 7,055 accepted and 2,417 rejected time points, 36,317 Newton iterations at 20.7 ms of device load each, so nothing of its cost sits outside the transistors and the time step. The landing's .ci/run (acc3907) took 460 CPU minutes of user time against 514 for e4b05cd, with the model bench (44.8 minutes of spans) and the flow (2.5) added, and the access runs' spans fell from 121.5 to 83.5 minutes (README, CPU time).
+
+5. The standby landing: the pattern shrank from 30 to 28 cycles with one wake from a settled sleep (ten runs, 173.4 to 130.9 minutes of spans), and the write deck went onto KLU (same figures to six digits, 44.9 against 52.6 s of CPU for four runs at ss, FAST). The write deck's real control loads, the read path at ff, and retention and hold at every corner with samples at fs added runs. The .ci/run of 4a5e9ba took 353 CPU minutes of user time and 48.8 minutes on 8 cores, within the plan's 60 minutes there. The access and model runs' spans fell from 83.5 to 48.7 and from 44.8 to 27.7 minutes with the control drivers in their decks, and single runs before and after were not compared. KLU gave nothing on the read_path deck (31.5 s for four runs either way), so that deck keeps the default solver.
 
 Note on the figures: the spans in a CI check are taken with all eight cores busy, and a run costs more CPU there than alone. The same access deck (tt, FAST, 85 C, before this landing's change) took 245 s of CPU with one other simulation running, and 488 s as its span in the check of e4b05cd. A machine with two cores runs two simulations at a time, so its sum would lie between the two. The budget is still compared with the CI check's own figure.
 
