@@ -14,10 +14,6 @@ TRIM_CODE = 3
 CHANGE = 0.5
 
 
-def column(bit, half):
-    return 4 * (bit // 2) + bit % 2 + 2 * half
-
-
 def preset(words):
     """Initial cell states of the read columns: each read cell holds its bit and the other 15 cells
     of its column the opposite, so a stored 0 reads against the leakage of 15 stored 1s."""
@@ -28,7 +24,7 @@ def preset(words):
             for other in range(16):
                 value = stored if other == row else 1 - stored
                 side = "qb" if value else "q"
-                lines.append(harness.held_low(f"xmacro.xarray.{side}_{other}_{column(bit, half)}"))
+                lines.append(harness.held_low(f"xmacro.xarray.{side}_{other}_{harness.column(bit, half)}"))
     return lines
 
 
@@ -49,11 +45,6 @@ def extreme(name, measures, pick):
     return lines
 
 
-def latches(word):
-    """DOUT latch states that hold `word`, so that the first read toggles every bit."""
-    return [harness.held_low(f"xmacro.xlatch{bit}.{'state_n' if word >> bit & 1 else 'state'}") for bit in range(harness.BITS)]
-
-
 def access():
     """Reads of two words whose every bit differs, the critical row 15 on mux half 1 and then row 0 on half 0."""
     far, near = (15, 1), (0, 0)
@@ -64,7 +55,7 @@ def access():
     cycles += [(1, 0, *far, 0, "lowv"), (1, 0, *near, 0, "lowv")]
     lines = head("access: clock to data out, critical column and row")
     lines += harness.stimulus(cycles, RESET, 4, change=CHANGE)
-    lines += harness.macro() + preset(words) + latches(0xAA)
+    lines += harness.macro() + preset(words) + harness.latches(0xAA)
     # The run ends as CLK falls after the last read, past either mode's access limit.
     lines += [f".csparam stop={{{len(cycles) + 0.5}*per}}", ".csparam tmax={per/10}", ".control",
               "save v(clk) v(xmacro.sae) " + " ".join(f"v(dout{bit}) v(xmacro.blm{bit}) v(xmacro.vrefm{bit})" for bit in range(8)),

@@ -21,6 +21,16 @@ def held_low(net):
     return f"bset_{net.replace('.', '_')} {net} 0 i=time > 0 ? 0 : v({net})*1m"
 
 
+def column(bit, half):
+    """Array column of data bit `bit` in mux half `half`."""
+    return 4 * (bit // 2) + bit % 2 + 2 * half
+
+
+def latches(word):
+    """DOUT latch states that hold `word`."""
+    return [held_low(f"xmacro.xlatch{bit}.{'state_n' if word >> bit & 1 else 'state'}") for bit in range(BITS)]
+
+
 def edge_times(cycles, change=0.75):
     """Inputs change a quarter period ahead of each rising clock edge, or at another share of the
     period before it; cycle k rises at (k+1) per."""

@@ -44,10 +44,6 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFF if inverse else word
 
 
-def column(bit, half):
-    return 4 * (bit // 2) + bit % 2 + 2 * half
-
-
 def schedule():
     """(enable, write, row, half, data) per cycle, SLEEP per cycle, and the word each row holds at the
     start. The macro starts asleep with the inverse checkerboard stored and is reset in its sleep.
@@ -86,14 +82,9 @@ def preset(stored):
     for row, word in stored.items():
         for half in range(2):
             for bit in range(8):
-                node = f"{'qb' if word >> bit & 1 else 'q'}_{row}_{column(bit, half)}"
-                lines.append(f"bpreset_{row}_{column(bit, half)} {node} VSSC i=time > 0 ? 0 : (v({node})-v(VSSC))*1m")
+                node = f"{'qb' if word >> bit & 1 else 'q'}_{row}_{harness.column(bit, half)}"
+                lines.append(f"bpreset_{row}_{harness.column(bit, half)} {node} VSSC i=time > 0 ? 0 : (v({node})-v(VSSC))*1m")
     return lines
-
-
-def latches(word):
-    """DOUT latch states that hold `word`."""
-    return [harness.held_low(f"xmacro.xlatch{bit}.{'state_n' if word >> bit & 1 else 'state'}") for bit in range(8)]
 
 
 def array(stored=None):
@@ -154,7 +145,7 @@ def sleep_deck(stored, vdd, lowv, header, netlist):
         *harness.OPTIONS,
         *harness.rails(str(vdd)),
         *harness.macro(),
-        *latches(0),
+        *harness.latches(0),
         ".control",
         "op",
         *[f'echo "sleep {name} = $&v({name})"' for name in SLEEP_NODES],
@@ -197,7 +188,7 @@ def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, l
         *harness.rails(str(vdd)),
         *harness.stimulus(program_with_mode, RESET_CYCLES, code, sleep, INPUT_CHANGE),
         *harness.macro(),
-        *latches(first_read ^ 0xFF),
+        *harness.latches(first_read ^ 0xFF),
         *settled(levels or {}),
         ".control",
         "save " + " ".join(saved),
