@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - D3
      - The macro decks stop with 'timestep too small' on VREF at ss and fs.
      - serious
-     - The macro decks take the configuration's reltol 1e-4, and the pattern deck gmin 1e-10. One shared VREF feed was tried in a pattern run and did not move the stop, so it was not built.
-     - access at sf, LOWV, -20 C ran to its end (4.09 ns), and with KLU all twelve access points at ss, sf and fs that were run before the whole run ended. With KLU the pattern at ss stopped on VREF in both modes at the default gmin, and on the extracted array the LOWV run at ss stopped even at gmin 1e-10. With the schematic array that the pattern rows ask for, both runs at ss ran to their end at gmin 1e-10 without error (pattern bench, one run each, design notes, Pattern on the schematic array); a run that still stops is repeated on the sparse solver.
+     - The macro decks take the configuration's reltol 1e-4, and the pattern deck took gmin 1e-10 until case E11 found the cause (a NaN in a write's flip, not VREF) and replaced it with a 0.25 ns step limit. One shared VREF feed was tried in a pattern run and did not move the stop, so it was not built.
+     - access at sf, LOWV, -20 C ran to its end (4.09 ns), and with KLU all twelve access points at ss, sf and fs that were run before the whole run ended. With KLU the pattern at ss stopped on VREF in both modes at the default gmin, and on the extracted array the LOWV run at ss stopped even at gmin 1e-10. With the schematic array that the pattern rows ask for, both runs at ss ran to their end at gmin 1e-10 without error (pattern bench, one run each, design notes, Pattern on the schematic array); a run that still stopped was repeated on the sparse solver, until case E11 replaced both with a step limit.
    * - D4
      - The reference line is lighter than a bitline, so kickback does not cancel and the offset misses the macro's systematic part.
      - serious
@@ -190,5 +190,5 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - E11
      - The macro deck stopped with 'timestep too small' on VREF at ss and fs, LOWV, -20 C under longer write-and-read programs.
      - serious
-     - Not cured. Cut review decks locate the stop 6.6 ns into a LOWV write at ss whose bits all flip, with the written cells at Q 0.32 V and QB 0.63 V on the 0.55 V assist; VREF is only the first undriven node that ngspice names. More Newton iterations, gmin 1e-10 and a heavier bitline do not remove it.
-     - review program of all 32 words (pattern bench, `--at words=32`, KLU, default gmin): runs to its end with every read right at ss, 0.9 V and at fs, 0.9 and 1.0 V only with a step limit of a hundredth of the period; with a twentieth it stops at ss. Open in the pending list (design notes, Time-step stop in a LOWV write at ss).
+     - The cause is not in the circuit or the rail. The stop is a NaN: with a step of 0.77 to 0.90 ns into the slow flip of cells written on the 0.55 V assist, one Newton iterate went to NaN, and ngspice restarts the kit's OSDI transistors and poly resistors from the failed iterate, so every shorter retry held NaN until the step collapsed (ngdebug shows VREF, the first node no source holds, at NaN in every retry). Without the 1 pF on VREF or the 1 Tohm shunt the write went through once the step was limited. The pattern bench and its review program take steps of at most 0.25 ns in both modes, half the longest step that stopped, on KLU with the macro decks' options; gmin 1e-10 and the sparse rerun are gone. The review program presets each word's inverse so that every write flips all its bits.
+     - review program of all 32 words with every bit flipping (pattern bench, `--at words=32`, KLU, default gmin, 0.25 ns limit): ran to its end with 0 bit errors at ss and at fs, LOWV, 0.9 V, -20 C, and at ss, FAST; the pattern with the synthesised sequencer at ss ran in both modes with 0 bit errors where the FAST run had stopped before; the ten pattern runs of CI run on KLU alone (design notes, Time-step stop in a LOWV write at ss, The cause).

@@ -1,7 +1,7 @@
 
 import pytest
 
-from wanfive import measure, pattern
+from wanfive import harness, measure, pattern
 
 PERIOD = 10e-9
 VDD = 1.2
@@ -116,10 +116,19 @@ def test_review_program_writes_and_reads_every_word():
     cycles, sleep, stored = pattern.review_schedule()
     writes = [cycle[2:] for cycle in cycles if cycle[0] and cycle[1]]
     reads = [cycle[2:] for cycle in cycles if cycle[0] and not cycle[1]]
-    assert stored is None and not any(sleep)
+    assert not any(sleep)
     assert len({(row, half) for row, half, _ in writes}) == 32 and sorted(reads) == sorted(writes)
     for bit in range(8):
         assert {data >> bit & 1 for _, _, data in writes} == {0, 1}
+    for row, half, data in writes:
+        assert stored[row][half] == data ^ 0xFF
+
+
+def test_preset_stores_each_half_of_a_pair():
+    lines = pattern.preset({3: (0x01, 0x00)})
+    pulled = {line.split()[1] for line in lines}
+    assert f"qb_3_{harness.column(0, 0)}" in pulled and f"q_3_{harness.column(0, 1)}" in pulled
+    assert len(lines) == 16
 
 
 def test_preset_pulls_each_low_node_to_the_array_ground():

@@ -15,10 +15,6 @@ RESET_CYCLES = 2
 # Inputs change with CLK falling, so that their edges and the clock's share the solver's short steps
 INPUT_CHANGE = 0.5
 DOUTS = [f"v(dout{bit})" for bit in range(8)]
-# With KLU the runs at ss stopped on VREF until gmin rose from 1e-12 to 1e-10, 100 pA a volt on
-# every junction. A run that still stops is repeated on the slower sparse solver, which has not.
-KLU_OPTIONS = [".options rshunt=1e12 klu gmin=1e-10"]
-SPARSE_OPTIONS = [".options rshunt=1e12"]
 ROWS = COLUMNS = 16
 # Wire loads of the extracted array (design notes, Extracted array), lumped on each net
 BITLINE_F = "9.05f"
@@ -31,10 +27,11 @@ SAVED = ["v(clk)", "v(xmacro.sae)", "v(xmacro.wl0)", "v(xmacro.pre0)", "v(xmacro
 # Sequencer outputs in reset and sleep, as fractions of the supply; every other output is low
 SLEEP_OUTPUTS = {"WEN_N": 1, "D_N": 1, "COL_N": 1}
 REVIEW_WORDS = 32
-# Time points per period at most. The review program stopped in a write 1 at the assist level at ss,
-# LOWV, after a 0.87 ns step reached the written cell's flip; steps of a hundredth carried it past.
-STEPS = 20
-REVIEW_STEPS = 100
+# Longest time step in ns, in both modes. A written cell flips slowly on the 0.55 V assist, and steps
+# of 0.77 ns and more into that flip ended in a NaN that ngspice keeps in every retry, since it restarts
+# the kit's OSDI devices from the failed iterate (design notes, Time-step stop in a LOWV write at ss).
+# Steps of 0.67 ns carried the LOWV writes through and 0.5 ns stopped once in FAST; this is half that.
+FLIP_STEP_NS = 0.25
 REVIEW_SAVED = ["v(vref)", "v(xmacro.xreference0.refline)", "v(xmacro.vrefm0)", "v(xmacro.blm0)"]
 
 
@@ -65,22 +62,26 @@ def schedule():
 
 def review_schedule(words=REVIEW_WORDS):
     """Writes every word and then reads every word, awake from the start. Word w (row w // 2, half
-    w % 2) takes a value of its own, (0x9D w) xor 0x5A, so every bit is written both ways."""
+    w % 2) takes a value of its own, (0x9D w) xor 0x5A, so every bit is written both ways, and the
+    array starts with each word's inverse stored, so every write flips every bit of its word."""
     idle = (0, 0, 0, 0, 0)
     data = [(0x9D * word ^ 0x5A) & 0xFF for word in range(words)]
     cycles = [idle] * RESET_CYCLES
     cycles += [(1, 1, word // 2, word % 2, data[word]) for word in range(words)]
     cycles += [(1, 0, word // 2, word % 2, data[word]) for word in range(words)]
-    return cycles, [0] * len(cycles), None
+    inverse = data + [0] * (2 * ROWS - words)
+    stored = {row: (inverse[2 * row] ^ 0xFF, inverse[2 * row + 1] ^ 0xFF) for row in range((words + 1) // 2)}
+    return cycles, [0] * len(cycles), stored
 
 
 def preset(stored):
     """Operating-point pulls that store each row's word in the array, released from the first time
-    step. A cell's low node is pulled to VSSC and not to ground, so that the operating point finds
-    VSSC where the array's leakage and the open footer settle it."""
+    step. A row holds one word in both halves, or a (half 0, half 1) pair. A cell's low node is pulled
+    to VSSC and not to ground, so that the operating point finds VSSC where the array's leakage and
+    the open footer settle it."""
     lines = []
-    for row, word in stored.items():
-        for half in range(2):
+    for row, words in stored.items():
+        for half, word in enumerate(words if isinstance(words, tuple) else (words, words)):
             for bit in range(8):
                 node = f"{'qb' if word >> bit & 1 else 'q'}_{row}_{harness.column(bit, half)}"
                 lines.append(f"bpreset_{row}_{harness.column(bit, half)} {node} VSSC i=time > 0 ? 0 : (v({node})-v(VSSC))*1m")
@@ -169,7 +170,7 @@ def settled(levels):
             for name, level in levels.items()]
 
 
-def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels=None, steps=STEPS):
+def deck(program, vdd, lowv, code, header, netlist, sequencer, saved, levels=None):
     """The macro deck with numbers filled in; cycle k's clock rises at (k + 1) periods."""
     cycles, sleep, stored = program
     period = period_ns(lowv)
@@ -183,7 +184,7 @@ def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, l
         f".include {sequencer}",
         f".include {ROOT / 'spice' / 'wanfive_sram.spice'}",
         *array(stored),
-        *options,
+        *harness.OPTIONS,
         f".param vsup={vdd} per={period}n",
         *harness.rails(str(vdd)),
         *harness.stimulus(program_with_mode, RESET_CYCLES, code, sleep, INPUT_CHANGE),
@@ -194,7 +195,7 @@ def deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, l
         "save " + " ".join(saved),
         # ngspice tightens trtol from 7 to 1 once XSPICE devices are present, which doubled the run's CPU.
         "set xtrtol=7",
-        f"tran 50p {(len(cycles) + 1.05) * period}n 0 {period / steps}n",
+        f"tran 50p {(len(cycles) + 1.05) * period}n 0 {FLIP_STEP_NS}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pattern.txt " + " ".join(saved),
@@ -260,20 +261,11 @@ def wake(table, sleep, starts):
             measure.value_at(time, vssc, starts[woken + 1]))
 
 
-def run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, review, levels):
-    """One pattern run on KLU, repeated on the sparse solver after a time-step stop. The review program
-    runs once, on KLU with the macro decks' own options."""
-    options, steps = (harness.OPTIONS, REVIEW_STEPS) if review else (KLU_OPTIONS, STEPS)
-    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, options, saved, levels, steps)
-    try:
-        ngspice.run(text, folder, "pattern")
-        return starts, period, 0
-    except ngspice.SimulationError as error:
-        if review or "timestep too small" not in (folder / "pattern.log").read_text().lower():
-            raise error
-    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, SPARSE_OPTIONS, saved, levels)
+def run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, levels):
+    """One pattern run on KLU with the macro decks' own options."""
+    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, saved, levels)
     ngspice.run(text, folder, "pattern")
-    return starts, period, 1
+    return starts, period
 
 
 def stopped(folder, saved, cycles, vdd, lowv):
@@ -290,7 +282,7 @@ def stopped(folder, saved, cycles, vdd, lowv):
 
 def main():
     """Under signoff, --at words=32 runs the review program of every word in place of the pattern,
-    on KLU alone, and --at synthesised=1 runs the synthesised sequencer in place of its RTL."""
+    and --at synthesised=1 runs the synthesised sequencer in place of its RTL."""
     header, netlist, folder = ngspice.environment()
     lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
     review = int(float(os.environ.get("SIGNOFF_WORDS", "0")))
@@ -306,8 +298,7 @@ def main():
     cycles, sleep, stored = program
     levels = sleep_levels(stored, vdd, lowv, folder, header, netlist) if any(sleep) else {}
     try:
-        starts, period, sparse_rerun = run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved,
-                                           review, levels)
+        starts, period = run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, levels)
     except ngspice.SimulationError:
         if review:
             stopped(folder, saved, cycles, vdd, lowv)
@@ -318,7 +309,6 @@ def main():
     print(f"trim_code = {code}")
     if delay is not None:
         print(f"bridge_delay_ns = {delay:.3f}")
-    print(f"sparse_rerun = {sparse_rerun}")
     print(f"bit_errors = {errors}")
     print(f"reads_without_sae = {missing_sae}")
     if margins:

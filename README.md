@@ -56,7 +56,7 @@ Project rows:
 | hold_mismatch, 30 samples at fs, 0.8 V | 0 | 0 | met |
 | power_read_errors | 0 | 0 | met |
 
-The five planted faults were caught: a sense amplifier with its inputs swapped by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (295.1 to 501.1 mV at every point), the cell's pull-down sources on VSS by standby (9.61 nA at ff), a dropped bitline via by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures). The CPU budget for a machine with 2 cores and the time-step stop of the design review's case E11 stand in `signoff/pending`.
+The five planted faults were caught: a sense amplifier with its inputs swapped by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (295.1 to 501.1 mV at every point), the cell's pull-down sources on VSS by standby (9.61 nA at ff), a dropped bitline via by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures). The CPU budget for a machine with 2 cores stands in `signoff/pending`.
 
 The precharge lead of 0.050 ns at ff, FAST is the thinnest margin of the run. The PRE lines are the sequencer's own a21oi_1 outputs into 17 fF of wire, and the same decode run with 4 fF on PRE gives 0.139 ns (design notes, Control drivers).
 

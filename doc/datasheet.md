@@ -217,8 +217,8 @@ The standby bench puts the whole array in sleep, once storing all 0s and once al
 
 ## Open items
 
-The run above signed off both configurations. Two items stand in `signoff/pending` with their reasons:
-- The macro deck can still stop with 'timestep too small' in a LOWV write at ss, -20 C when its time steps reach about a twentieth of the period. The pattern bench passes there with gmin 1e-10 and a rerun on the sparse solver, and the review program of all 32 words runs to its end at ss and fs only with a step limit of a hundredth of the period. The cause in the circuit is not found yet (design notes, Time-step stop in a LOWV write at ss).
-- The whole run exceeds the plan's CPU budget for a machine with 2 cores (README, CPU time).
+The run above signed off both configurations. One item stands in `signoff/pending` with its reason: the whole run exceeds the plan's CPU budget for a machine with 2 cores (README, CPU time).
+
+The macro decks' time-step stop in LOWV writes at ss (the design review's case E11) was a NaN from one Newton iterate in a written cell's slow flip, which ngspice keeps in every retry of the kit's OSDI devices; it is not in the circuit. The pattern bench and its review program take steps of at most 0.25 ns, and the review program of all 32 words, every bit flipping, runs to its end at ss and fs, LOWV, 0.9 V, -20 C (design notes, Time-step stop in a LOWV write at ss).
 
 The five planted faults are caught: the sense amplifier with swapped inputs (power_read_errors), the write divider segment drawn ten times too long (the model's written level), the cell's pull-down sources on VSS (standby), the write window released on WLEN (logic_bench) and the dropped bitline via (lvs).

@@ -70,7 +70,7 @@ One decode run takes about 40 s of CPU, one read_path run about 6 s and one offs
 ## Macro benches
 
 - **Pattern bench slow.** The first macro pattern run took over 15 minutes in FAST at tt. The transient step of 20 ps was also the largest internal step, since ngspice takes the smaller of the print step and a fiftieth of the run as its limit. The decks now give the limit explicitly (a twentieth of the clock period), and a FAST pattern run takes about 11 CPU minutes.
-- **Timestep too small on VREF.** The macro runs at ss and fs (pattern, both modes) and at sf, LOWV, -20 C (access) stop with the time step collapsing on the VREF node. VREF reaches 16 feed devices of ref_load, long NMOS with no voltage across them while their gates switch. Attempts so far: 1 pF on the bench's VREF rail (the runs still stopped), gmin at 1e-10 (stopped earlier), trapezoidal integration (stopped at 3.5 ns), and a 1 Tohm shunt on every node, which carried one ss run past its first failure point but not the whole set. The decks keep the 1 pF and the shunt. The next step is in the circuit: a VREF distribution that does not leave 16 zero-bias channels on one net, such as one shared feed device ahead of the per-bit copies.
+- **Timestep too small on VREF.** The macro runs at ss and fs (pattern, both modes) and at sf, LOWV, -20 C (access) stop with the time step collapsing on the VREF node. VREF reaches 16 feed devices of ref_load, long NMOS with no voltage across them while their gates switch. Attempts so far: 1 pF on the bench's VREF rail (the runs still stopped), gmin at 1e-10 (stopped earlier), trapezoidal integration (stopped at 3.5 ns), and a 1 Tohm shunt on every node, which carried one ss run past its first failure point but not the whole set. The decks keep the 1 pF and the shunt. The cause was found later, and it is not VREF: a NaN from one Newton iterate in a write's flip, which ngspice keeps in every retry (Time-step stop in a LOWV write at ss, The cause).
 
 ## Cell and write path
 
@@ -442,7 +442,7 @@ What we measured (review program, schematic array, LOWV, 0.9 V, -20 C, nominal):
 
 ## Time-step stop in a LOWV write at ss (E11)
 
-We looked for the cause of the stop with decks cut from the review program's own deck (ss, LOWV, 0.9 V, -20 C, RTL sequencer, KLU, default gmin, 1 Tohm shunt, step limit 2 ns, schematic array with the lumped wire loads), run to 345 ns, one thread each. No cure was found, and the review program keeps its step limit of a hundredth of the period.
+We looked for the cause of the stop with decks cut from the review program's own deck (ss, LOWV, 0.9 V, -20 C, RTL sequencer, KLU, default gmin, 1 Tohm shunt, step limit 2 ns, schematic array with the lumped wire loads), run to 345 ns, one thread each. The first round (the table below) placed the stop but did not find its cause; the second round (The cause, at the end of this section) found it.
 
 The review program takes whatever state its operating point leaves in each cell, so whether a write flips a cell depends on that state. For the cut decks we therefore pulled each word to its inverse in the operating point (the pattern's preset pulls, released from the first step), so that every written bit flips its cell.
 
@@ -466,3 +466,42 @@ The whole review program on the current blocks, without the preset (`signoff sim
 - **The same phase of the write.** With every bit flipping, the last accepted point fell 6.601 ns after the clock edge both at default gmin (word 1) and at gmin 1e-10 (word 2), and the earlier stops fell 6.0 to 6.6 ns in. The next deck should record the time the failing step aims at, and every node, at that point, to see whether a breakpoint or one device's model sits there.
 - **Nodes moving at the stop.** A deck that saved every node from 164 ns (156 s of CPU) stopped at the same point. Over the last accepted step the fastest nodes were the QB nodes of row 0's cells written to 0, column 7 rising at 0.25 V/ns from -9 mV and columns 10 and 11 (one VCELL) at 0.17 V/ns from -84 mV, below VSS, so the written 0s flip in the same step as the written 1s. Next came the divider nodes of the unselected half's write drivers 1, 5, 8 and 12, which float with both switches off and rose at 50 mV/ns with their bitlines.
 - **What the write deck lacks.** The write bench runs with a step limit of a hundredth of the phase (0.2 ns in LOWV) on the sparse solver, so it never takes the 0.8 to 0.9 ns steps that reach this state. It also never writes both cells of one VCELL to 1 in the same cycle.
+
+### The cause: a NaN from one Newton iterate, kept by every retry
+
+Second round, on the same cut deck with every written bit flipping (r_new_flip, ss, LOWV, 0.9 V, -20 C, stop at 166.601 ns with the 2 ns limit), one thread a run:
+
+| Deck | Result | ngspice CPU |
+|---|---|---|
+| `set ngdebug` | the operating point's first Newton pass gave NaN on VREF and used up ngspice's ten NaN warnings; gmin and source stepping failed and the pseudo-transient operating point passed; stopped at 166.601 ns | about 160 s |
+| operating point by pseudo-transient alone (`optran 0 0 0 100n 10u 0`), `set ngdebug` | no NaN in the operating point; every one of the ten warned retries at 166.601 ns had VREF at NaN; stopped at 166.601 ns | about 160 s |
+| kit poly resistors of the write drivers replaced by linear resistors with their area and fringe capacitance | operating point by dynamic gmin stepping at once; stopped at 126.7 ns, 6.7 ns into the first write | 68 s |
+| step limit 1.0 ns | stopped at 126.7 ns | 137 s |
+| step limit 0.667 ns | ran to 345 ns | 270 s |
+| step limit 0.5 ns | ran to 345 ns | 273 s |
+| step limit 0.4 ns, no 1 pF on VREF | ran to 345 ns | 277 s |
+| step limit 0.4 ns, no 1 Tohm shunt | ran to 345 ns; the operating point warned of singular rows at a PSP103 noise node and an r3_cmc contact node and passed by pseudo-transient | 246 s |
+| step limit 0.4 ns, neither | ran to 345 ns | 243 s |
+| step limit 2 ns, trtol 3 for the XSPICE deck (`set xtrtol=3`) | ran to 345 ns | 342 s |
+| step limit 2 ns, trtol 1 | ran to 345 ns | 422 s |
+
+- **The stop is a NaN, not a small step.** With the operating point found without a NaN, the ngdebug warnings show VREF at NaN in every retry of the failing time point, while the step was cut by eight each time from 0.87 ns to 2.5e-21 s. VREF is named because it is the first node of the deck that no source holds; every node of the linked block is NaN.
+- **Why no retry recovers.** ngspice starts a retried time point from the last Newton iterate. Its own transistor models take their first iterate at a new point from their stored states (the predictor), but the OSDI devices, which here are all the kit's transistors (PSP103) and poly resistors (r3_cmc), evaluate at that last iterate. Once an iterate holds a NaN, every later solve does, at any step. The Verilog-A sources of PSP103 and r3_cmc in the kit carry no `$limit`, so nothing bounds a Newton step either.
+- **Where the NaN comes from, as far as the runs show.** ngspice prints no Newton iterate, so the iterate that first held a NaN was not seen. Every stop fell where written cells on the 0.55 V assist pass slowly through their switching point, after a step of 0.77 to 0.90 ns, about as long as their flip. Across that point the two inverters of a cell hold each other in balance, the linearised loop gain of the pair is near one and the Jacobian near singular, so one update can put far more than the supply on a node. One kit NMOS and one kit PMOS at ss, -20 C, their terminals held by sources, gave currents up to 4e91 A and NaN at 3 of 50 bias points with drain and gate from -1 MV to 1 MV (a throw-away deck, not kept). The operating point's first Newton pass gave NaN as well, which ngspice cleared by starting again from its pseudo-transient.
+- **Not VREF, the rail or a node of the circuit.** Without the 1 pF on VREF, without the 1 Tohm shunt, or without either, the write went through once the step was limited, and with the poly resistors made linear the stop came earlier. No node of the circuit is left to capacitors alone and no block of it was changed.
+- **The measure.** The pattern bench and its review program take no step longer than 0.25 ns in either mode (a fortieth of the FAST period, a hundred-and-sixtieth of the LOWV one): the longest step that carried every flip through was 0.667 ns in LOWV, and a FAST pattern with the synthesised sequencer stopped at 0.5 ns, so 0.25 ns keeps a factor of two below it. A lower trtol also carries the write, at 1.3 to 1.6 times the CPU of the step limit. The pattern now runs once on KLU with the macro decks' own options, with no gmin of 1e-10 and no rerun on the sparse solver. The 1 Tohm shunt stays for the operating point, whose kit-model noise and contact nodes are singular without it, and the 1 pF stays as the reference pin's decoupling in the bench.
+- **The review program now flips every bit.** It presets each word's inverse in the operating point, so every write of the 32 flips all eight cells and none can pass by leaving a cell as it was.
+
+Runs with the measure in place (pattern bench as committed with this note: KLU, the 1 Tohm shunt, default gmin, 0.25 ns step limit, no sparse rerun; schematic array, -20 C, one thread a run, CPU from /usr/bin/time around `signoff sim ... -j 1`):
+
+| Run | Result | CPU |
+|---|---|---|
+| review program, every bit flipping, ss, LOWV, 0.9 V (`--at lowv=1 --at vlow=0.9 --at words=32`) | ran to its end (2,682 ns), 0 bit errors in 32 reads, every read with its SAE pulse | 2,321 s |
+| review program, fs, LOWV, 0.9 V | ran to its end (2,682 ns), 0 bit errors | 2,160 s |
+| review program, ss, FAST, 1.08 V | ran to its end (670.5 ns), 0 bit errors | about 1,760 s |
+| pattern, ss, LOWV | 0 bit errors, written level 600.8 mV, VSSC 371.6 mV settled | 1,072 s |
+| pattern, ss, FAST | 0 bit errors | 868 s |
+| pattern, tt, FAST | 0 bit errors | 736 s |
+| pattern with the synthesised sequencer (`--at synthesised=1`), ss, both modes | 0 bit errors in each mode; the FAST point stopped earlier at 122.9 ns with a 0.5 ns limit | 3,412 s for both |
+
+So the review program of the design review's case E11 runs to its end on the first solver at ss and fs, and the pattern no longer needs gmin 1e-10 or the sparse solver. The 0.25 ns limit costs the pattern CPU: the ss, LOWV run took 1,072 s against a 15.1-minute span in the CI check of 4a5e9ba (with the 2 ns limit, on a loaded machine, so the two figures are not measured alike).
