@@ -18,7 +18,7 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from one whole .ci/run on a clean clone of commit 4a5e9ba with an empty HOME on 2026-12-26, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Both configurations ended SIGNOFF PASS. The array is drawn, and the benches whose rows ask for the extracted column (access, the model bench's access deck and power) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby, retention and hold benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model's figures come from its own block runs at each corner. The logic rows come from Icarus on the RTL, and the flow rows from the kit's stock OpenROAD flow on the sequencer.
+The figures come from one whole .ci/run on a clean clone of commit e7db509 with an empty HOME on 2026-12-26, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Both configurations ended SIGNOFF PASS. The array is drawn, and the benches whose rows ask for the extracted column (access, the model bench's access deck and power) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby, retention and hold benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model's figures come from its own block runs at each corner. The logic rows come from Icarus on the RTL, and the flow rows from the kit's stock OpenROAD flow on the sequencer.
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
@@ -62,27 +62,27 @@ The precharge lead of 0.050 ns at ff, FAST is the thinnest margin of the run. Th
 
 ## CPU time
 
-The whole .ci/run of 4a5e9ba took 48.8 minutes on 8 cores and 353 CPU minutes of user time (21,206 s, and 84 s of system time, from /usr/bin/time around it), within the plan's 60 minutes on 8 cores. A machine with 2 cores runs at most about 240 CPU minutes within CI's 120, and the plan first held the signoff run to 150, so CI would still not land on 2 cores. The check of acc3907 took 460 CPU minutes and 63.7 minutes. The pattern now runs 28 cycles against 30, from a settled sleep with one wake, and its ten runs fell from 173.4 to 130.9 minutes. The access and model runs took 48.7 and 27.7 minutes against 83.5 and 44.8 in that check; their decks now carry the control drivers, and single runs before and after were not compared, so the cause of that drop is not settled. The write deck now carries its controls' real loads (on KLU, same figures to six digits), the read path runs at ff too, and retention and hold run at every corner with samples at fs. The table gives each bench's time in that run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. The faults (263 s) and the array's configuration are not in the table.
+The whole .ci/run of e7db509 took 48.4 minutes on 8 cores and 350 CPU minutes of user time (21,016 s, and 81 s of system time, from /usr/bin/time around it), within the plan's 60 minutes on 8 cores. A machine with 2 cores runs at most about 240 CPU minutes within CI's 120, and the plan first held the signoff run to 150, so CI would still not land on 2 cores. The check of 4a5e9ba took 353 CPU minutes and 48.8 minutes, and that of acc3907 460 CPU minutes and 63.7 minutes. Since 4a5e9ba the pattern bench takes steps of at most 0.25 ns, on KLU alone, in place of a twentieth of the period with gmin 1e-10 and a sparse rerun (design notes, Time-step stop in a LOWV write at ss), and its ten runs took 136.5 minutes of spans against 130.9; no other bench changed, and the datasheet's figures are the same to the last digit. Before that check the pattern went from 30 to 28 cycles with one wake from a settled sleep (173.4 to 130.9 minutes), and the access and model runs fell from 83.5 and 44.8 to 48.7 and 27.7 minutes as their decks took the control drivers; single runs before and after were not compared, so the cause of that drop is not settled. The table gives each bench's time in the run of e7db509, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. The faults (259 s) and the array's configuration are not in the table.
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
-| pattern | 10 | 15.1 min | ss_lowv_1 | 130.9 min |
-| access | 20 | 2.6 min | ss_lowv_1_temp_-20_vlow_0.9 | 48.7 min |
-| write | 180 | 0.3 min | sf_lowv_1_vlow_0.9_sample_24 | 37.2 min |
-| model | 10 | 2.9 min | ss_lowv_0 | 27.7 min |
-| retention | 70 | 0.4 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_7 | 26.6 min |
-| read_path | 250 | 0.1 min | ss_lowv_0_sample_29 | 22.0 min |
-| read_margin | 1200 | 0.0 min | fs_lowv_1_temp_-20_vlow_0.9_sample_25 | 14.6 min |
-| hold | 35 | 0.4 min | fs_sample_27 | 14.4 min |
-| decode | 10 | 1.4 min | ss_lowv_1 | 12.3 min |
-| power | 1 | 4.5 min | tt_lowv_0 | 4.5 min |
-| trim | 25 | 0.1 min | ss_vdd_1.0 | 3.0 min |
-| offset | 30 | 0.1 min | tt_sample_30 | 1.9 min |
-| flow | 1 | 1.3 min | tt | 1.3 min |
-| standby | 5 | 0.3 min | ff | 1.3 min |
-| model_blocks | 10 | 0.0 min | ff_lowv_0 | 0.5 min |
+| pattern | 10 | 16.3 min | ss_lowv_1 | 136.5 min |
+| access | 20 | 2.6 min | ss_lowv_0_temp_-20_vdd_1.08 | 47.9 min |
+| write | 180 | 0.3 min | sf_lowv_1_vlow_0.9_sample_24 | 32.2 min |
+| model | 10 | 2.8 min | ss_lowv_1 | 26.2 min |
+| retention | 70 | 0.4 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_3 | 25.6 min |
+| read_path | 250 | 0.1 min | ss_lowv_0_sample_7 | 22.4 min |
+| hold | 35 | 0.4 min | fs_sample_11 | 14.5 min |
+| read_margin | 1200 | 0.0 min | ss_lowv_0_temp_-20_vdd_1.32_sample_5 | 13.9 min |
+| decode | 10 | 1.4 min | ss_lowv_1 | 12.8 min |
+| power | 1 | 4.4 min | tt_lowv_0 | 4.4 min |
+| trim | 25 | 0.1 min | ss_vdd_1.0 | 2.7 min |
+| offset | 30 | 0.1 min | tt_sample_20 | 1.7 min |
+| standby | 5 | 0.3 min | ff | 1.2 min |
+| flow | 1 | 1.2 min | tt | 1.2 min |
+| model_blocks | 10 | 0.1 min | tt_lowv_0 | 0.5 min |
 | logic | 1 | 0.0 min | tt | 0.0 min |
-| all | | | | 346.8 min |
+| all | | | | 343.7 min |
 
 Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put 2,800 to 3,700 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write, 240 read_path and 90 retention and hold samples. The design notes (Run time) give where each run's time goes and the attempts so far.
 
