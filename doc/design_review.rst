@@ -161,7 +161,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - Under a folder whose name holds a capital letter the co-simulated sequencer is dead, because ngspice lowercases the path in d_cosim's sim_args.
      - serious
      - The compiled RTL is passed relative to the run folder, and the simulation wrapper fails a run at the 'mismatched XSPICE/co-simulator' line.
-     - tests/test_cosim.py in `make test`: a co-simulation from a folder named CosimRun whose outputs must toggle (passed in CI). `make demo` from a clone under a folder with a capital letter was not rerun.
+     - tests/test_cosim.py in `make test`: a co-simulation from a folder named CosimRun whose outputs must toggle (passed in CI). `make demo` from a clone of dccdda9 under /tmp/DemoRun with an empty HOME ran both modes at tt with 0 bit errors (15.1 minutes wall, 1,621 s of CPU).
    * - E6
      - hold_0v8 held the awake array with VSSC on ground.
      - serious
