@@ -8,8 +8,9 @@ from pathlib import Path
 SUPPLY = "{lowv*vlow + (1-lowv)*vdd}"
 # The configuration's gear and reltol 1e-4 apply. A deck override to reltol 1e-3 let the time step
 # collapse at ss and fs; the 1 Tohm shunt on every node stays, since without it the operating point
-# finds singular rows at internal nodes of the kit's PSP103 and r3_cmc models. KLU solves the macro with the extracted array several times faster than the
-# default sparse solver, whose fill-in grows with the array's coupling capacitors.
+# finds singular rows at internal nodes of the kit's PSP103 and r3_cmc models. KLU solves the macro
+# with the extracted array several times faster than the default sparse solver, whose fill-in grows
+# with the array's coupling capacitors.
 OPTIONS = [".options rshunt=1e12 klu"]
 BITS = 8
 EDGE = "0.1n"

@@ -69,8 +69,8 @@ def review_schedule(words=REVIEW_WORDS):
     cycles = [idle] * RESET_CYCLES
     cycles += [(1, 1, word // 2, word % 2, data[word]) for word in range(words)]
     cycles += [(1, 0, word // 2, word % 2, data[word]) for word in range(words)]
-    inverse = data + [0] * (2 * ROWS - words)
-    stored = {row: (inverse[2 * row] ^ 0xFF, inverse[2 * row + 1] ^ 0xFF) for row in range((words + 1) // 2)}
+    inverse = [word ^ 0xFF for word in data] + [0]
+    stored = {row: (inverse[2 * row], inverse[2 * row + 1]) for row in range((words + 1) // 2)}
     return cycles, [0] * len(cycles), stored
 
 
@@ -261,13 +261,6 @@ def wake(table, sleep, starts):
             measure.value_at(time, vssc, starts[woken + 1]))
 
 
-def run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, levels):
-    """One pattern run on KLU with the macro decks' own options."""
-    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, saved, levels)
-    ngspice.run(text, folder, "pattern")
-    return starts, period
-
-
 def stopped(folder, saved, cycles, vdd, lowv):
     """Figures of a review run that stopped: where it stopped, and the reads it finished."""
     table = measure.read_table(folder / "pattern.txt", saved)
@@ -297,8 +290,9 @@ def main():
         sequencer, delay = sequencer_model(vdd, folder, header, netlist)
     cycles, sleep, stored = program
     levels = sleep_levels(stored, vdd, lowv, folder, header, netlist) if any(sleep) else {}
+    text, starts, period = deck(program, vdd, lowv, code, header, netlist, sequencer, saved, levels)
     try:
-        starts, period = run(program, vdd, lowv, code, header, netlist, sequencer, folder, saved, levels)
+        ngspice.run(text, folder, "pattern")
     except ngspice.SimulationError:
         if review:
             stopped(folder, saved, cycles, vdd, lowv)

@@ -485,8 +485,8 @@ Second round, on the same cut deck with every written bit flipping (r_new_flip, 
 | step limit 2 ns, trtol 3 for the XSPICE deck (`set xtrtol=3`) | ran to 345 ns | 342 s |
 | step limit 2 ns, trtol 1 | ran to 345 ns | 422 s |
 
-- **The stop is a NaN, not a small step.** With the operating point found without a NaN, the ngdebug warnings show VREF at NaN in every retry of the failing time point, while the step was cut by eight each time from 0.87 ns to 2.5e-21 s. VREF is named because it is the first node of the deck that no source holds; every node of the linked block is NaN.
-- **Why no retry recovers.** ngspice starts a retried time point from the last Newton iterate. Its own transistor models take their first iterate at a new point from their stored states (the predictor), but the OSDI devices, which here are all the kit's transistors (PSP103) and poly resistors (r3_cmc), evaluate at that last iterate. Once an iterate holds a NaN, every later solve does, at any step. The Verilog-A sources of PSP103 and r3_cmc in the kit carry no `$limit`, so nothing bounds a Newton step either.
+- **The stop is a NaN, not a small step.** With the operating point found without a NaN, the ngdebug warnings show VREF at NaN in every retry of the failing time point, while the step was cut by eight each time from 0.87 ns to 2.5e-21 s. VREF is named because it is the first node of the deck that no source holds; ngspice warns of the first NaN node alone, so the other nodes were not seen.
+- **Why no retry recovers.** As read in ngspice's public source (the transient loop, the Newton iteration and the OSDI load), ngspice starts a retried time point from the last Newton iterate. Its own transistor models take their first iterate at a new point from their stored states (the predictor), but the OSDI devices, which here are all the kit's transistors (PSP103) and poly resistors (r3_cmc), evaluate at that last iterate. Once an iterate holds a NaN, every later solve does, at any step. The Verilog-A sources of PSP103 and r3_cmc in the kit carry no `$limit`, so nothing bounds a Newton step either.
 - **Where the NaN comes from, as far as the runs show.** ngspice prints no Newton iterate, so the iterate that first held a NaN was not seen. Every stop fell where written cells on the 0.55 V assist pass slowly through their switching point, after a step of 0.77 to 0.90 ns, about as long as their flip. Across that point the two inverters of a cell hold each other in balance, the linearised loop gain of the pair is near one and the Jacobian near singular, so one update can put far more than the supply on a node. One kit NMOS and one kit PMOS at ss, -20 C, their terminals held by sources, gave currents up to 4e91 A and NaN at 3 of 50 bias points with drain and gate from -1 MV to 1 MV (a throw-away deck, not kept). The operating point's first Newton pass gave NaN as well, which ngspice cleared by starting again from its pseudo-transient.
 - **Not VREF, the rail or a node of the circuit.** Without the 1 pF on VREF, without the 1 Tohm shunt, or without either, the write went through once the step was limited, and with the poly resistors made linear the stop came earlier. No node of the circuit is left to capacitors alone and no block of it was changed.
 - **The measure.** The pattern bench and its review program take no step longer than 0.25 ns in either mode (a fortieth of the FAST period, a hundred-and-sixtieth of the LOWV one): the longest step that carried every flip through was 0.667 ns in LOWV, and a FAST pattern with the synthesised sequencer stopped at 0.5 ns, so 0.25 ns keeps a factor of two below it. A lower trtol also carries the write, at 1.3 to 1.6 times the CPU of the step limit. The pattern now runs once on KLU with the macro decks' own options, with no gmin of 1e-10 and no rerun on the sparse solver. The 1 Tohm shunt stays for the operating point, whose kit-model noise and contact nodes are singular without it, and the 1 pF stays as the reference pin's decoupling in the bench.
