@@ -10,8 +10,9 @@ xfeed1 VREF COL REFLINE VSS sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.9
 * Junctions and gate overlap of 16 access drains (0.2 um wide each), split over
 * both ends of one device so that no channel leaks the copied bitline to ground.
 xcells REFLINE VSS REFLINE VSS sg13_lv_nmos w=1.6u l=0.39u ad=0.544p as=0.544p pd=8.64u ps=8.64u
-* bitline wire of the extracted array (9.05 fF)
-cwire REFLINE VSS 9.05f
+* The bitline's wire (9.05 fF in the extracted array) is the drawn block's own
+* routing, the write driver's output drop and the joins between the blocks (9.61 fF
+* extracted). An ideal capacitor here would fail LVS, so the schematic has none.
 * Precharge and write driver blocks held idle, as on a bitline in a read. TRIM
 * sits at code 4, the middle of the range, because the line serves every code.
 xprecharge REFLINE VSS VSS precharge

@@ -6,26 +6,31 @@ xensp SAE_N SAE VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u p
 xensn SAE_N SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * TAIL
-* a wider tail only adds kickback, this one settles TAIL within 50 ps
-xtail TAIL SAE_N VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* A weak tail keeps the pair's overdrive low, so its gain ahead of the latch is high.
+* Estimated offset sigma at ff: 17 mV with a 2 um tail, 14 mV with 1 um.
+xtail TAIL SAE_N VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT PAIR
-* PMOS because both inputs sit near ground; gate area 0.52 um2 sets the offset
-xinb LEFT BLM TAIL VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* PMOS because both inputs sit near ground. The kit's 2 nm length mismatch does not
+* shrink with area, so L is 0.2 um, the longest whose eight fingers and dummies fit
+* the column. 6 um rather than 4 um for gain ahead of the latch (estimated offset sigma
+* at ff 11 mV against 13 mV).
+xinb LEFT BLM TAIL VDD sg13_lv_pmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * matched to xinb
-xinr RIGHT VREFM TAIL VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xinr RIGHT VREFM TAIL VDD sg13_lv_pmos w=6u l=0.2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * LATCH
-* Small cross-coupled devices regenerate fastest, because the latch nodes
-* carry little else; wider NMOS clamp both nodes near threshold and slow it.
+* The PMOS carry the pair's current into the latch nodes, so their mismatch
+* counts about one to one at the input. 1 um halves its Vt share.
 * cross-coupled PMOS
-xlatpl XL XR LEFT VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xlatpl XL XR LEFT VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * matched to xlatpl
-xlatpr XR XL RIGHT VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* cross-coupled NMOS, pulls the losing side back to ground
-xlatnl XL XR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xlatpr XR XL RIGHT VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cross-coupled NMOS, kept weak: a strong one clamps both nodes near threshold
+* and decides on its own mismatch. Long for its Vt share.
+xlatnl XL XR VSS VSS sg13_lv_nmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * matched to xlatnl
-xlatnr XR XL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xlatnr XR XL VSS VSS sg13_lv_nmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * RESET
 * clears its node well within the shortest precharge phase
