@@ -186,24 +186,81 @@ square(PSD, TIE_X, HEIGHT // 2, 300)
 via1(TIE_X, HEIGHT // 2)
 box(METAL2, TIE_X - 100, 0, TIE_X + 100, HEIGHT)
 
-# ARRAY
+# TILES
 # Odd rows mirror in y and odd columns in x, so every cell edge meets its own mirror image.
+# The tile grid starts one row up, so that each bitline contact lies inside a tile and the
+# tiles meet only on inverter B's sources (VSSC and VCELL). Row 0 and row 15 are one-row end
+# tiles. Tiles abut unmirrored.
+bitline_x = ACCESS_LEFT + access_pad // 2
+
+
+def pin(target, pin_layer, text, x, y):
+    target.shapes(pin_layer).insert(pya.Box(x - 100, y - 100, x + 100, y + 100))
+    target.shapes(pin_layer).insert(pya.Text(text, pya.Trans(x, y)))
+
+
+def draw_tile(name, mirrors, wordlines):
+    target = layout.create_cell(name)
+    for row, mirror_y in enumerate(mirrors):
+        for column in range(2):
+            mirror_x = column == 1
+            x = (column + mirror_x) * PITCH_X
+            y = (row + mirror_y) * HEIGHT
+            if mirror_x and mirror_y:
+                trans = pya.Trans(pya.Trans.R180, x, y)
+            elif mirror_x:
+                trans = pya.Trans(pya.Trans.M90, x, y)
+            elif mirror_y:
+                trans = pya.Trans(pya.Trans.M0, x, y)
+            else:
+                trans = pya.Trans(x, y)
+            target.insert(pya.CellInstArray(cell.cell_index(), trans))
+
+    # A via on the tile's edge needs its Metal2 endcap (M2.c1) past the edge. The array's own
+    # lines cover these ends. Inner bitline ends stay flush, so that the tile's bitline wire
+    # is its share of the array's.
+    tile_height = len(mirrors) * HEIGHT
+    for line_x in (VSSC_X, 2 * PITCH_X - VSSC_X, PITCH_X):
+        target.shapes(METAL2).insert(pya.Box(line_x - 100, -145, line_x + 100, tile_height + 145))
+    for line_x in (bitline_x, 2 * PITCH_X - bitline_x):
+        bottom = -145 if not mirrors[0] else 0
+        top = tile_height + 145 if mirrors[-1] else tile_height
+        target.shapes(METAL2).insert(pya.Box(line_x - 100, bottom, line_x + 100, top))
+
+    # Pins sit on the tile's own lines. VSSC and VSS come in two pieces each, which the array joins.
+    pin(target, METAL2_PIN, "BL0", bitline_x, HEIGHT // 2)
+    pin(target, METAL2_PIN, "BL1", 2 * PITCH_X - bitline_x, HEIGHT // 2)
+    pin(target, METAL2_PIN, "VCELL", PITCH_X, HEIGHT // 2)
+    for vssc_x in (VSSC_X, 2 * PITCH_X - VSSC_X):
+        pin(target, METAL2_PIN, "VSSC", vssc_x, HEIGHT // 2)
+    for tie_x in (TIE_X, 2 * PITCH_X - TIE_X):
+        pin(target, METAL2_PIN, "VSS", tie_x, HEIGHT // 2)
+    for row, (mirror_y, text) in enumerate(zip(mirrors, wordlines)):
+        pin(target, METAL3_PIN, text, PITCH_X, row * HEIGHT + (HEIGHT - wordline_y if mirror_y else wordline_y))
+
+    options = pya.SaveLayoutOptions()
+    options.select_cell(target.cell_index())
+    layout.write(f"{directory}/{name}.gds", options)
+    return target
+
+
+end_bottom = draw_tile("array_end_bottom", [False], ["WL"])
+tile = draw_tile("array_tile", [True, False], ["WL0", "WL1"])
+end_top = draw_tile("array_end_top", [True], ["WL"])
+
+# ARRAY
 top = layout.create_cell("sram_array")
-for row in range(ROWS):
-    for column in range(COLUMNS):
-        mirror_y = row % 2 == 1
-        mirror_x = column % 2 == 1
-        x = (column + mirror_x) * PITCH_X
-        y = (row + mirror_y) * HEIGHT
-        if mirror_x and mirror_y:
-            trans = pya.Trans(pya.Trans.R180, x, y)
-        elif mirror_x:
-            trans = pya.Trans(pya.Trans.M90, x, y)
-        elif mirror_y:
-            trans = pya.Trans(pya.Trans.M0, x, y)
-        else:
-            trans = pya.Trans(x, y)
-        top.insert(pya.CellInstArray(cell.cell_index(), trans))
+for column in range(0, COLUMNS, 2):
+    x = column * PITCH_X
+    top.insert(pya.CellInstArray(end_bottom.cell_index(), pya.Trans(x, 0)))
+    for row in range(1, ROWS - 1, 2):
+        top.insert(pya.CellInstArray(tile.cell_index(), pya.Trans(x, row * HEIGHT)))
+    top.insert(pya.CellInstArray(end_top.cell_index(), pya.Trans(x, (ROWS - 1) * HEIGHT)))
+
+# The tiles' pins would name the array's lines after the tile's ports.
+top.flatten(True)
+top.shapes(METAL2_PIN).clear()
+top.shapes(METAL3_PIN).clear()
 
 # EDGES AND PORTS
 # Each VSSC line drops to a Metal3 bar below the array and each VSS line rises to one above.
@@ -244,7 +301,6 @@ label(METAL3, METAL3_PIN, "VSSC", width // 2, -1150, 100, 100)
 top.shapes(METAL3).insert(pya.Box(-200, height + 1050, width + 200, height + 1250))
 label(METAL3, METAL3_PIN, "VSS", width // 2, height + 1150, 100, 100)
 
-top.flatten(True)
-layout.write(output)
-print(f"sram_array: cell {PITCH_X / 1000:.3f} x {HEIGHT / 1000:.3f} um, "
+layout.write(f"{directory}/sram_array.gds")
+print(f"sram_array: tile {2 * PITCH_X / 1000:.3f} x {2 * HEIGHT / 1000:.3f} um, cell {PITCH_X / 1000:.3f} x {HEIGHT / 1000:.3f} um, "
       f"array {top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um")
