@@ -12,12 +12,13 @@ def flat(value_of):
 
 
 def parameters(lowv=0, cell_amps=20e-6, drive=lambda supply: 100e-6 * supply):
-    """Known parameters: a constant replica cell current, drive in proportion to the supply, a dip
-    to 0.75 VDD and a transfer curve with a trip at 0.4 VDD."""
+    """Known parameters: a constant replica cell current, drive in proportion to the supply, an RBL
+    detector that trips at half the supply, a dip to 0.75 VDD and a transfer curve with a trip at 0.4 VDD."""
     return model.Parameters(
         supply=SUPPLY, lowv=lowv, sequencer_ns=0.6, wordline_ns=0.4, latch_ns=0.5, mode_gate_ns=0.0,
         rbl_farad=20e-15, trip_share=0.5, dip_share=0.75,
-        drive={supply: ([supply], [drive(supply)]) for supply in model.SUPPLIES},
+        drive=(model.SUPPLIES, [drive(supply) for supply in model.SUPPLIES]),
+        detector=(model.SUPPLIES, [0.5 * supply for supply in model.SUPPLIES]),
         cell=flat(lambda supply, level: cell_amps),
         transfer=flat(lambda supply, q: 0.4 * supply - q),
         drivers={code: (0.6 + 0.025 * code, 10e3) for code in model.CODES},
@@ -80,8 +81,25 @@ def test_fast_cells_that_join_late_slow_the_replica():
 def test_gate_delays_hold_when_drive_follows_supply():
     params = parameters()
     assert model.stage_scale(params, 0.9) == pytest.approx(1.0)
-    params.drive = {supply: ([supply], [100e-6 * supply ** 2]) for supply in model.SUPPLIES}
+    params.drive = (model.SUPPLIES, [100e-6 * supply ** 2 for supply in model.SUPPLIES])
     assert model.stage_scale(params, 0.9) == pytest.approx(1.2 / 0.9)
+
+
+def test_replica_lag_scales_as_a_gate():
+    params = parameters(lowv=1, drive=lambda supply: 100e-6 * supply ** 2)
+    params.replica_lag_ns = 0.09
+    # 20 fF * 0.45 V / 40 uA = 0.225 ns, and the lag grows by 1.2 / 0.9
+    assert model.replica_ns(params, 0.9) == pytest.approx(0.225 + 0.12, rel=1e-6)
+    assert model.replica_ns(params, SUPPLY) == pytest.approx(0.3 + 0.09, rel=1e-6)
+
+
+def test_detector_trip_sets_the_discharge():
+    params = parameters(lowv=1)
+    params.detector = (model.SUPPLIES, [0.25 * supply for supply in model.SUPPLIES])
+    assert model.discharge_ns(params, SUPPLY) == pytest.approx(20e-15 * 0.9 / 40e-6 * 1e9, rel=1e-6)
+    params.detector = (model.SUPPLIES, [1.1 * supply for supply in model.SUPPLIES])
+    with pytest.raises(model.ModelError):
+        model.discharge_ns(params, SUPPLY)
 
 
 def test_access_is_the_sum_of_its_segments():
@@ -123,12 +141,20 @@ def found_times(read0, read1):
             "sense": 2.1e-9, "read0": read0, "read1": read1, "rbl_farad": 15e-15}
 
 
+def device_table(folder, top=1.32):
+    """Both devices as I = 100 uA/V2 Vgs Vds, so the pair's I_eff(V) is 100 uA/V2 V2."""
+    levels = [index * 0.01 for index in range(round(top / 0.01) + 1)]
+    rows = [(drain, gate, 1e-4 * gate * drain, -1e-4 * gate * drain) for gate in levels for drain in levels]
+    return write_table(folder / "device.txt", ["v(ds)", "v(gs)", "i(vnsense)", "i(vpsense)"], rows)
+
+
 def static_tables(folder):
     levels = [index * 0.02 for index in range(67)]
-    rows = [(level, supply, -10e-6, 50e-6, 60e-6) for supply in model.SUPPLIES for level in levels]
-    write_table(folder / "cell.txt", ["v(drain)", "v(gate)", "i(vdrain)", "i(vnsense)", "i(vpsense)"], rows)
-    rows = [(q, supply, max(0.0, supply - 2 * q)) for supply in model.SUPPLIES for q in levels]
-    write_table(folder / "transfer.txt", ["v(q)", "v(gate)", "v(read_qb)"], rows)
+    rows = [(level, supply, -10e-6) for supply in model.SUPPLIES for level in levels]
+    write_table(folder / "cell.txt", ["v(drain)", "v(gate)", "i(vdrain)"], rows)
+    rows = [(q, supply, max(0.0, supply - 2 * q), max(0.0, supply - 3 * q)) for supply in model.SUPPLIES for q in levels]
+    write_table(folder / "transfer.txt", ["v(q)", "v(gate)", "v(read_qb)", "v(detect)"], rows)
+    device_table(folder)
     bitline = [0.36 + 0.01 * index for index in range(73)]
     write_table(folder / "load.txt", ["v(load)", "i(vload)"], [(level, -5e-6 * (level - 0.55)) for level in bitline])
     for code in model.CODES:
@@ -146,6 +172,39 @@ def test_latch_takes_the_slower_read_in_both_orders(tmp_path):
     assert first.drivers[0] == pytest.approx((0.6, 10e3))
     # QB = V - 2Q meets Q at V/3
     assert model.read_margin(first, SUPPLY) == pytest.approx(0.9 - 0.4, abs=1e-6)
+
+
+def test_replica_lag_is_the_read_run_less_the_discharge(tmp_path):
+    static_tables(tmp_path)
+    params = model.from_runs(SUPPLY, 1, found_times(2.9e-9, 2.6e-9), tmp_path)
+    # detector V - 3Q trips at 0.3 V, so 15 fF * 0.9 V / 20 uA = 0.675 ns, against 0.3 ns in the run
+    assert model.on_table(params.detector, SUPPLY) == pytest.approx(0.3, abs=1e-6)
+    assert params.replica_lag_ns == pytest.approx(0.3 - 0.675, rel=1e-4)
+    assert model.replica_ns(params, SUPPLY) == pytest.approx(0.3, rel=1e-6)
+    assert sum(model.access_segments(params, SUPPLY).values()) == pytest.approx(params.block_read_ns)
+
+
+def test_effective_current_of_known_devices(tmp_path):
+    device_table(tmp_path)
+    supplies, amps = model.effective_drive(tmp_path)
+    assert supplies[0] == 0.9 and supplies[-1] == 1.32
+    # (I(V, V/2) + I(V/2, V)) / 2 = 100 uA/V2 V2 for the pair's sum of two equal devices
+    assert amps[0] == pytest.approx(2 * 1e-4 * 0.9 ** 2 / 2, rel=1e-6)
+    assert amps[-1] == pytest.approx(1e-4 * 1.32 ** 2, rel=1e-6)
+
+
+def test_effective_current_weighs_both_corners_of_the_sweep_in_either_order(tmp_path):
+    levels = [index * 0.01 for index in range(133)]
+    for strong, weak in ((3e-4, 1e-4), (1e-4, 3e-4)):
+        # NMOS at full gate and half drain, PMOS at half gate and full drain, each in turn the stronger
+        rows = [(drain, gate, strong * drain if gate > drain else 0.0, -weak * gate if gate <= drain else 0.0)
+                for gate in levels for drain in levels]
+        write_table(tmp_path / "device.txt", ["v(ds)", "v(gs)", "i(vnsense)", "i(vpsense)"], rows)
+        curves = model.by_supply(model.read_columns(tmp_path / "device.txt", ["v(ds)", "v(gs)", "i(vnsense)", "i(vpsense)"]),
+                                 "v(ds)", "i(vnsense)", outer="v(gs)")
+        assert model.interpolate(*curves[1.2], 0.6) == pytest.approx(strong * 0.6)
+        supplies, amps = model.effective_drive(tmp_path)
+        assert amps[supplies.index(1.2)] == pytest.approx((strong * 0.6 + weak * 0.6) / 2, rel=1e-6)
 
 
 # MISSING AND GARBLED INPUT
@@ -167,6 +226,16 @@ def test_garbled_number_fails(tmp_path):
     path.write_text("v(load) i(vload)\n0.4 1e-6\n0.5 nan\n0.6 2e-6\n")
     with pytest.raises(model.ModelError):
         model.read_columns(path, ["v(load)", "i(vload)"])
+
+
+def test_truncated_device_sweep_fails(tmp_path):
+    device_table(tmp_path, top=1.0)
+    with pytest.raises(model.ModelError):
+        model.effective_drive(tmp_path)
+    path = device_table(tmp_path)
+    path.write_text(path.read_text().rsplit("\n", 2)[0][:-12] + "\n")
+    with pytest.raises(model.ModelError):
+        model.effective_drive(tmp_path)
 
 
 def test_supply_outside_the_sweep_fails():
@@ -209,3 +278,15 @@ def test_access_deck_without_defaults_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     with pytest.raises(ngspice.SimulationError):
         model_bench.access_deck("head.spice", "cells.spice")
+
+
+def test_block_runs_take_the_other_mode_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VLOW", "0.95")
+    monkeypatch.setenv("SIGNOFF_LOWV", "0")
+    assert model_bench.supplies() == (0, 1.2, 0.95)
+    monkeypatch.setenv("SIGNOFF_LOWV", "1.0")
+    assert model_bench.supplies() == (1, 0.95, 1.2)
+    monkeypatch.setenv("SIGNOFF_VLOW", "1.2")
+    with pytest.raises(model.ModelError):
+        model_bench.supplies()

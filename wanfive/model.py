@@ -1,7 +1,15 @@
 """Python model of the macro: access time, written level and read margin against supply, from block runs.
 
 A corner enters through the block runs made at that corner, and mismatch through the sample that
-those runs carry, so every function takes the Parameters of one corner and sample and a supply."""
+those runs carry, so every function takes the Parameters of one corner and sample and a supply.
+
+The read run is timed at one supply (Parameters.supply). Its gate segments are carried to another
+supply as C V / I_eff(V), with I_eff the effective drive current of a kit inverter pair from the
+static run's device sweep. The bitline segment's discharge is solved again at the new supply from
+C_RBL (read run), the replica cell's current against RBL and the RBL detector's trip (static run, at
+the new supply's point of their sweeps). The rest of the read run's replica time is carried as a gate
+delay. The static run sweeps its devices over every supply, since those are device curves and not
+timed runs."""
 
 import math
 from dataclasses import dataclass, field
@@ -34,10 +42,10 @@ def read_columns(path, names):
     return {name: columns[name.lower()] for name in names}
 
 
-def by_supply(columns, scale, values):
-    """Split a two-level sweep into one curve per supply (the outer sweep), keyed in volts."""
+def by_supply(columns, scale, values, outer="v(gate)"):
+    """Split a two-level sweep into one curve per value of the outer sweep, keyed in volts."""
     curves = {}
-    for supply, x, y in zip(columns["v(gate)"], columns[scale], columns[values]):
+    for supply, x, y in zip(columns[outer], columns[scale], columns[values]):
         curves.setdefault(round(supply, 3), ([], []))
         curves[round(supply, 3)][0].append(x)
         curves[round(supply, 3)][1].append(y)
@@ -100,7 +108,9 @@ class Parameters:
     rbl_farad: float
     trip_share: float  # RBL at RBL_DONE over the supply
     dip_share: float  # lowest Q of a stored 1 in a read over the supply
-    drive: dict = field(default_factory=dict)  # supply: ([supply], [n plus p current])
+    drive: tuple = ((), ())  # ([supply], [n plus p effective current])
+    detector: tuple = ((), ())  # ([supply], [RBL detector trip])
+    replica_lag_ns: float = 0.0  # far end to RBL_DONE less the discharge to the detector's trip
     cell: dict = field(default_factory=dict)  # supply: ([RBL], [cell current])
     transfer: dict = field(default_factory=dict)  # supply: ([Q], [QB - Q])
     drivers: dict = field(default_factory=dict)  # code: (open level over supply, ohms)
@@ -116,10 +126,8 @@ def from_runs(supply, lowv, found, folder):
     order = [ns["clock"], ns["wlen"], ns["far"], ns["done"], ns["sense"]]
     if any(later <= earlier for earlier, later in zip(order, order[1:])):
         raise ModelError(f"the read block run's events are out of order: {ns}")
-    cell = read_columns(folder / "cell.txt", ["v(drain)", "v(gate)", "i(vdrain)", "i(vnsense)", "i(vpsense)"])
+    cell = read_columns(folder / "cell.txt", ["v(drain)", "v(gate)", "i(vdrain)"])
     cell["sink"] = [-value for value in cell["i(vdrain)"]]
-    cell["drive"] = [abs(n) + abs(p) for n, p in zip(cell["i(vnsense)"], cell["i(vpsense)"])]
-    drive = {gate: (curve[0][:1], curve[1][:1]) for gate, curve in by_supply(cell, "v(drain)", "drive").items()}
     params = Parameters(
         supply=supply, lowv=lowv,
         sequencer_ns=ns["wlen"] - ns["clock"] + ns["sense"] - ns["done"],
@@ -129,7 +137,8 @@ def from_runs(supply, lowv, found, folder):
         rbl_farad=found["rbl_farad"],
         trip_share=found["rbl_level"] / supply,
         dip_share=found["dip"] / supply,
-        drive=drive,
+        drive=effective_drive(folder),
+        detector=detector_trip(folder),
         cell=by_supply(cell, "v(drain)", "sink"),
         transfer=transfer_gap(folder),
         block_read_ns=max(ns["read0"], ns["read1"]) - ns["clock"],
@@ -137,6 +146,7 @@ def from_runs(supply, lowv, found, folder):
     )
     if not 0 < params.rbl_farad < 1e-12 or not 0 < params.trip_share < 1:
         raise ModelError(f"replica capacitance {params.rbl_farad} F or trip share {params.trip_share} is out of range")
+    params.replica_lag_ns = params.replica_block_ns - discharge_ns(params, supply)
     params.drivers, params.load = static_runs(folder, supply)
     return params
 
@@ -146,6 +156,31 @@ def transfer_gap(folder):
     transfer = read_columns(Path(folder) / "transfer.txt", ["v(q)", "v(gate)", "v(read_qb)"])
     transfer["gap"] = [qb - q for q, qb in zip(transfer["v(q)"], transfer["v(read_qb)"])]
     return by_supply(transfer, "v(q)", "gap")
+
+
+def effective_drive(folder):
+    """I_eff = (I(Vgs = V, Vds = V/2) + I(Vgs = V/2, Vds = V)) / 2 of the NMOS and the PMOS of a kit
+    inverter pair, summed, at each supply of the model."""
+    table = read_columns(Path(folder) / "device.txt", ["v(ds)", "v(gs)", "i(vnsense)", "i(vpsense)"])
+    table["pair"] = [abs(n) + abs(p) for n, p in zip(table["i(vnsense)"], table["i(vpsense)"])]
+    curves = by_supply(table, "v(ds)", "pair", outer="v(gs)")
+    return list(SUPPLIES), [effective_current(curves, supply) for supply in SUPPLIES]
+
+
+def effective_current(curves, supply):
+    """The pair's effective current at one supply, from its curves against Vds, one a Vgs."""
+    def current(gate, drain):
+        return between_supplies(curves, gate, lambda curve: interpolate(curve[0], curve[1], drain))
+    return (current(supply, supply / 2) + current(supply / 2, supply)) / 2
+
+
+def detector_trip(folder):
+    """The RBL detector's trip point, where its output equals its input, at each swept supply."""
+    table = read_columns(Path(folder) / "transfer.txt", ["v(q)", "v(gate)", "v(detect)"])
+    table["gap"] = [out - q for q, out in zip(table["v(q)"], table["v(detect)"])]
+    curves = by_supply(table, "v(q)", "gap")
+    supplies = sorted(curves)
+    return supplies, [zero_crossing(*curves[supply]) for supply in supplies]
 
 
 def static_parameters(supply, lowv, folder):
@@ -170,11 +205,14 @@ def columns_of(path, scale, values):
 
 # ACCESS TIME
 
+def on_table(table, supply):
+    supplies, values = table
+    return interpolate(list(supplies), list(values), supply)
+
+
 def stage_scale(params, supply):
-    """A gate's delay goes as C V / I_drive(V), so t(V) = t(V0) (V / V0) (I(V0) / I(V))."""
-    def current(at):
-        return between_supplies(params.drive, at, lambda curve: curve[1][0])
-    return supply / params.supply * current(params.supply) / current(supply)
+    """A gate's delay goes as C V / I_eff(V), so t(V) = t(V0) (V / V0) (I_eff(V0) / I_eff(V))."""
+    return supply / params.supply * on_table(params.drive, params.supply) / on_table(params.drive, supply)
 
 
 def cell_current(params, rbl, supply):
@@ -182,14 +220,16 @@ def cell_current(params, rbl, supply):
     return between_supplies(params.cell, supply, lambda curve: interpolate(curve[0], curve[1], rbl))
 
 
-def replica_ns(params, supply):
-    """Wordline far end to RBL_DONE: C_RBL dV/dt = -N I_cell(V), from V down to the trip level.
+def discharge_ns(params, supply):
+    """Wordline far end to RBL at the detector's trip: C_RBL dV/dt = -N I_cell(V), from the supply down.
 
     With a constant current this is C_RBL (V - V_trip) / (N I_cell). In FAST two of the four cells
     join after the mode gate, whose lag scales as a gate delay."""
     cells = DISCHARGE_CELLS[params.lowv]
     late = params.mode_gate_ns * stage_scale(params, supply) if cells > LATE_CELLS else 0.0
-    level, trip = supply, params.trip_share * supply
+    level, trip = supply, on_table(params.detector, supply)
+    if not 0 < trip < supply:
+        raise ModelError(f"the RBL detector trips at {trip:.3f} V on a {supply} V supply")
     step = (level - trip) / STEPS
     elapsed = 0.0
     while level > trip + 1e-12:
@@ -200,6 +240,12 @@ def replica_ns(params, supply):
         elapsed += params.rbl_farad * step / current * 1e9
         level -= step
     return elapsed
+
+
+def replica_ns(params, supply):
+    """Far end to RBL_DONE: the discharge, and the lag that the read run shows beyond it (the
+    detector's switching and the dummy row's rise at its cells), carried as a gate delay."""
+    return discharge_ns(params, supply) + params.replica_lag_ns * stage_scale(params, supply)
 
 
 def access_segments(params, supply):

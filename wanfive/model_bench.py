@@ -56,7 +56,7 @@ def read_deck(supply, lowv, header, netlist):
     one reading a 0 and one a 1 from a cell on the dummy row's far end, whose Q gives the read dip.
     The read cell adds one access gate to the dummy row's 16. Before the clock rises a current pulse
     on the replica bitline gives its capacitance, and the precharge then restores it."""
-    phase = 20.0 if lowv else 5.0
+    phase = 20.0 if lowv or supply < 1.05 else 5.0
     edge = 0.1
     stop = CLOCK_NS + phase
     clock = [(0, 0), (CLOCK_NS, 0), (CLOCK_NS + edge, 1)]
@@ -133,7 +133,7 @@ def read_deck(supply, lowv, header, netlist):
     lines += [
         ".control",
         "save v(clk) v(wlen) v(xreplica.dwl_far) v(xreplica.fast_wl) v(xreplica.rbl) v(rbl_done) v(sae) v(dout0) v(dout1) v(q_b1)",
-        f"tran 10p {stop}n 0 {phase / 100:.4g}n",
+        f"tran 10p {stop}n 0 0.05n",
         f"meas tran dip min v(q_b1) from={CLOCK_NS}n to={stop}n",
         f"meas tran probe_high when v(xreplica.rbl)={0.95 * supply:.4g} fall=1 td=0.5n",
         f"meas tran probe_low when v(xreplica.rbl)={0.5 * supply:.4g} fall=1 td=0.5n",
@@ -154,9 +154,10 @@ def read_deck(supply, lowv, header, netlist):
     return "\n".join(lines)
 
 
-def dc_deck(supply, header, netlist):
-    """Static curves over supply: the replica cell's current, a kit inverter pair's drive and inverter
-    B's transfer curve, then the write driver at every code and the written cell's load."""
+def dc_deck(supply, header, netlist, devices=True):
+    """Static curves over supply: the replica cell's current, a kit inverter pair's currents over Vgs
+    and Vds, inverter B's and the RBL detector's transfer curves, then the write driver at every code
+    and the written cell's load at the run's own supply."""
     top = model.SUPPLIES[-1]
     lines = [
         "* model block run: static curves",
@@ -173,12 +174,21 @@ def dc_deck(supply, header, netlist):
         "* REPLICA CELL, Q TIED LOW",
         "xdummy drain gate gate 0 0 0 dummy_qb sram5t",
         "* DRIVE OF A KIT-SIZED INVERTER PAIR",
-        "vnsense gate nsense 0",
-        "xdriven nsense gate 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u",
-        "vpsense psense 0 0",
-        "xdrivep psense 0 gate gate sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
+        # The PMOS sits with its source on ground and its gate and drain below it, so one sweep of
+        # Vgs and Vds serves both devices.
+        "vds ds 0 0",
+        "vgs gs 0 0",
+        "eds pds 0 ds 0 -1",
+        "egs pgs 0 gs 0 -1",
+        "vnsense ds nsense 0",
+        "xdriven nsense gs 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u",
+        "vpsense pds psense 0",
+        "xdrivep psense pgs 0 0 sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u",
         "* INVERTER B, Q FORCED",
         "xread 0 0 gate 0 0 q read_qb sram5t",
+        "* RBL DETECTOR, SIZED AS IN THE REPLICA",
+        "xdetectp detect q gate gate sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u",
+        "xdetectn detect q 0 0 sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u",
         "* WRITE DRIVER AND THE WRITTEN CELL",
         *[f"vt{bit} t{bit} 0 0" for bit in range(3)],
         "xdriver bitline 0 0 t0 t1 t2 vdd 0 write_driver",
@@ -190,12 +200,18 @@ def dc_deck(supply, header, netlist):
         "set wr_vecnames",
         "set wr_singlescale",
         f"dc vdrain 0 {top} 0.02 vgate {model.SUPPLIES[0]} {top + 0.001} 0.02",
-        "wrdata cell.txt v(drain) v(gate) i(vdrain) i(vnsense) i(vpsense)",
+        "wrdata cell.txt v(drain) v(gate) i(vdrain)",
         f"dc vq 0 {top} 0.01 vgate {model.SUPPLIES[0]} {top + 0.001} 0.02",
-        "wrdata transfer.txt v(q) v(gate) v(read_qb)",
+        "wrdata transfer.txt v(q) v(gate) v(read_qb) v(detect)",
         f"dc vload {0.3 * supply:.4g} {0.9 * supply:.4g} 0.01",
         "wrdata load.txt v(load) i(vload)",
     ]
+    if devices:
+        # Each point solves the whole deck, so the sweep stays within the levels that I_eff reads
+        # (half the lowest supply to the highest), at 20 mV of Vds.
+        low = model.SUPPLIES[0] / 2 - 0.01
+        lines += [f"dc vds {low:.2f} {top + 0.001} 0.02 vgs {low:.2f} {top + 0.001} 0.01",
+                  "wrdata device.txt v(ds) v(gs) i(vnsense) i(vpsense)"]
     for code in range(8):
         lines += [f"alter vt{bit} dc = {supply * (code >> bit & 1)}" for bit in range(3)]
         lines += [f"dc vwrite {0.3 * supply:.4g} {0.9 * supply:.4g} 0.01", f"wrdata driver{code}.txt v(bitline) i(vwrite)"]
@@ -248,19 +264,31 @@ def static_figures(params, supply):
 
 def blocks(supply, lowv, folder, header, netlist):
     """The model's written level and inverter B's trip point from the static block run alone."""
-    ngspice.run(dc_deck(supply, header, netlist), folder, "model_dc")
+    ngspice.run(dc_deck(supply, header, netlist, devices=False), folder, "model_dc")
     print(f"supply_v = {supply}")
     static_figures(model.static_parameters(supply, lowv, folder), supply)
 
 
+def supplies():
+    """Mode, compared supply and block supply. The block runs take the other mode's supply of the
+    corner, so that the model is judged at a supply where none of its runs was made."""
+    lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
+    vdd, vlow = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOW"])
+    compared, block = (vlow, vdd) if lowv else (vdd, vlow)
+    if abs(compared - block) < 0.01:
+        raise model.ModelError(f"the block supply {block} V is the compared supply")
+    return lowv, compared, block
+
+
 def main():
     header, netlist, folder = ngspice.environment()
-    lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
-    supply = float(os.environ["SIGNOFF_VLOW"] if lowv else os.environ["SIGNOFF_VDD"])
     if "--blocks" in sys.argv[1:]:
-        blocks(supply, lowv, folder, header, netlist)
+        lowv = int(float(os.environ.get("SIGNOFF_LOWV", "0")))
+        blocks(float(os.environ["SIGNOFF_VLOW"] if lowv else os.environ["SIGNOFF_VDD"]), lowv, folder, header, netlist)
         return
-    params = parameters(supply, lowv, folder, header, netlist)
+    lowv, supply, block = supplies()
+    params = parameters(block, lowv, folder, header, netlist)
+    at_block = model.access_segments(params, block)
     segments = model.access_segments(params, supply)
     predicted = sum(segments.values())
     measured = transistor_access(folder, header, netlist)
@@ -269,11 +297,14 @@ def main():
 
     print(f"access_error_pct = {abs(predicted - tacc) / tacc * 100:.2f}")
     print(f"supply_v = {supply}")
+    print(f"block_supply_v = {block}")
     print(f"model_access_ns = {predicted:.4f}")
+    print(f"model_block_access_ns = {sum(at_block.values()):.4f}")
     print(f"transistor_access_ns = {tacc:.4f}")
     for name, value in segments.items():
         print(f"{name}_share_pct = {value / predicted * 100:.1f}")
         print(f"{name}_ns = {value:.4f}")
+        print(f"{name}_block_ns = {at_block[name]:.4f}")
     print(f"block_read_ns = {params.block_read_ns:.4f}")
     print(f"replica_block_ns = {params.replica_block_ns:.4f}")
     print(f"rbl_ff = {params.rbl_farad * 1e15:.2f}")
