@@ -4,7 +4,8 @@ VENV := build/venv/bin/python
 CONFIG := signoff/wanfive_sram.toml
 export TMPDIR := /tmp
 
-GENERATED := spice/wanfive_sram.spice spice/sram_array.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp \
+GENERATED := spice/wanfive_sram.spice spice/wanfive_sram_critical.spice spice/sram_array.spice spice/array_tile.spice \
+             spice/array_end_bottom.spice spice/array_end_top.spice spice/sram_critical.spice benches/access.sp benches/power.sp benches/hold.sp benches/standby.sp \
              benches/retention.sp benches/array_read.sp
 
 .PHONY: all setup generated sequencer layout picture test signoff check demo datasheet clean
@@ -26,18 +27,21 @@ build/sequencer.json: rtl/sequencer.sv synth/sequencer.ys
 build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py rtl/sequencer.sv
 	$(PYTHON) scripts/netlist_to_spice.py build/sequencer.json $@
 
-# ARRAY LAYOUT
-# The script takes seconds, so it always runs; a patched copy then never keeps an old GDS.
+# ARRAY AND COLUMN LAYOUT
+# The scripts take seconds, so they always run; a patched copy then never keeps an old GDS.
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_array.py -rd output=build/gds/sram_array.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_array.py -rd directory=build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_column.py -rd folder=build/gds
 
 picture: layout
 	klayout -zz -r scripts/picture_array.py -rd gds=build/gds/sram_array.gds -rd output=doc/sram_array.png
+	klayout -zz -r scripts/picture_array.py -rd gds=build/gds/column.gds -rd unfold=1 -rd output=doc/column.png
 
 # GENERATED NETLISTS AND DECKS
 generated:
 	$(PYTHON) scripts/gen_top.py > spice/wanfive_sram.spice
+	$(PYTHON) scripts/gen_top.py --critical > spice/wanfive_sram_critical.spice
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_array_bench.py
 	$(PYTHON) scripts/gen_decks.py
@@ -48,9 +52,18 @@ generated:
 test: setup
 	$(VENV) -m pytest -q tests
 
+# The drawn blocks' configurations run beside the macro's, one core each, since their DRC runs are
+# single-threaded; each run's output stays in one piece.
+BLOCKS := sram_array precharge write_driver col_mux ref_load sense_amp dout_latch control_driver
+
 signoff: sequencer layout
+	$(MAKE) --no-print-directory -j $(words $(BLOCKS) x) -O $(addprefix signoff-,wanfive_sram $(BLOCKS))
+
+signoff-wanfive_sram:
 	signoff run $(CONFIG)
-	signoff run signoff/sram_array.toml
+
+signoff-%:
+	signoff run signoff/$*.toml -j 1
 
 check: generated sequencer test signoff
 

@@ -40,8 +40,12 @@ def run_flow(home, work):
     work.mkdir(parents=True, exist_ok=True)
     command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"FLOW_HOME={home}", "NUM_CORES=1", "finish"]
+    # A make above this one (make signoff runs in parallel) passes its job flags down, and the flow's
+    # stages do not build in parallel, so the flow's make starts with none of them.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise FlowError(f"the flow exited {result.returncode}; see {work / 'flow.log'}")
 

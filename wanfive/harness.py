@@ -14,6 +14,10 @@ SUPPLY = "{lowv*vlow + (1-lowv)*vdd}"
 OPTIONS = [".options rshunt=1e12 klu"]
 BITS = 8
 EDGE = "0.1n"
+# Reads of the access deck, (row, mux half): word. Row 15 on half 1 puts the far corner,
+# column 15, on bit 7, and the two words differ in every bit.
+READS = {(15, 1): 0x55, (0, 0): 0xAA}
+CRITICAL_BIT = 7
 
 
 def held_low(net):
@@ -83,14 +87,16 @@ def stimulus(cycles, reset_cycles, trim_code, sleep=None, change=0.75):
     return lines
 
 
-def macro():
+def macro(top="wanfive_sram"):
     """The macro instance and one kit buffer input on each DOUT."""
     lines = [f"xload{bit} load{bit} dout{bit} vbench 0 sg13g2_buf_1\ncload{bit} load{bit} 0 2f" for bit in range(BITS)]
     lines.append("xmacro clk rst_n en we sleep addr0 addr1 addr2 addr3 addr4 " + " ".join(f"din{bit}" for bit in range(BITS))
                  + " mode trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(BITS))
-                 + " vdd 0 vddd vassist vref wanfive_sram")
+                 + f" vdd 0 vddd vassist vref {top}")
     return lines
 
 
-def includes(root=Path(".")):
-    return [f".include {root / 'build' / 'sequencer.spice'}", f".include {root / 'spice' / 'wanfive_sram.spice'}"]
+def includes(root=Path("."), critical=False):
+    """The sequencer and the macro top, or the top on the critical-path array with that array and its loads."""
+    files = ["wanfive_sram_critical", "sram_critical", "array_tile_load"] if critical else ["wanfive_sram"]
+    return [f".include {root / 'build' / 'sequencer.spice'}"] + [f".include {root / 'spice' / name}.spice" for name in files]
