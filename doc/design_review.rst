@@ -170,8 +170,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - E7
      - The model's access time at its own supply sums segments that its block run measures directly.
      - minor
-     - Not taken in this landing. The model's block runs are to give device and gate parameters at one supply and the row to compare at another (plan, Model, trim and logic).
-     - open; model_access in CI still compares at the block runs' own supply: at most 3.16 % (ff, LOWV).
+     - The read and static block runs are made at the other mode's supply of the corner, and the model carries each segment to the compared supply through the static run's device curves: gates as C V / I_eff(V), the replica's discharge solved again to the detector's trip (design notes, Prediction across supply).
+     - model_access in the CI of 0b26445, compared where no block run was made: at most 5.65 % (ss, LOWV at 0.9 V, block runs at 1.08 V), on the critical path with the drawn column extracted.
    * - E8
      - The stored-0 rows held the supply at 1.08 V and 0.9 V, and read_mismatch_* left out ff.
      - minor

@@ -18,73 +18,89 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from one whole .ci/run on a clean clone of commit e7db509 with an empty HOME on 2026-12-26, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Both configurations ended SIGNOFF PASS. The array is drawn, and the benches whose rows ask for the extracted column (access, the model bench's access deck and power) simulate its extracted netlist with capacitance only. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby, retention and hold benches. The other blocks are schematics, and the benches that copy the array's loads (read_margin, write, read_path, offset, decode, the replica and ref_load) carry the extracted bitline, wordline and VCELL capacitance. The model's figures come from its own block runs at each corner. The logic rows come from Icarus on the RTL, and the flow rows from the kit's stock OpenROAD flow on the sequencer.
+The figures come from one whole .ci/run on a clean clone of commit 0b26445 with an empty HOME on 2026-12-26, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Every drawn block's configuration and the array's ended SIGNOFF PASS. The macro's configuration ended SIGNOFF FAIL on one cause: the flow bench's inner make inherited the job flags of `make signoff`, which this commit first ran in parallel, and stopped in its floorplan (flow_violations, flow_setup_slack and flow_hold_slack gave no value). Commit 218b200 starts that make without them, and `signoff sim signoff/wanfive_sram.toml flow --corner tt` under a parallel make (`make -j 3 -O`) then ran the flow to its end with 0 violations, 0.728 ns of setup slack and 0.0099 ns of hold slack, the figures of the check of 9e64a45. The locked area row array_area also went unmeasured in that run, because the configuration listed only the array's tiles; commit 01ae8c8 lists the whole array again, and a spec run of it measured 2517.48 um2. A whole .ci/run of 01ae8c8 was started after these two fixes.
+
+The array and the read and write column of one bit are drawn. The access and power decks, and the model bench's access deck, simulate the critical path of the extracted array: its tiles on the read rows and the critical bit's columns, with load tiles elsewhere (design notes, Critical path). Every bench simulates the extraction of the drawn column blocks (precharge, write driver, mux, ref_load, sense amplifier, output latch and control driver) wherever it uses them. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby, retention and hold benches. The other blocks are schematics. The model predicts the access time at a supply where its block runs were not made. The logic rows come from Icarus on the RTL.
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
-| access_fast, CLK to DOUT, FAST 1.08 V, extracted array | 5 ns | 2.98 ns (ss, -20 C) | met |
-| access_lowv, CLK to DOUT, LOWV 0.9 V, extracted array | 15 ns | 5.68 ns (ss, -20 C) | met |
-| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 318.6 mV (fs, 1.08 V, -20 C) / 206.5 mV (fs, 0.9 V, -20 C) | met, stretch (150 mV) met |
+| access_fast, CLK to DOUT, FAST 1.08 V, extracted critical path and column | 5 ns | 3.97 ns (ss, -20 C) | met |
+| access_lowv, CLK to DOUT, LOWV 0.9 V, extracted critical path and column | 15 ns | 7.68 ns (ss, -20 C) | met |
+| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 280.0 mV (fs, 1.08 V, -20 C) / 140.7 mV (fs, 0.9 V, -20 C) | met; stretch (150 mV) met in FAST, not in LOWV |
 | function_typical, pattern at tt, FAST, after trim | 0 errors | 0 | met |
 | pattern_fast / pattern_lowv, every corner, schematic array | 0 errors | 0 at all five corners in both modes | met |
-| write_level, after trim, 25 points | 40 mV | 18.77 mV (sf, 1.32 V) | met |
-| write_level_untrimmed, middle code | reported | 48.99 mV | reported |
-| standby in sleep, per cell | 1.5 nA | 1.41 nA (ff, 1.32 V, 85 C) | met |
-| supply_current, 100 MHz, tt, FAST | 200 uA | 139.83 uA | met |
-| model_access, model against the access deck on the extracted array, every corner, both modes | 15 % | 3.16 % (ff, LOWV) | met |
+| write_level, after trim, 25 points | 40 mV | 19.21 mV (sf, 1.32 V) | met |
+| write_level_untrimmed, middle code | reported | 49.32 mV | reported |
+| standby in sleep, per cell | 1.5 nA | 1.42 nA (ff, 1.32 V, 85 C) | met |
+| supply_current, 100 MHz, tt, FAST | 200 uA | 192 uA | met |
+| model_access, model against the access deck, compared where no block run was made, every corner, both modes | 15 % | 5.65 % (ss, LOWV) | met |
 | logic_bench, self-checking Icarus bench, both modes | 0 failures | 0 | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | met |
-| flow_violations / flow_setup_slack / flow_hold_slack, stock OpenROAD flow, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.728 ns (slow) / 0.0099 ns (fast) | met |
-| sense_offset, 30 samples at tt | reported | -32.7 to 17.3 mV | reported |
+| flow_violations / flow_setup_slack / flow_hold_slack, stock OpenROAD flow, 5 % derate | 0 / 0 ns / 0 ns | no value in this run; 0 / 0.728 ns / 0.0099 ns by hand on 218b200 (above) | not measured in this run |
+| sense_offset, 30 samples at tt, macro's column | reported | -25.5 to 14.8 mV | reported |
 | hold_0v8, array in sleep at a 0.8 V supply | 0 flips | 0 at every corner, and in 30 samples at fs (hold_mismatch) | stretch met |
-| array_area (analog configuration) | reported | 2518 um2 | reported |
-| array_bitline_swing (analog configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.3 mV (ss) | met |
+| array_area | reported | not measured in this run; 2517.48 um2 in a spec run of 01ae8c8 (above) | reported |
+| array_bitline_swing (array's configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.3 mV (ss) | met |
 
 Project rows:
 
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
 | write_mismatch_fast / _lowv, 30 samples at ss, fs, sf, neighbour written the other way, controls through the sequencer's cells and the control drivers | 0 failed writes | 0 | met |
-| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 61.2 % / 58.7 % (ss) | met |
+| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 57.4 % / 57.8 % (ss) | met |
 | read_mismatch_fast / _lowv, 30 samples at ss, sf, fs and ff | 0 wrong decisions | 0 | met |
-| read_swing_* / read_zero_*, margin at SAE on the access deck | 60 mV | 123.0 mV (stored 1, sf, LOWV, 85 C), 88.6 mV (stored 0, ff, FAST, 85 C) | met |
-| read_zero_full_fast / _lowv, stored 0 on the read path at 1.32 V and 1.0 V, every corner | 60 mV | 98.5 mV / 99.3 mV (ff) | met |
+| read_swing_* / read_zero_*, margin at SAE on the access deck | 60 mV | 77.1 mV (stored 1, sf, LOWV, 85 C), 87.8 mV (stored 0, ff, FAST, 85 C) | met |
+| read_zero_full_fast / _lowv, stored 0 on the read path at 1.32 V and 1.0 V, every corner | 60 mV | 99.4 mV / 100.3 mV (fs) | met |
 | decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.050 ns / 0.366 ns (ff, FAST) | met |
-| model_write_level, the model's written level after trim, every corner, both modes | 40 mV | 17.92 mV (fs, FAST) | met |
+| model_write_level, the model's written level after trim, every corner, both modes | 40 mV | 18.43 mV (fs, FAST) | met |
 | retention_flips, in sleep at 1.08 V and 0.9 V, every corner | 0 | 0 (VDD - VSSC at least 420.5 mV, fs, 0.9 V) | met |
-| retention_mismatch_fast / _lowv, 30 samples at fs | 0 | 0 (VDD - VSSC at least 459.5 mV / 402.3 mV) | met |
+| retention_mismatch_fast / _lowv, 30 samples at fs | 0 | 0 (VDD - VSSC at least 461.2 mV / 402.3 mV) | met |
 | hold_mismatch, 30 samples at fs, 0.8 V | 0 | 0 | met |
 | power_read_errors | 0 | 0 | met |
 
-The five planted faults were caught: a sense amplifier with its inputs swapped by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (295.1 to 501.1 mV at every point), the cell's pull-down sources on VSS by standby (9.61 nA at ff), a dropped bitline via by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures). The CPU budget for a machine with 2 cores stands in `signoff/pending`.
+Drawn column, one configuration of kind analog a block, each at the lock's five corners on its extraction, each with zero DRC errors and an LVS match:
+
+| Block | Area | Row | Limit | Worst result |
+|---|---|---|---|---|
+| precharge | 4.08 um2 | precharge_fall, written bitline to 50 mV after PRE | 0.5 ns | 0.441 ns (ss, LOWV) |
+| write_driver | 432.39 um2 | divider_level, drawn against schematic, eight codes, both supplies | 5 mV | 0.52 mV (fs) |
+| col_mux | 11.22 um2 | mux_blm_one, BLM of a stored 1 at SAE | 160 mV | 378.7 mV (ss, LOWV) |
+| ref_load | 540.55 um2 | ref_kick_match, kickback on VREFM against BLM's | 10 % | 7.33 % (fs, FAST) |
+| sense_amp | 214.45 um2 | sense_offset, 30 samples at each corner | 40 mV | -20.1 to 33.7 mV (33.7 mV at ff) |
+| dout_latch | 48.94 um2 | latch_delay, sense output to DOUT, FAST | 0.35 ns | 0.322 ns (ss) |
+| control_driver | 39.51 um2 | driver_edge, into a 71 fF column line | 0.25 ns | 0.203 ns (ss, LOWV) |
+
+The six planted faults were caught: a sense amplifier with its inputs swapped in schematic and layout by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (295.1 to 501.0 mV at every point), the cell's pull-down sources on VSS by standby (9.63 nA at ff), a dropped bitline via by lvs (on the array's end tile), the sense amplifier's tail vias dropped by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures).
+
+Drawing the column cost the macro: against the last landing's schematic column, the access at ss grew from 2.98 to 3.97 ns in FAST and from 5.68 to 7.68 ns in LOWV, the stored-1 swing at SAE fell from 123.0 to 77.1 mV, the supply current rose from 139.8 to 192 uA, and the LOWV read margin from 206.5 to 140.7 mV, below its 150 mV stretch. Every binding row still holds, and the design notes (Column layout, Critical path) give where each change comes from.
 
 The precharge lead of 0.050 ns at ff, FAST is the thinnest margin of the run. The PRE lines are the sequencer's own a21oi_1 outputs into 17 fF of wire, and the same decode run with 4 fF on PRE gives 0.139 ns (design notes, Control drivers).
 
 ## CPU time
 
-The whole .ci/run of e7db509 took 48.4 minutes on 8 cores and 350 CPU minutes of user time (21,016 s, and 81 s of system time, from /usr/bin/time around it), within the plan's 60 minutes on 8 cores. A machine with 2 cores runs at most about 240 CPU minutes within CI's 120, and the plan first held the signoff run to 150, so CI would still not land on 2 cores. The check of 4a5e9ba took 353 CPU minutes and 48.8 minutes, and that of acc3907 460 CPU minutes and 63.7 minutes. Since 4a5e9ba the pattern bench takes steps of at most 0.25 ns, on KLU alone, in place of a twentieth of the period with gmin 1e-10 and a sparse rerun (design notes, Time-step stop in a LOWV write at ss), and its ten runs took 136.5 minutes of spans against 130.9; no other bench changed, and the datasheet's figures are the same to the last digit. Before that check the pattern went from 30 to 28 cycles with one wake from a settled sleep (173.4 to 130.9 minutes), and the access and model runs fell from 83.5 and 44.8 to 48.7 and 27.7 minutes as their decks took the control drivers; single runs before and after were not compared, so the cause of that drop is not settled. The table gives each bench's time in the run of e7db509, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. The faults (259 s) and the array's configuration are not in the table.
+The whole .ci/run of 0b26445 took 65.6 minutes on 8 cores and 480 CPU minutes of user time (28,812 s, and 196 s of system time, from /usr/bin/time around it). That misses the issue's 45 minutes and the plan's 60 minutes on 8 cores, and lies twice over the 240 CPU minutes that a machine with 2 cores runs within CI's 120; both stand in `signoff/pending`. The check of 9e64a45 took 343 CPU minutes and 47.4 minutes. The critical path saved 13 % of an access run measured side by side (design notes, Critical path), but the drawn column blocks put more transistors on the kit's OSDI model in every bench that uses them (their wide devices are drawn as fingers, each a PSP103 instance, and the sense amplifier's dummies are simulated, so the seven blocks hold 123 transistors against 81 in their schematics) with thousands of coupling capacitors, and the pattern, write, read_path, retention and hold benches grew by a third or more. The table gives each bench's time in the run of 0b26445, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. The faults (305 s), the drawn blocks' configurations (22.7 minutes of spans in all, 8.8 of them the sense amplifier's 150 offset samples and 5.6 the array's) and the flow, which stopped at once, are not in the table.
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
-| pattern | 10 | 16.3 min | ss_lowv_1 | 136.5 min |
-| access | 20 | 2.6 min | ss_lowv_0_temp_-20_vdd_1.08 | 47.9 min |
-| write | 180 | 0.3 min | sf_lowv_1_vlow_0.9_sample_24 | 32.2 min |
-| model | 10 | 2.8 min | ss_lowv_1 | 26.2 min |
-| retention | 70 | 0.4 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_3 | 25.6 min |
-| read_path | 250 | 0.1 min | ss_lowv_0_sample_7 | 22.4 min |
-| hold | 35 | 0.4 min | fs_sample_11 | 14.5 min |
-| read_margin | 1200 | 0.0 min | ss_lowv_0_temp_-20_vdd_1.32_sample_5 | 13.9 min |
-| decode | 10 | 1.4 min | ss_lowv_1 | 12.8 min |
-| power | 1 | 4.4 min | tt_lowv_0 | 4.4 min |
-| trim | 25 | 0.1 min | ss_vdd_1.0 | 2.7 min |
-| offset | 30 | 0.1 min | tt_sample_20 | 1.7 min |
-| standby | 5 | 0.3 min | ff | 1.2 min |
-| flow | 1 | 1.2 min | tt | 1.2 min |
-| model_blocks | 10 | 0.1 min | tt_lowv_0 | 0.5 min |
+| pattern | 10 | 22.1 min | fs_lowv_1 | 179.8 min |
+| access | 20 | 4.2 min | ss_lowv_0_temp_-20_vdd_1.08 | 63.7 min |
+| write | 180 | 0.5 min | sf_lowv_1_vlow_0.9_sample_28 | 59.5 min |
+| read_path | 250 | 0.2 min | ss_lowv_1_sample_7 | 37.8 min |
+| retention | 70 | 0.7 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_7 | 36.5 min |
+| model | 10 | 3.4 min | fs_lowv_0 | 29.4 min |
+| hold | 35 | 0.8 min | fs_sample_6 | 20.3 min |
+| read_margin | 1200 | 0.0 min | sf_lowv_0_temp_-20_vdd_1.32_sample_24 | 17.9 min |
+| decode | 10 | 1.9 min | sf_lowv_0 | 17.6 min |
+| power | 1 | 4.2 min | tt_lowv_0 | 4.2 min |
+| trim | 25 | 0.2 min | ss_vdd_1.0 | 3.1 min |
+| offset | 30 | 0.1 min | tt_sample_21 | 2.6 min |
+| standby | 5 | 0.3 min | ff | 1.4 min |
+| model_blocks | 10 | 0.1 min | ff_lowv_0 | 0.7 min |
 | logic | 1 | 0.0 min | tt | 0.0 min |
-| all | | | | 343.7 min |
+| flow | 1 | 0.0 min | tt | 0.0 min |
+| all | | | | 474.4 min |
 
-Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put 2,800 to 3,700 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write, 240 read_path and 90 retention and hold samples. The design notes (Run time) give where each run's time goes and the attempts so far.
+Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put about 4,300 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write, 240 read_path and 90 retention and hold samples. The design notes (Run time) give where each run's time goes and the attempts so far.
 
 ## Running it
 
@@ -93,7 +109,7 @@ Two commands set up a fresh machine and run it, from a clone of this repository:
 | command | what it does |
 |---|---|
 | `make demo` | installs the Python test packages, synthesises the sequencer, draws the array and writes and reads the checkerboard pattern on the whole macro at the typical corner, once in each mode (`signoff sim ... pattern --corner tt`) |
-| `make check` | the test command: checks that the generated netlists are current, runs the pytest tests, draws the array and runs the whole `signoff run` on `signoff/wanfive_sram.toml` and `signoff/sram_array.toml` |
+| `make check` | the test command: checks that the generated netlists are current, runs the pytest tests, draws the array and the column, and runs the whole `signoff run` on `signoff/wanfive_sram.toml`, with `signoff/sram_array.toml` and the seven column blocks' configurations beside it, one core each |
 
 CI runs `.ci/run`, which installs the packages, calls `make check` and prints `signoff/pending`.
 
@@ -121,14 +137,14 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block; `wanfive_sram.spice` (the top) and `sram_array.spice` are typed out by `scripts/gen_top.py` and `scripts/gen_array.py` |
+| `spice/` | one hand-written subcircuit a block; the tops `wanfive_sram.spice` (whole array) and `wanfive_sram_critical.spice` (critical path) are typed out by `scripts/gen_top.py`, and `sram_array.spice`, the array's tile and the critical-path array `sram_critical.spice` by `scripts/gen_array.py`; `array_tile_load.spice` is the hand-written load of a tile |
 | `rtl/sequencer.sv` | the sequencer, synthesised by `synth/sequencer.ys` and turned into SPICE by `scripts/netlist_to_spice.py` |
-| `scripts/draw_array.py` | draws the 16x16 array from the kit's PCells (`make layout`); `scripts/picture_array.py` makes `doc/sram_array.png` |
+| `scripts/draw_array.py`, `scripts/draw_column.py` | draw the 16x16 array from its tiles and the column blocks of one bit from the kit's PCells (`make layout`); `scripts/picture_array.py` makes `doc/sram_array.png` and `doc/column.png` |
 | `benches/` | ngspice decks; `access.sp` and `power.sp` are typed out by `scripts/gen_decks.py`, `standby.sp`, `retention.sp` and `hold.sp` by `scripts/gen_sleep.py`, `array_read.sp` by `scripts/gen_array_bench.py` |
 | `wanfive/` | the trim procedure, the pattern bench with the sequencer's RTL in d_cosim, the Python model and its bench (`model.py`, `model_bench.py`), the logic and flow benches, and their measurement code |
 | `tb/` | the sequencer's self-checking Icarus bench around a behavioural array (`sequencer_tb.sv`, `array_model.sv`) and its reset test (`reset_tb.sv`) |
 | `flow/` | configuration and SDC for the kit's stock OpenROAD flow on the sequencer, run by `wanfive/flow.py` inside its run folder |
-| `signoff/` | the models configuration, the array's analog configuration, the locked limits and the pending list |
+| `signoff/` | the models configuration, an analog configuration for the array and one for each drawn column block (with their shared corners), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet (`datasheet.md`) with its plots, made by `scripts/plot_datasheet.py`, `scripts/plot_access.py` and `scripts/datasheet_table.py` from a whole run (`make datasheet`), the design notes, the design review table and the layout picture |
 

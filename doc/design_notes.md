@@ -134,6 +134,95 @@ Failures met on the way:
 - **Access bench on the extracted array.** At tt (access bench, `signoff sim --corner tt`) the schematic array gave 2.39 and 2.35 ns in FAST at -20 and 85 C, and 3.76 ns in LOWV at 85 C, while LOWV at -20 C stopped on VREF. With the extracted array only FAST at 85 C finished (2.34 ns, 123.8 mV for a 1 and 84.5 mV for a 0 at SAE, against 160.3 and 85.9 mV on the schematic), and the other three points stopped on VREF. The heavier bitline lowers the swing of a 1 by about a quarter, and the VREF stop of the macro decks now reaches tt.
 - **The layout fault in the models configuration.** A `[[fault]]` with fails = "lvs" in `signoff/wanfive_sram.toml` is refused, because kind models has no drawn checks. The fault stands in `signoff/sram_array.toml`.
 
+## Column layout
+
+The column blocks are drawn by `scripts/draw_column.py` (`make layout`), which reads each block's sizes from its schematic in `spice/` and places kit PCells in rows. Rows and horizontal Metal2 track zones stack from the top of a block down. A row sends its source and drain stripes to the zone on one side and its gate contacts to the other, a net with tracks in several zones is joined by a Metal3 column, and the columns are symmetric about the block's centre. The column of one bit, from the array's edge down, holds a precharge on each bitline, the two write drivers one above the other (each is wider than a bitline pitch), the mux, ref_load, the sense amplifier, the output latch and the D_N driver (`doc/column.png`, `make picture`).
+
+Matching in the sense amplifier:
+
+- The input pair is one PCell of eight fingers in the order A A B B B B A A, between dummies on VDD, so both halves share a centroid and their drains sit between tail stripes.
+- The latch devices stand side by side in one orientation, the reset row is mirrored about the centre, and each latch net's Metal3 column mirrors its partner's. A supply dummy between the latch halves gives every latch stripe a supply neighbour.
+- Where the latch NMOS and PMOS differ in length, the gaps of both rows are set so that each device stands over its partner and the two share their gate columns.
+- LEFT and RIGHT run in the outermost assigned columns, four columns away from SAE and SAE_N, and the VDD track lies between the pair's input tracks and its drains.
+
+| Block | Area (um2) | Row | Worst at the five corners | Run |
+|---|---|---|---|---|
+| precharge | 4.08 | precharge fall, within 0.5 ns | 0.441 ns (ss, LOWV) | CI of 0b26445 |
+| write_driver | 432.39 | divider level against the schematic, within 5 mV | 0.52 mV (fs) | CI of 0b26445 |
+| col_mux | 11.22 | BLM at SAE through the mux, at least 160 mV | 378.7 mV (ss, LOWV) | CI of 0b26445 |
+| ref_load | 540.55 | kickback on VREFM within 10 % of BLM's | 7.33 % (fs, FAST) | `signoff run signoff/ref_load.toml -j 2`, 5de2bbb |
+| sense_amp | 214.45 | offset over 30 samples within 40 mV | 33.7 mV (ff) | `signoff run signoff/sense_amp.toml -j 2`, 60c554c |
+| dout_latch | 48.94 | sense output to DOUT within 0.35 ns in FAST | 0.322 ns (ss) | `signoff run signoff/dout_latch.toml -j 2`, 5de2bbb |
+| control_driver | 39.51 | output edge into 71 fF, within 0.25 ns | 0.203 ns (ss, LOWV) | CI of 0b26445 |
+
+Every figure in this table comes from the extracted layout. DRC and LVS each take about 6 to 15 s for a block on a loaded machine.
+
+### Sense amplifier offset
+
+The offset row failed on the first cut at every corner (-110.8 to 103.1 mV at ff, sigma 41 mV, extracted), and so did the schematic (-68.5 to 51.6 mV at ff). The kit's mismatch model draws a 2 nm length error and a 4 nm width error for each device whatever its area, on top of a threshold error of 2.2 mV um (PMOS) and 3.9 mV um (NMOS) over the root of the gate area. At L = 0.13 um the length error alone moved the offset by 11 mV per device of the input pair and 10 mV per cross-coupled PMOS, and those PMOS counted at the input about one to one, because the pair's drains reached VDD before the latch regenerated. The sensitivities were found with a deck of our own that shifts one device at a time by 10 mV of threshold or 2 nm of length (schematic, ff, no mismatch), and the kit's sigmas turn them into an estimate of the offset's sigma: 30 mV for the first cut, whose block bench gave -68.5 to 51.6 mV at ff on the schematic.
+
+| Attempt | Sizes (W/L in um) | Block row, extracted, 30 samples | Result |
+|---|---|---|---|
+| 1 | tail 1/0.13, pair 4/0.2, latch PMOS 1/0.13, latch NMOS 0.3/0.26 | tt -39.0 to 11.5, ss -25.9 to 6.1, ff -55.2 to 19.5, sf -40.5 to 12.4, fs -38.7 to 10.2 mV | missed, and DRC failed on Via1 (V1.a, V1.b) |
+| 2 | attempt 1 with latch NMOS 0.3/0.2, latch rows aligned by gaps | tt -34.6 to 13.5, ss -18.0 to 8.4, ff -54.8 to 19.5, sf -36.7 to 14.5, fs -33.3 to 12.5 mV | missed, DRC and LVS clean |
+| 3 | attempt 2 with pair 6/0.2, redrawn against the systematic offset | tt -12.6 to 27.8, ss -9.5 to 21.5, ff -20.1 to 33.7, sf -14.8 to 26.5, fs -11.4 to 29.6 mV | met, kept |
+
+Every attempt was `signoff run signoff/sense_amp.toml -j 2` (164 to 191 s of CPU, 87 to 103 s of wall time). Attempts 1 and 2 were runs of the working tree on 19634c6, and attempt 3 is 60c554c.
+
+- **Weak tail.** A 1 um tail in place of 4 um keeps the pair's overdrive low, so the pair has more gain ahead of the latch, and the decision still ends well inside the 2.9 ns window. The estimate fell from 17 to 14 mV between a 2 um and a 1 um tail (pair 4/0.26 um). From the sizes of attempt 1 with a 0.13 um latch NMOS (14.2 mV), a 0.6 um tail made it worse (18.8 mV), and so did a 2 um latch PMOS (15.5 mV).
+- **Long devices for the length error.** The pair went to L = 0.2 um, the longest whose eight fingers and dummies fit the column's 8.25 um, and the latch NMOS to 0.2 um. Longer latch PMOS made matters worse (36 mV at 0.5/0.26 um), since they slow the current into the latch nodes. A strong latch NMOS (1/0.26 um) clamps both nodes near threshold and decides on its own mismatch (33 mV).
+- **Via1 overlap in attempt 1.** A 0.26 um latch NMOS under 0.13 um PMOS put the two rows' gate columns 135 nm apart, and the gate contacts' Via1 pads merged. The rows are now aligned by their gaps, which costs 70 nm of width per device, so the NMOS stayed at 0.2 um to fit.
+- **Systematic offset in attempt 2.** The drawn block sat 10 to 14 mV below the schematic at every corner (-10.1 mV nominal at tt against 0.05 mV on the schematic). With the extraction's coupling capacitors removed in turn, LEFT's 0.73 fF to SAE_N against RIGHT's 0.53 fF to SAE gave about -18 mV at ff, because SAE_N falls as SAE rises, and BLM's 0.26 fF to LEFT (0.05 fF from VREFM to RIGHT) gave about -6 mV. The reset zone's SAE_N track had lain next to LEFT, the LEFT and RIGHT columns lay two columns from SAE_N and SAE, and the BLM track lay next to the pair's LEFT track. Attempt 3 puts SAE_N at the far end of the reset zone, mirrors the reset row, moves LEFT and RIGHT to columns 8 and SAE and SAE_N to columns 4, and puts VDD between the pair and its input tracks. The nominal offset of the extracted block is then 2.4 mV at ff and 3.5 mV at tt.
+- **Larger pair.** A 6 um pair brought the estimate from 13 to 11 mV at ff. The offset bench's bitline is fed through 100 kohm and the decision rests on charge, so the larger gate adds kickback, which the next point shows.
+
+The cost in the macro (schematic column). Attempts 1 and 2 ran as copies of 60c554c with their sizes, attempt 3 at 60c554c.
+
+| Bench, ss unless named | Main | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| offset, tt, 30 samples | -32.7 to 17.3 mV | 9.2 to 35.2 mV (sigma 6.9) | 8.3 to 34.8 mV (sigma 6.9) | 13.3 to 35.5 mV (sigma 5.7) |
+| offset, ff, 30 samples | -52.3 to 25.8 mV (sigma 19.3) | 8.0 to 45.2 mV (sigma 9.8) | 5.8 to 45.2 mV (sigma 9.8) | 11.7 to 44.2 mV (sigma 8.3) |
+| tacc FAST, -20 and 85 C | 2.98 ns (worst) | 3.16 and 3.12 ns | 3.16 and 3.12 ns | 3.22 and 3.17 ns |
+| tacc LOWV, -20 and 85 C | 5.68 ns (worst) | 6.04 and 5.32 ns | 6.06 and 5.32 ns | 6.18 and 5.41 ns |
+| blm_one_mv and blm_zero_mv, least, FAST | | 170.5 and 91.1 mV | 170.5 and 91.1 mV | 161.9 and 88.2 mV |
+| blm_one_mv and blm_zero_mv, least, LOWV | | 127.8 and 98.1 mV | 127.8 and 98.1 mV | 121.3 and 97.5 mV |
+| read_path, 2 samples | | no wrong decision, read_zero_full 100.6 and 100.7 mV | no wrong decision, 100.6 and 100.7 mV | no wrong decision, 100.5 and 100.6 mV |
+
+The runs were `signoff sim signoff/wanfive_sram.toml offset --corner tt --samples 30 -j 2` (and `--corner ff`), `access --corner ss --at lowv=0,1 -j 2` and `read_path --corner ss --samples 2 -j 2`. An access run took 1,528 to 1,717 s of CPU (13 to 14.5 min of wall time), an offset run 56 to 89 s and a read_path run 22 to 34 s of wall time. The sweep `--at lowv=0,1` runs both modes for every row of the access bench, so its FAST row reports the LOWV points as misses.
+
+In the macro the offset lost half its spread but moved 20 to 27 mV positive, and attempt 1 with its 4 um pair moved as far, so the shift comes with the weak tail and the longer pair rather than the wider pair. The macro simulates ref_load's schematic, which carries no wire (an ideal capacitor there would fail LVS), so the reference line is about 9 fF lighter than the bitline, and the slower decision leaves the pair's kickback longer on the lighter line. That is the likely cause, and no run has separated it yet. The drawn ref_load balances the two lines (next section), and the offset bench should be rerun once the macro takes its layout. Every read still decided right, and the access grew by 0.24 ns in FAST and 0.5 ns in LOWV. With the drawn ref_load in the macro, the offset bench gave -25.5 to 14.8 mV at tt (30 samples, CI of 0b26445), centred again.
+
+### Reference load kickback
+
+The ref_kick row missed by 17 to 34 % on the first cut, VREFM stepping less than BLM. The reference line's wiring extracted to 32.2 fF. Standing alone below the devices, the copied bitline adds 0.38 fF a row (about 6 fF for its 16 rows), so most of the line was ref_load's own routing: the write driver's output drops 31 um on Metal3 from its track above the divider, across the divider's resistors (6.3 fF to dn4 through a column beside the driver's own), and the REFLINE column was forced to the block's edge, so it ran past the whole copy, with tracks reaching across the block to it.
+
+The drop now takes a column whose neighbours are free (2.0 fF to dn4), the REFLINE column sits next to its pins, and the copy moved below the devices. That left 11.5 fF with no copy rows at all, so the copy was removed. The line extracts to 9.61 fF (8.1 fF outside the drawn precharge and write driver, against the array bitline's 9.05 fF), and ref_load shrank from 834.92 to 540.55 um2. With the copy at 0 and 4 rows the row gave 9.6 to 11.0 % and 8.8 to 13.7 % (tt and fs, `signoff sim signoff/ref_load.toml ref_kick --corner tt,fs`), and without it 1.95 to 7.33 % at all five corners. In the macro the bitline also passes through the column's blocks, which the row's read column leaves out.
+
+- **Misplaced wells of an instance.** The wells that a placed block adds to its parent were moved by the block's placement without its shift to the origin. The driver's own cell holds its well, so the extra box had fallen harmlessly under the copied bitline, and it fell on the devices once the copy moved (NW.c, NW.e, pSD.c and a VREF to VSS short in LVS). The shift is now added.
+- **Tie line short.** The copy's VSSC line rose across the REFLINE track when the copy was placed below the devices. It rose from the tie line on the other side until the copy was removed.
+
+### Output latch delay
+
+The drawn latch gave 0.363 ns at ss (FAST, 1.08 V, -20 C) against 0.251 ns on the schematic. The PMOS gates and the NMOS gates had each their own zone of four tracks, so every Metal3 column of STATE, STATE_N and DOUT spanned eight tracks between the rows. Both rows now send their gates to one shared zone, and the block is 1.9 um shorter. No size changed.
+
+| Net (extracted wire, fF) | STATE | STATE_N | OUT | OUT_N | DOUT |
+|---|---|---|---|---|---|
+| First cut | 3.67 | 4.44 | 2.37 | 0.91 | 1.48 |
+| Shared gate zone | 2.71 | 3.39 | 1.06 | 0.70 | 1.33 |
+
+The row gives 0.322 ns at ss, 0.193 ns at tt, 0.132 ns at ff, 0.238 ns at sf and 0.157 ns at fs (`signoff run signoff/dout_latch.toml -j 2`, 5de2bbb), and the block's area fell from 60.44 to 48.94 um2.
+
+### In the macro
+
+Every instance of a drawn block in the macro decks takes its extraction. Against the schematic column of 9e64a45 the CI of 0b26445 gave, at ss, 3.97 against 2.98 ns of access in FAST and 7.68 against 5.68 ns in LOWV, with the SAE time unchanged (1.847 against 1.852 ns at tt, FAST, -20 C, by hand on the critical path), so the added time lies between SAE and DOUT: the resized sense amplifier, its drawn wiring and the drawn output latch. The stored-1 swing at SAE fell from 123.0 to 77.1 mV (sf, LOWV, 85 C), since the bitline now carries the drawn precharge, write driver and mux, and the LOWV read margin from 206.5 to 140.7 mV (fs, -20 C, sample 19), under its 150 mV stretch, with the drawn idle write drivers on the read_margin deck's column. The supply current rose from 139.8 to 192 uA at tt. By hand on the critical path (`signoff sim ... power --corner tt`, first-cut sense amplifier), the schematic column gave 154.3 uA, the six other drawn blocks alone 169.6 uA, the drawn sense amplifier alone 177.8 uA, and all seven 193.2 uA. The drawn sense amplifier charges about 49 fF a read more than its schematic, and the drawn write drivers and control drivers the rest. Every binding row still holds, the supply current with 8 uA to spare against its 200 uA limit and 62 uA over the plan's budget of 130 uA.
+
+### First cut
+
+- **A fraction of a fF decided the latch.** On the schematic at tt without mismatch, 0.5 fF more on XL moved the offset from -0.1 to -73 mV, and an earlier drawing moved about 250 mV per fF of XL.
+- **First drawing slow and unbalanced.** The latch nets carried 8 to 9 fF of wire and LEFT 3.6 fF more than RIGHT, which gave 38 mV of nominal offset at ss with a 1.9 ns decision window. The decision was timed 2.9 ns after SAE as the macro's bench does, and the block was redrawn compact and mirrored.
+- **Coupling into the latch.** SAE coupled 2.5 fF onto XL through adjacent Metal3 columns, fixed by mirrored latch columns. The pair's drains coupled about 3 fF into XL and XR, fixed by keeping them apart and flanking each latch net by its buffer's net (LEFT to XL 0.4 fF, nominal offset -1.4 mV at tt).
+- **Divider width.** Unequal neighbours need 0.9 um of pitch (Sal.d, Gat.b) and equal ones 0.68 um, so the one-row divider is 7.72 um wide and the write driver 8.12 um. The column stacks the two drivers.
+- **Small DRC fixes.** ptap1's pSD was grown for pSD.k, an ntap's well for NW.e, and placements were snapped to 10 nm in the odd 4.125 um width.
+
 ## Sleep
 
 In sleep the sequencer opens array_footer and the array ground VSSC rises on the array's own leakage until a clamp referenced to VDD stops it. The footer is a 96 um NMOS in 32 fingers, about 15 ohm at ss, 0.9 V, -20 C. The clamp is a 2/0.13 um PMOS source follower from VSSC to VSS, with its body on VSSC. Its gate hangs three NMOS diodes (0.15/0.13 um) below VDD, fed from VDD by a PMOS that SLEEP_N turns on and biased by the off current of a 0.6/0.52 um NMOS, so the chain draws nothing while awake and about 17 nA at ff, 1.32 V in sleep (0.07 nA a cell). Diodes and bias are NMOS of one kind, so their ratio, and with it the drop, moves little between sf and fs. VSSC then stops about 0.6 V below VDD at ff, 1.32 V, where leakage must be cut, and 0.36 to 0.6 V below VDD at the low supplies, where retention needs the cell supply (tables below). At the cold corners the leakage charges VSSC slowly: at ss, 0.9 V, -20 C it comes within 1 mV of its final level after about 6 ms (a copy of the retention run that reads VSSC along the sleep), and the sleep testbenches run 8 ms of sleep. They print the drift of VSSC over the last tenth of the sleep (at most 0.14 mV in this landing's runs, at ss), and a drift above 1 mV runs a measure that cannot succeed, which voids the run. When SLEEP_N rises the chain turns off, the clamp's gate falls on its bias, and the footer returns VSSC to within 10 mV of ground in at most 1.9 ns (retention bench, every corner).
@@ -244,7 +333,17 @@ The model (`wanfive/model.py`) adds four segments for the access time: the seque
 - **Static read dip too pessimistic.** The first margin model balanced the pull-up against the access device with the bitline held at ground and found no stable 1 at or below 1.04 V at tt, while the read_margin bench meets 100 mV with mismatch at every corner, because the bitline charges during the wordline's rise. The margin now takes the lowest Q in the read run, which carries a loaded bitline (510.4 mV at tt, 1.2 V, against 488.9 mV from the read_margin deck without mismatch).
 - **First circuit fault moved no row.** The access device at minimum length (0.13 in place of 0.39 um) moved the read run's dip only from 757.8 to 718.0 mV (tt, LOWV, 0.95 V), because the replica's cells speed up with it and the wordline falls sooner. The planted fault is the write divider's fixed upper segment drawn ten times too long, judged by the project row model_write_level on the short bench model_blocks. By hand on a patched copy, that row missed at all ten points (294.9 to 495.7 mV, code 7 everywhere), against 0.02 to 21.47 mV clean.
 
-In the model helper's runs (`signoff sim ... model --corner C`, each corner in both modes, this landing's code) the model was within 0.61 % of the access deck on the extracted array at every point, the worst at sf, LOWV (4.188 against 4.213 ns). Two small offsets nearly cancel there: the read run's own CLK to DOUT reads 1.7 to 2.7 % above the access deck, and the bitline segment reads about 25 % below the replica's own delay (0.142 against 0.189 ns at tt, FAST), most likely because the dummy cells start conducting with their wordline at half the supply. The bitline segment is 6 to 8 % of the access time. The sequencer takes 42 to 48 % and the latch 26 to 35 %.
+### Prediction across supply (design review E7)
+
+The model used to sum segments that its block runs measured at the very supply where model_access judged it, so the row said little. The read and static block runs are now made at the other mode's supply of the corner (vlow for FAST, vdd for LOWV), and the model carries each segment to the mode's own supply, where model_access compares it with the access deck. The static run also sweeps a kit inverter pair over Vgs and Vds, the replica cell against RBL and the RBL detector's transfer curve at every supply from 0.9 to 1.32 V, since these are device curves and not timed runs. Gate segments (sequencer, wordline, mode gate, latch) are carried as C V / I_eff(V), with I_eff = (I(V, V/2) + I(V/2, V)) / 2 for the NMOS plus the PMOS. The bitline segment's discharge is solved again at the new supply down to the detector's trip, and the rest of the replica's time is carried as a gate delay.
+
+In the model runs of a6347a2 on the whole extracted array (`signoff sim signoff/wanfive_sram.toml model --corner C`, both modes at every corner, 1,656 s of CPU for the ten runs) the error was 0.01 to 3.22 %, worst at ss, FAST (3.075 against 2.979 ns at 1.08 V, block runs at 0.9 V). At the compared supply the sequencer takes 45 to 47 % of the access time, the wordline 21 to 24 %, the bitline 10 to 12 % and the latch 20 to 23 %. The figures of the landing's CI run are in the datasheet.
+
+- **On-current scaling and a fixed RBL share missed by 8.4 % at tt, LOWV.** With the block runs at 1.2 V, delay as V / I_on(V) and RBL's level at RBL_DONE as a fixed share of the supply gave 3.026 ns against 3.304 ns at 0.95 V (3.44 % in FAST). A switching gate spends half its swing at half gate drive, so I_on at full drive understates its slowing (tt gate segments speed up 0.56 to 0.58 from 0.95 to 1.2 V, I_on gives 0.597, I_eff 0.570). RBL at RBL_DONE is 4.1 % of the supply at 0.95 V and 13.7 % at 1.2 V, because the detector lags more at low supply while RBL keeps falling. The fix is I_eff, the detector's static trip from the static run, and the replica's remaining time carried as a gate delay: 1.43 % and 0.73 % at tt.
+- **Regeneration time as C/gm does not fit the latch segment.** From 0.95 to 1.2 V at tt the latch segment speeds up by a factor of 0.563, while gm at half the supply gives 0.315 and gm at full drive 0.82. At ss the StrongARM part speeds up 0.450 against I_eff's 0.546, which is most of the error at ss. The latch segment stays a gate delay.
+- **Device sweep cost 9 s a run.** Each DC point solves the whole static deck. The sweep now covers 0.44 to 1.32 V only (10 mV in Vgs, 20 mV in Vds), which changes I_eff by at most 0.01 %.
+
+Not checked: the model bench's static figures (trim_code, level_error_mv, margin_mv) are now evaluated at the compared supply from driver fits made at the block supply, and no row reads them or compares them with a transistor run. The replica's remaining time (its read-run delay less the discharge) is 55 to 70 % of the bitline segment, so that segment rests mostly on the gate carry.
 
 ## Logic bench and flow
 
@@ -258,7 +357,7 @@ In the model helper's runs (`signoff sim ... model --corner C`, each corner in b
 
 ## Run time
 
-The plan holds the whole `signoff run` to 150 CPU minutes. This landing cut every bench's run, but the whole run still costs about three times that (README, CPU time), so the budget stays open with its attempts below.
+The plan first held the whole `signoff run` to 150 CPU minutes and holds the .ci/run to 60 minutes on 8 cores. The run costs about three times the first figure and, since the column was drawn, misses the second (README, CPU time), so both stay open with the attempts below.
 
 ### Where a run's CPU goes
 
@@ -309,7 +408,118 @@ Details that bear on the figures:
 
 Note on the figures: the spans in a CI check are taken with all eight cores busy, and a run costs more CPU there than alone. The same access deck (tt, FAST, 85 C, before this landing's change) took 245 s of CPU with one other simulation running, and 488 s as its span in the check of e4b05cd. A machine with two cores runs two simulations at a time, so its sum would lie between the two. The budget is still compared with the CI check's own figure.
 
-What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, and the whole macro in ten pattern and twenty access runs. The next step is a critical-path access deck with only the critical row and column extracted, as the specification describes, which needs a drawn slice of the array because signoff hands a deck the whole extracted array.
+6. The drawn column and the critical path (this landing). The access, power and model decks take the critical path of the extracted array, 13 % less CPU for an access run measured side by side (Critical path). Every bench that uses a column block now simulates the block's extraction, in which each finger of a wide device and each dummy is a PSP103 instance of its own (123 transistors in the seven blocks against 81 in their schematics) among thousands of coupling capacitors. The .ci/run of 0b26445 took 480 CPU minutes of user time and 65.6 minutes on 8 cores, against 343 and 47.4 for 9e64a45: pattern 136.5 to 179.8 minutes of spans, write 32.2 to 59.5, read_path 22.4 to 37.8, retention 25.6 to 36.5, hold 14.5 to 20.3 and access 47.9 to 63.7 (README, CPU time). The run now misses the plan's 60 minutes on 8 cores as well as the issue's 45, and both stand in `signoff/pending`.
+
+What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, the whole macro in ten pattern runs, and the critical path in twenty access runs. The levers not yet tried are in the drawn blocks (a wide device drawn as one finger where the column's width allows, and dummies drawn as bare poly so that the extraction holds no device for them) and in the sequencer, whose 2,150 kit transistors are half of every macro deck.
+
+## Critical path
+
+The access and power benches, and through benches/access.sp the model bench's access run, simulate the critical path of the array: the extracted tiles on the read rows and on the critical bit's columns, with the rest of the array as loads. signoff hands a deck the whole extraction of a listed drawn block, so the array is drawn from tiles, and the tiles are the leaves that the macro's configuration lists.
+
+### Tiles
+
+`scripts/draw_array.py` draws three leaves and writes each alone to `build/gds`. The tile grid starts one row up from the cell grid, so that every bitline contact lies inside a tile:
+
+| Leaf | Rows | Size between cell edges | Area with lines and ties | Wiring |
+|---|---|---|---|---|
+| `array_end_bottom` | 0 | 8.25 by 2.2 um | 27.61 um2 | 5.80 fF |
+| `array_tile` | 2b-1 (mirrored) and 2b, b = 1 to 7 | 8.25 by 4.4 um | 47.08 um2 | 10.99 fF |
+| `array_end_top` | 15 (mirrored) | 8.25 by 2.2 um | 27.61 um2 | 5.80 fF |
+
+Areas and wiring are from pex in `signoff run signoff/sram_array.toml` (e969ae4). The array places, on each column pair, the bottom end tile, seven two-row tiles and the top end tile, all unmirrored, flattens them and adds the edge lines, bars and port labels on top. A KLayout XOR of every layer and label against the array of main (9e64a45) found no difference, so the array's figures under Layout stand. That run of `signoff/sram_array.toml` passes drc, lvs and pex of all four layouts, the array_read row (688.1, 502.3, 867.9, 555.1 and 823.6 mV at tt, ss, ff, sf and fs, the same to the digit) and the planted fault.
+
+| Port | Net |
+|---|---|
+| BL0, BL1 | bitlines of the tile's even and odd column |
+| WL0, WL1 (WL on an end tile) | wordlines of its rows, lower first |
+| VCELL | the column pair's cell supply |
+| VSSC | array ground, one Metal2 line a column |
+| VSS | substrate and the two tie lines on the tile's sides |
+
+- Two tiles now meet only on inverter B's sources (VSSC and VCELL), whose contacts each tile counts whole. The access devices of a two-row tile share their bitline contact inside the tile, and the extraction splits it between them (ad 59f, pd 0.74u each). An end tile's own contact is on the array's edge and belongs to it alone.
+- The VSSC and VCELL vias sit on every tile edge, so those lines run 0.145 um past both edges for the Metal2 endcap (M2.c1). The bitline runs past an edge only where its via is, on the array's outer edge of the end tiles, and is flush elsewhere, so that a two-row tile's bitline carries 1.121 fF against 1.131 fF for an eighth of the whole array's. In the array the neighbouring tile or the array's own lines cover the extended metal, which the XOR confirms.
+- VSSC and VSS come in two pieces each, which the array's bars join. Both configurations list every tile under `joined`.
+- The tiles' schematics are generated by `scripts/gen_array.py`. `spice/sram_array.spice` stays typed out from sram5t, because the pattern bench reads it as its schematic array and presets `q_ROW_COLUMN` in it, and the array_read bench presets the same names in the flat extraction. Tile instances would name a node `xtile_B_C.q_R_C` in the schematic and `xtile_B_C_q_R_C` in the extraction.
+
+### Critical-path array
+
+`spice/sram_critical.spice` (`scripts/gen_array.py`) counts tiles in bands: band 0 is row 0, band b holds rows 2b-1 and 2b, and band 8 is row 15. It holds the extracted end tiles across rows 0 and 15 (the read rows of the access deck) and the extracted two-row tiles on tile column 6 and 7 (columns 12 to 15, bits 6 and 7 in both mux halves). That is 30 of the 72 tiles, 440 transistors and 1,828 coupling capacitors, against 1,280 and 5,711 for the whole array. The other 42 tiles are `array_tile_load` from the hand-written `spice/array_tile_load.spice`: four access devices whose sources the instance ties to VCELL or VSSC, the stored level of the access deck, each net's wiring from the two-row tile's extraction lumped to VSS, and on VCELL the charge of the tile's four cells as well (21.59 fF, from a transient of the extracted tile as below). `spice/wanfive_sram_critical.spice` (`scripts/gen_top.py --critical`) is the macro top on that array. The access deck presets only the cells of extracted tiles. The power deck's words moved from rows 1 and 14 to rows 0 and 15, which are drawn across the array, and their addresses still differ in every bit.
+
+Of the decks and bench programs, only two still name `sram_array` (grep of benches, spice, scripts and wanfive): the array_read bench of the array's own configuration, and the pattern bench, which includes the whole-array top `spice/wanfive_sram.spice` and types its array out of `spice/sram_array.spice` with its own loads.
+
+### Against the whole extracted array
+
+The access bench on main (9e64a45, whole extracted array) against this branch (critical path on the shifted tiles, 5fdf525), `signoff sim signoff/wanfive_sram.toml access --corner tt -j 2` and `--corner ss -j 2`, each figure from the extracted tiles or array with every other block on its schematic. Each cell gives the whole array's figure, then the critical path's. The whole array's runs were repeated on a copy of main for this table and gave the figures of its earlier runs to the digit.
+
+| Run | tacc_ns | sae_ns | blm_one_mv | blm_zero_mv |
+|---|---|---|---|---|
+| tt, FAST, 1.08 V, -20 C | 2.3401 / 2.3382 | 1.8515 / 1.8500 | 206.57 / 205.18 (-0.68 %) | 95.11 / 95.24 (+0.13 %) |
+| tt, FAST, 1.08 V, 85 C | 2.3450 / 2.3449 | 1.8642 / 1.8643 | 189.29 / 187.82 (-0.78 %) | 90.81 / 90.94 (+0.14 %) |
+| tt, LOWV, 0.9 V, -20 C | 4.0303 / 4.0297 | 3.1873 / 3.1866 | 152.34 / 151.44 (-0.59 %) | 99.53 / 99.64 (+0.11 %) |
+| tt, LOWV, 0.9 V, 85 C | 3.6894 / 3.6898 | 2.9449 / 2.9457 | 144.94 / 143.99 (-0.66 %) | 98.19 / 98.28 (+0.08 %) |
+| ss, FAST, 1.08 V, -20 C | 2.9786 / 2.9791 | 2.3325 / 2.3321 | 185.54 / 184.41 (-0.61 %) | 95.70 / 95.84 (+0.15 %) |
+| ss, FAST, 1.08 V, 85 C | 2.9725 / 2.9721 | 2.3492 / 2.3491 | 173.27 / 171.97 (-0.75 %) | 92.73 / 92.88 (+0.16 %) |
+| ss, LOWV, 0.9 V, -20 C | 5.6815 / 5.6815 | 4.4008 / 4.4019 | 130.76 / 130.07 (-0.52 %) | 99.58 / 99.70 (+0.12 %) |
+| ss, LOWV, 0.9 V, 85 C | 5.0564 / 5.0565 | 4.0007 / 4.0020 | 130.04 / 129.08 (-0.74 %) | 98.11 / 98.22 (+0.12 %) |
+
+tacc and the SAE time agree within 0.03 %, the stored-0 swing within 0.2 % and the stored-1 swing within 0.8 %, low at every point. The extracted columns now read their stored 1 within 0.2 % of the whole array (bits 6 and 7 at tt, FAST, 85 C: 188.97 and 196.16 mV against 189.29 and 196.43 mV), so blm_one is set by the columns of load tiles, 0.8 % low.
+
+| CPU, user time from `/usr/bin/time` | Whole array | Critical path |
+|---|---|---|
+| access, tt, four runs | 747.9 s, 836.8 s (repeat) | 550.7 s (5e46257, first attempt), 626.0 s (95c2508), 694.1 s (947ffa2), 697.5 s (5fdf525) |
+| access, ss, four runs | 704.6 s, 844.8 s (repeat) | 549.7 s (95c2508), 718.9 s (947ffa2), 703.4 s (5fdf525) |
+| access, tt, FAST, 85 C, one ngspice run of a copy of each run folder, both at once (95c2508) | 139.8 s | 121.6 s |
+
+The four-run totals ran beside other helpers' simulations and moved by a quarter between runs of the same deck, so only the side-by-side pair compares the decks. The totals of 947ffa2 ran as two benches at once, each one run at a time (`-j 1`), on the busiest stretch of the session. Those of 5fdf525 and the repeats of the whole array ran one bench at a time at `-j 2`, in that order, beside the simulations of other work on the machine.
+
+Attempts:
+
+1. First run (5e46257, tt). Every even bit read as a 1 and every odd bit weak. The models configuration listed the tile without `joined`, so `signoff sim` handed the deck Magic's own net names and the second VSSC piece as a net of its own (`vssc_`). The presets then pulled new, unconnected nodes, and the odd column of every tile had a floating ground. With `joined` the sim netlist carries the schematic's names and one VSSC (6bc8d5f). FAST then gave tacc within 0.13 % and blm_one 2.1 and 2.7 % low at tt.
+2. Load tiles with the bitline junction that the whole array's extraction gives an access device whose contact is shared with the next row (ad 59f, pd 0.74u, against 0.068p and 1.08u before). At tt, FAST, 85 C (one ngspice run of a copy of the run folder) the columns on load tiles gained 0.7 mV, and blm_one stayed at 184.2 mV, set by the extracted columns. Kept (95c2508).
+3. 6 fF more on VCELL for each load cell, as the read_margin deck carries for its idle cells: 0.3 mV more on the load columns and no change on blm_one. The power deck needs that charge, and the load tiles carried the measured 21.67 fF a tile (947ffa2).
+4. A check of the cause, not kept: load tiles with 1.101 fF on each bitline, so that a column of six load tiles and two extracted tiles carries the whole array's 9.05 fF of bitline wire. At tt, FAST, 85 C the load columns rose from 185.2 to 187.7 mV (whole array 189.3 mV), and the extracted columns stayed at 184.2 mV.
+5. Tile grid shifted by one row (e969ae4, 5fdf525), which the table above gives. On the first grid (rows 0 and 1, 2 and 3, and so on) every bitline contact sat on a tile's top or bottom edge. Extracted alone, every tile counted the whole contact, its pad and its diffusion (0.104 um2 against 0.059 um2 per device where the whole array splits it), and its bitline carried 1.222 fF of wiring, so an extracted column was 9.78 fF and 16 whole contacts against the array's 9.05 fF, and blm_one read 1.8 to 2.7 % low. On the shifted grid a column of two end tiles and seven two-row tiles carries 9.08 fF (2 x 0.616 + 7 x 1.121 fF), the doubled contacts are inverter B's sources on VSSC and VCELL, and the load tiles take the new tile's extraction (bitline 1.121 fF, wordline 2.059 fF with the coupling of its two wordlines, VSSC 2.037 fF, VCELL 21.59 fF).
+
+### Power and model
+
+| Command (tt) | Whole array, 9e64a45 | Critical path |
+|---|---|---|
+| `signoff sim ... power --corner tt -j 1`: i_avg_ua, read_errors | 139.83, 0 | 154.61, 0 (95c2508); 154.31, 0 (947ffa2); 154.12, 0 (5fdf525, rows 0 and 15) |
+| CPU (user, one run) | 263.9 s | 223.6 s (95c2508); 267.6 s (947ffa2); 316.3 s (5fdf525) |
+| `signoff sim ... model --corner tt`: access_error_pct FAST, LOWV | 2.50, 2.71 | 2.47, 2.71 (95c2508, `-j 2`); 2.50, 2.72 (5fdf525, `-j 1`) |
+| transistor_access_ns FAST, LOWV | 1.8558, 3.3040 | 1.8552, 3.3039 (95c2508); 1.8557, 3.3044 (5fdf525) |
+| CPU (user, two runs) | 290.8 s | 257.2 s (95c2508); 359.4 s (5fdf525) |
+
+The runs of 5fdf525 ran side by side, power and model at `-j 1` each, and the model run took the tiles from the models configuration's `cell` list. The power deck's words are on rows 0 and 15 there, and the whole array was not run with its words on those rows, so the 154.12 uA compares with the critical path's earlier figures only. The paragraphs below are of the first tile grid.
+
+The supply current moved by more than the access figures, and three causes were found, each from one ngspice run of copies of the run folders (tt, FAST):
+
+- Rows 1 and 14 in place of 5 and 10 moved the whole array's figure from 139.83 to 139.31 uA.
+- The deck left the cells of the other mux half in the accessed rows to the operating point. An access drives every bitline of its row, and those cells sat at 0 in the whole array and partly at 1 on the critical path, where the bitlines of the half not selected rose to 0.58 V in the writes and 0.29 V in the reads. The deck now holds those cells at the complement of the word (ddcde9c). With the same states the whole array read 157.43 uA and the critical path 142.95 uA. The supply-current figure of the whole-array deck rested on that chance: 139.8 uA with those cells at 0, 157.4 uA with four of eight at 1.
+- The rest was VCELL. A write's assist takes the VCELL of four pairs to 0.55 V and back, and moves the charge of every cell on them, while the load tiles carried only the VCELL wire (2.05 fF). A transient of the extracted tile alone (two cells at 1, two at 0, tt, 27 C) drew 21.67 fF of charge over the step from 1.2 to 0.55 V. With that on the load tiles (947ffa2) the critical path reads 154.31 uA, 2.0 % under the whole array's 157.43 uA in the same states.
+
+The planted fault `tests/faults/sense_inputs_swapped.patch`, applied to a copy of ddcde9c, gave 16 read errors in `signoff sim ... power --corner tt` on the critical path, so power_read_errors still catches it.
+
+The models configuration's model bench lists the three tiles in place of `sram_array` in its `cell` list, and the model run of 5fdf525 ran from it unchanged.
+
+### Where an access run's CPU goes
+
+`rusage all` in a copy of the run folder of tt, FAST, 85 C, both copies run side by side, on the first tile grid (95c2508, 704 array transistors against 608 on the shifted grid):
+
+| Part | Whole array | Critical path |
+|---|---|---|
+| Transistors in the deck (kit devices, counted through the hierarchy) | 4,864 | 4,288 |
+| of which the array | 1,280 | 704 |
+| of which the sequencer's kit cells | 2,150 | 2,150 |
+| Circuit equations | 18,285 | 16,269 |
+| Parsing and subcircuit expansion | 13.4 s | 11.7 s |
+| Operating point (353 iterations) | 10.1 s | 8.1 s |
+| Transient, 745 accepted and 298 rejected points, about 4,040 iterations | 121.7 s | 106.5 s |
+| of which device load | 106.7 s (26.4 ms an iteration) | 96.6 s (23.9 ms an iteration) |
+| of which matrix factor | 8.8 s | 4.5 s |
+| Whole run (user) | 139.8 s | 121.6 s |
+
+The time points and iterations are the same, so the saving is the device load of 576 transistors and half the factor time of the dropped coupling capacitors, 13 % of a run measured side by side (95c2508). Device load is still 80 % of the run, and the synthesised sequencer is now half the deck's transistors. The totals of whole benches above are too noisy to add to this. In the CI check of 0b26445, with the drawn column blocks extracted as well, the access runs took 63.7 minutes of spans against 47.9 in the check of 9e64a45, and the whole .ci/run 65.6 minutes (Run time). The sequencer is the next large share of every macro deck.
 
 ## Control drivers
 
