@@ -52,18 +52,19 @@ generated:
 test: setup
 	$(VENV) -m pytest -q tests
 
-# The drawn blocks' configurations run beside the macro's, one core each, since their DRC runs are
-# single-threaded; each run's output stays in one piece.
+# The drawn blocks' configurations run one after another on one core beside the macro's, so the
+# machine holds one run more than its cores: sixteen runs at once on eight cores cost 7 % more CPU a
+# run than eight (design notes, Run time). Each configuration's output stays in one piece.
 BLOCKS := sram_array precharge write_driver col_mux ref_load sense_amp dout_latch control_driver
 
 signoff: sequencer layout
-	$(MAKE) --no-print-directory -j $(words $(BLOCKS) x) -O $(addprefix signoff-,wanfive_sram $(BLOCKS))
+	$(MAKE) --no-print-directory -j 2 -O signoff-wanfive_sram signoff-blocks
 
 signoff-wanfive_sram:
 	signoff run $(CONFIG)
 
-signoff-%:
-	signoff run signoff/$*.toml -j 1
+signoff-blocks:
+	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml -j 1 || status=1; done; exit $$status
 
 check: generated sequencer test signoff
 

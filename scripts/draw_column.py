@@ -450,12 +450,13 @@ def aligned_gaps(upper, lower):
 
 
 # SENSE AMPLIFIER
-# The input pair is eight 1 um fingers in the order A A B B B B A A between dummies on VDD,
-# so the pair has one centroid, its drains lie between tail stripes with equal junctions, and
-# both halves of the block mirror each other. The latch pairs and the reset devices stand side by side in one orientation,
-# and a dummy on the supply between the latch halves gives every latch stripe a supply
-# neighbour, since a few tenths of a fF more on one latch node decide for it. The latch's
-# PMOS and NMOS rows match device for device, so each gate column serves both.
+# The input pair is eight fingers, a quarter of each device's width, in the order A A B B B B A A
+# between dummies on VDD, so the pair has one centroid, its drains lie between tail stripes with
+# equal junctions, and both halves of the block mirror each other. The latch pairs and the reset
+# devices stand side by side in one orientation, and a dummy on the supply between the latch
+# halves gives every latch stripe a supply neighbour, since a few tenths of a fF more on one latch
+# node decide for it. The latch's PMOS and NMOS rows match device for device, so each gate column
+# serves both.
 def sense_amp():
     sizes = device_sizes("sense_amp")
     if sizes["xinr"] != sizes["xinb"]:

@@ -408,9 +408,22 @@ Details that bear on the figures:
 
 Note on the figures: the spans in a CI check are taken with all eight cores busy, and a run costs more CPU there than alone. The same access deck (tt, FAST, 85 C, before this landing's change) took 245 s of CPU with one other simulation running, and 488 s as its span in the check of e4b05cd. A machine with two cores runs two simulations at a time, so its sum would lie between the two. The budget is still compared with the CI check's own figure.
 
-6. The drawn column and the critical path (this landing). The access, power and model decks take the critical path of the extracted array, 13 % less CPU for an access run measured side by side (Critical path). Every bench that uses a column block now simulates the block's extraction, in which each finger of a wide device and each dummy is a PSP103 instance of its own (123 transistors in the seven blocks against 81 in their schematics) among thousands of coupling capacitors. The .ci/run of 0b26445 took 480 CPU minutes of user time and 65.6 minutes on 8 cores, against 343 and 47.4 for 9e64a45: pattern 136.5 to 179.8 minutes of spans, write 32.2 to 59.5, read_path 22.4 to 37.8, retention 25.6 to 36.5, hold 14.5 to 20.3 and access 47.9 to 63.7 (README, CPU time). The run now misses the plan's 60 minutes on 8 cores as well as the issue's 45, and both stand in `signoff/pending`.
+6. The drawn column and the critical path (this landing). The access, power and model decks take the critical path of the extracted array, 13 % less CPU for an access run measured side by side (Critical path). Every bench that uses a column block now simulates the block's extraction, in which each finger of a wide device and each dummy is a PSP103 instance of its own among thousands of coupling capacitors. In the macro the drawn blocks hold 216 transistors more than their schematics (eight sense amplifiers 104, of them 32 dummies; sixteen control drivers 64; the split devices of 24 write drivers, the reference loads' included, 48), against about 2,650 in the pattern deck. The .ci/run of 0b26445 took 480 CPU minutes of user time and 65.6 minutes on 8 cores, against 343 and 47.4 for 9e64a45: pattern 136.5 to 179.8 minutes of spans, write 32.2 to 59.5, read_path 22.4 to 37.8, retention 25.6 to 36.5, hold 14.5 to 20.3 and access 47.9 to 63.7 (README, CPU time). The run now misses the plan's 60 minutes on 8 cores as well as the issue's 45, and both stand in `signoff/pending`.
 
-What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, the whole macro in ten pattern runs, and the critical path in twenty access runs. The levers not yet tried are in the drawn blocks (a wide device drawn as one finger where the column's width allows, and dummies drawn as bare poly so that the extraction holds no device for them) and in the sequencer, whose 2,150 kit transistors are half of every macro deck.
+7. Where the growth came from, and the configurations' scheduling (this stop). The spans of item 6 were taken while the eight drawn blocks' configurations ran beside the macro's, one core each, so up to sixteen runs shared eight cores. Side by side, on c84b649 against a copy whose configuration lists the seven column blocks without layout keys (so they simulate their schematics), `signoff sim` at tt, user time from `/usr/bin/time` around each command, with up to eight other simulations of these comparisons running:
+
+| Bench at tt | Runs | Schematic column | Drawn column | Change |
+|---|---|---|---|---|
+| pattern | 2 | 1,898 s | 2,089 s | +10.1 % |
+| access | 4 | 555 s | 603 s | +8.6 % |
+| write, one run's deck with ngspice alone | 1 | 13.8 s | 16.2 s | +17 % |
+| read_path | 6 (`--samples 2`) | 37.1 s | 42.2 s | +14 % |
+| hold | 3 (`--samples 2`) | 78.2 s | 92.5 s | +18 % |
+| retention | 6 (`--samples 2`) | 146.0 s | 154.4 s | +6 % |
+
+So the drawn column costs 6 to 18 % of a bench that uses it, about 40 CPU minutes of a whole run, not the third or more that the spans showed. The 216 extra transistors are 8 % of the pattern deck, and the dummies that bare poly would remove are 32 of them (1 %), so neither of the layout levers named below can give more than a few per cent. Copies of that one write deck run at once gave 14.3 s of user time a run alone, 16.0 s with eight at once and 17.1 s with sixteen at once: a loaded machine costs 12 % more a run, and a machine with twice as many runs as cores 7 % more again. `make signoff` now runs the eight block configurations one after another on one core beside the macro's (nine runs on eight cores, in place of up to sixteen). The effect on the whole run is in the README's CPU time, from the check of this stop.
+
+What is left is the number of transistors that the locked rows put on the OSDI model: 1,200 read_margin, 180 read_path and 180 write samples, the whole macro in ten pattern runs, and the critical path in twenty access runs. The levers not yet tried are in the drawn blocks (a wide device drawn as one finger where the column's width allows, and dummies drawn as bare poly so that the extraction holds no device for them), worth a few per cent at most (item 7) and each a worse layout, and in the sequencer, whose 2,150 kit transistors are half of every access, power and model deck.
 
 ## Critical path
 
