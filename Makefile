@@ -29,10 +29,13 @@ build/sequencer.spice: build/sequencer.json scripts/netlist_to_spice.py rtl/sequ
 
 # ARRAY AND COLUMN LAYOUT
 # The scripts take seconds, so they always run; a patched copy then never keeps an old GDS.
+# The kit's PCell library writes a module to a fixed name in the temporary folder and deletes it
+# as KLayout starts, so two KLayout runs at once (two faults' builds) must not share that folder.
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_array.py -rd directory=build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_column.py -rd folder=build/gds
+	tmp=$$(mktemp -d) && export TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout && \
+	klayout -zz -r scripts/draw_array.py -rd directory=build/gds && \
+	klayout -zz -r scripts/draw_column.py -rd folder=build/gds; status=$$?; rm -rf $$tmp; exit $$status
 
 picture: layout
 	klayout -zz -r scripts/picture_array.py -rd gds=build/gds/sram_array.gds -rd output=doc/sram_array.png

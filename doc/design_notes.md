@@ -2,6 +2,8 @@
 
 Each entry is a failure met while designing: what failed, its cause and its fix. Figures name the run that gave them. Figures come from the schematic unless they say that they come from the extracted array.
 
+The sections Column layout, Model, Run time and Critical path name commits of the branches on which the drawn column, the critical path and the model's prediction were built (19634c6, 5de2bbb, 5e46257, 5fdf525, 60c554c, 6bc8d5f, 947ffa2, 95c2508, a6347a2, ddcde9c, e969ae4, 0b26445, 01ae8c8 and 218b200). Those commits did not land: their work was recovered as one uncommitted change on 9e64a45 and landed as 060aa6f to c84b649, so the hashes are not in the history. The runs that they name were made on those branches.
+
 ## Sequencer and rows
 
 - **Port order of the synthesised netlist.** The SPICE subcircuit written from Yosys's netlist had its ports in another order than the RTL header, because read_slang does not keep the header's order. `scripts/netlist_to_spice.py` now takes the order from the RTL header.
@@ -728,3 +730,9 @@ Runs with the measure in place (pattern bench as committed with this note: KLU, 
 | pattern with the synthesised sequencer (`--at synthesised=1`), ss, both modes | 0 bit errors in each mode; the FAST point stopped earlier at 122.9 ns with a 0.5 ns limit | 3,412 s for both |
 
 So the review program of the design review's case E11 runs to its end on the first solver at ss and fs, and the pattern no longer needs gmin 1e-10 or the sparse solver. The 0.25 ns limit costs the pattern CPU: the ss, LOWV run took 1,072 s against a 15.1-minute span in the CI check of 4a5e9ba (with the 2 ns limit, on a loaded machine, so the two figures are not measured alike).
+
+## Two layout builds at once
+
+- **What failed.** In the .ci/run of 1f0c2d9 the planted fault divider_segment_decimal was not judged: its build (`make layout` in the fault's copy) stopped in `draw_array.py` with `FileNotFoundError: /tmp/bondpad_code_pre.py` from the kit's PCell library, and every PCell then drew nothing. The macro's faults group ended ERROR (3 of 4), so the run failed although its 36 rows passed.
+- **Cause.** The kit's PCell library, loaded as KLayout starts, writes each preprocessed PCell module to a fixed name in the temporary folder, imports it and deletes it. The two faults whose build is `make layout` ran at once, and one KLayout deleted the file that the other was about to import. Six copies of the project drawing the array at once with TMPDIR=/tmp, six rounds: 2 of 36 runs failed this way.
+- **Fix.** `make layout` gives its KLayout runs a temporary folder of their own (`mktemp -d`) and removes it after. Six copies running `make layout` at once, six rounds (72 KLayout runs): no failure. The drawn layouts are the same.
