@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - The model's access time at its own supply sums segments that its block run measures directly.
      - minor
      - The read and static block runs are made at the other mode's supply of the corner, and the model carries each segment to the compared supply through the static run's device curves: gates as C V / I_eff(V), the replica's discharge solved again to the detector's trip (design notes, Prediction across supply).
-     - model_access in the CI of 0b26445, compared where no block run was made: at most 5.65 % (ss, LOWV at 0.9 V, block runs at 1.08 V), on the critical path with the drawn column extracted.
+     - model_access in the CI of 5dd455f, compared where no block run was made: at most 5.65 % (ss, LOWV at 0.9 V, block runs at 1.08 V), on the critical path with the drawn column extracted.
    * - E8
      - The stored-0 rows held the supply at 1.08 V and 0.9 V, and read_mismatch_* left out ff.
      - minor

@@ -18,7 +18,7 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from one whole .ci/run on a clean clone of commit 0b26445 with an empty HOME on 2026-12-26, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Every drawn block's configuration and the array's ended SIGNOFF PASS. The macro's configuration ended SIGNOFF FAIL on one cause: the flow bench's inner make inherited the job flags of `make signoff`, which this commit first ran in parallel, and stopped in its floorplan (flow_violations, flow_setup_slack and flow_hold_slack gave no value). Commit 218b200 starts that make without them, and `signoff sim signoff/wanfive_sram.toml flow --corner tt` under a parallel make (`make -j 3 -O`) then ran the flow to its end with 0 violations, 0.728 ns of setup slack and 0.0099 ns of hold slack, the figures of the check of 9e64a45. The locked area row array_area also went unmeasured in that run, because the configuration listed only the array's tiles; commit 01ae8c8 lists the whole array again, and a spec run of it measured 2517.48 um2. A whole .ci/run of 01ae8c8 was started after these two fixes.
+The figures come from one whole .ci/run on a clean clone of commit 5dd455f with an empty HOME on 2026-12-27, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Every configuration ended SIGNOFF PASS: the macro's (lock compared, spec 36 of 36, faults 4 of 4), the array's and each of the seven drawn column blocks'.
 
 The array and the read and write column of one bit are drawn. The access and power decks, and the model bench's access deck, simulate the critical path of the extracted array: its tiles on the read rows and the critical bit's columns, with load tiles elsewhere (design notes, Critical path). Every bench simulates the extraction of the drawn column blocks (precharge, write driver, mux, ref_load, sense amplifier, output latch and control driver) wherever it uses them. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby, retention and hold benches. The other blocks are schematics. The model predicts the access time at a supply where its block runs were not made. The logic rows come from Icarus on the RTL.
 
@@ -36,10 +36,10 @@ The array and the read and write column of one bit are drawn. The access and pow
 | model_access, model against the access deck, compared where no block run was made, every corner, both modes | 15 % | 5.65 % (ss, LOWV) | met |
 | logic_bench, self-checking Icarus bench, both modes | 0 failures | 0 | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | met |
-| flow_violations / flow_setup_slack / flow_hold_slack, stock OpenROAD flow, 5 % derate | 0 / 0 ns / 0 ns | no value in this run; 0 / 0.728 ns / 0.0099 ns by hand on 218b200 (above) | not measured in this run |
+| flow_violations / flow_setup_slack / flow_hold_slack, stock OpenROAD flow, 5 % derate | 0 / 0 ns / 0 ns | 0 / 0.728 ns / 0.0099 ns | met |
 | sense_offset, 30 samples at tt, macro's column | reported | -25.5 to 14.8 mV | reported |
 | hold_0v8, array in sleep at a 0.8 V supply | 0 flips | 0 at every corner, and in 30 samples at fs (hold_mismatch) | stretch met |
-| array_area | reported | not measured in this run; 2517.48 um2 in a spec run of 01ae8c8 (above) | reported |
+| array_area | reported | 2517.5 um2 | reported |
 | array_bitline_swing (array's configuration), stored 1 1.5 ns after its wordline | 160 mV | 502.3 mV (ss) | met |
 
 Project rows:
@@ -78,27 +78,27 @@ The precharge lead of 0.050 ns at ff, FAST is the thinnest margin of the run. Th
 
 ## CPU time
 
-The whole .ci/run of 0b26445 took 65.6 minutes on 8 cores and 480 CPU minutes of user time (28,812 s, and 196 s of system time, from /usr/bin/time around it). That misses the issue's 45 minutes and the plan's 60 minutes on 8 cores, and lies twice over the 240 CPU minutes that a machine with 2 cores runs within CI's 120; both stand in `signoff/pending`. The check of 9e64a45 took 343 CPU minutes and 47.4 minutes. The critical path saved 13 % of an access run measured side by side (design notes, Critical path), but the drawn column blocks put more transistors on the kit's OSDI model in every bench that uses them (their wide devices are drawn as fingers, each a PSP103 instance, and the sense amplifier's dummies are simulated, so the seven blocks hold 123 transistors against 81 in their schematics) with thousands of coupling capacitors, and the pattern, write, read_path, retention and hold benches grew by a third or more. The table gives each bench's time in the run of 0b26445, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs on eight cores, so a span is that run's CPU time, read high under the shared load. The faults (305 s), the drawn blocks' configurations (22.7 minutes of spans in all, 8.8 of them the sense amplifier's 150 offset samples and 5.6 the array's) and the flow, which stopped at once, are not in the table.
+The whole .ci/run of 5dd455f took 56.5 minutes on 8 cores and 412 CPU minutes of user time (24,744 s, and 175 s of system time, from /usr/bin/time around it). That is within the plan's 60 minutes on 8 cores but misses the issue's 45, and lies well over the 240 CPU minutes that a machine with 2 cores runs within CI's 120; both stand in `signoff/pending`. The run of 1f0c2d9, the same benches before a fault build's race was mended, took 57.2 minutes and 415 CPU minutes, and the last check of 9e64a45, before the column was drawn, 47.4 minutes and 343 CPU minutes. The run is bound by its CPU: its user time is 7.3 cores' worth over its whole wall time, so 45 minutes needs about a quarter less CPU. Side by side at tt, the drawn column's extraction costs 6 to 18 % of each bench that uses it, about 40 CPU minutes of a whole run, and the critical path saved 13 % of an access run (design notes, Run time and Critical path). The eight block configurations run one after another on one core beside the macro's, since sixteen runs at once on eight cores cost 7 % more CPU a run than eight. The table gives each bench's time in the run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs of the macro and one of the blocks on eight cores, so a span is about that run's CPU time, read high under the shared load. The faults (273 s) and the drawn blocks' configurations (14.2 minutes of spans in all, 6.1 of them the sense amplifier's 150 offset samples and 4.1 the array's) are not in the table.
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
-| pattern | 10 | 22.1 min | fs_lowv_1 | 179.8 min |
-| access | 20 | 4.2 min | ss_lowv_0_temp_-20_vdd_1.08 | 63.7 min |
-| write | 180 | 0.5 min | sf_lowv_1_vlow_0.9_sample_28 | 59.5 min |
-| read_path | 250 | 0.2 min | ss_lowv_1_sample_7 | 37.8 min |
-| retention | 70 | 0.7 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_7 | 36.5 min |
-| model | 10 | 3.4 min | fs_lowv_0 | 29.4 min |
-| hold | 35 | 0.8 min | fs_sample_6 | 20.3 min |
-| read_margin | 1200 | 0.0 min | sf_lowv_0_temp_-20_vdd_1.32_sample_24 | 17.9 min |
-| decode | 10 | 1.9 min | sf_lowv_0 | 17.6 min |
-| power | 1 | 4.2 min | tt_lowv_0 | 4.2 min |
-| trim | 25 | 0.2 min | ss_vdd_1.0 | 3.1 min |
-| offset | 30 | 0.1 min | tt_sample_21 | 2.6 min |
-| standby | 5 | 0.3 min | ff | 1.4 min |
-| model_blocks | 10 | 0.1 min | ff_lowv_0 | 0.7 min |
+| pattern | 10 | 18.3 min | ss_lowv_1 | 162.8 min |
+| access | 20 | 3.2 min | ss_lowv_0_temp_-20_vdd_1.08 | 55.2 min |
+| write | 180 | 0.3 min | sf_lowv_1_vlow_0.9_sample_10 | 43.6 min |
+| read_path | 250 | 0.2 min | sf_lowv_1_sample_4 | 29.4 min |
+| retention | 70 | 0.5 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_21 | 28.1 min |
+| model | 10 | 2.8 min | ss_lowv_0 | 26.0 min |
+| read_margin | 1200 | 0.0 min | sf_lowv_0_temp_-20_vdd_1.32_sample_1 | 20.3 min |
+| hold | 35 | 0.6 min | fs_sample_27 | 16.2 min |
+| decode | 10 | 1.5 min | fs_lowv_1 | 14.2 min |
+| power | 1 | 4.0 min | tt_lowv_0 | 4.0 min |
+| trim | 25 | 0.1 min | ss_vdd_1.0 | 3.0 min |
+| offset | 30 | 0.1 min | tt_sample_21 | 2.0 min |
+| standby | 5 | 0.3 min | fs | 1.5 min |
+| flow | 1 | 1.3 min | tt | 1.3 min |
+| model_blocks | 10 | 0.1 min | fs_lowv_0 | 0.6 min |
 | logic | 1 | 0.0 min | tt | 0.0 min |
-| flow | 1 | 0.0 min | tt | 0.0 min |
-| all | | | | 474.4 min |
+| all | | | | 408.3 min |
 
 Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put about 4,300 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write, 240 read_path and 90 retention and hold samples. The design notes (Run time) give where each run's time goes and the attempts so far.
 
@@ -109,7 +109,7 @@ Two commands set up a fresh machine and run it, from a clone of this repository:
 | command | what it does |
 |---|---|
 | `make demo` | installs the Python test packages, synthesises the sequencer, draws the array and writes and reads the checkerboard pattern on the whole macro at the typical corner, once in each mode (`signoff sim ... pattern --corner tt`) |
-| `make check` | the test command: checks that the generated netlists are current, runs the pytest tests, draws the array and the column, and runs the whole `signoff run` on `signoff/wanfive_sram.toml`, with `signoff/sram_array.toml` and the seven column blocks' configurations beside it, one core each |
+| `make check` | the test command: checks that the generated netlists are current, runs the pytest tests, draws the array and the column, and runs the whole `signoff run` on `signoff/wanfive_sram.toml`, with `signoff/sram_array.toml` and the seven column blocks' configurations beside it, one after another on one core |
 
 CI runs `.ci/run`, which installs the packages, calls `make check` and prints `signoff/pending`.
 

@@ -149,13 +149,13 @@ Matching in the sense amplifier:
 
 | Block | Area (um2) | Row | Worst at the five corners | Run |
 |---|---|---|---|---|
-| precharge | 4.08 | precharge fall, within 0.5 ns | 0.441 ns (ss, LOWV) | CI of 0b26445 |
-| write_driver | 432.39 | divider level against the schematic, within 5 mV | 0.52 mV (fs) | CI of 0b26445 |
-| col_mux | 11.22 | BLM at SAE through the mux, at least 160 mV | 378.7 mV (ss, LOWV) | CI of 0b26445 |
-| ref_load | 540.55 | kickback on VREFM within 10 % of BLM's | 7.33 % (fs, FAST) | `signoff run signoff/ref_load.toml -j 2`, 5de2bbb |
-| sense_amp | 214.45 | offset over 30 samples within 40 mV | 33.7 mV (ff) | `signoff run signoff/sense_amp.toml -j 2`, 60c554c |
-| dout_latch | 48.94 | sense output to DOUT within 0.35 ns in FAST | 0.322 ns (ss) | `signoff run signoff/dout_latch.toml -j 2`, 5de2bbb |
-| control_driver | 39.51 | output edge into 71 fF, within 0.25 ns | 0.203 ns (ss, LOWV) | CI of 0b26445 |
+| precharge | 4.08 | precharge fall, within 0.5 ns | 0.441 ns (ss, LOWV) | CI of 5dd455f |
+| write_driver | 432.39 | divider level against the schematic, within 5 mV | 0.52 mV (fs) | CI of 5dd455f |
+| col_mux | 11.22 | BLM at SAE through the mux, at least 160 mV | 378.7 mV (ss, LOWV) | CI of 5dd455f |
+| ref_load | 540.55 | kickback on VREFM within 10 % of BLM's | 7.33 % (fs, FAST) | CI of 5dd455f |
+| sense_amp | 214.45 | offset over 30 samples within 40 mV | 33.7 mV (ff) | CI of 5dd455f |
+| dout_latch | 48.94 | sense output to DOUT within 0.35 ns in FAST | 0.322 ns (ss) | CI of 5dd455f |
+| control_driver | 39.51 | output edge into 71 fF, within 0.25 ns | 0.203 ns (ss, LOWV) | CI of 5dd455f |
 
 Every figure in this table comes from the extracted layout. DRC and LVS each take about 6 to 15 s for a block on a loaded machine.
 
@@ -735,4 +735,4 @@ So the review program of the design review's case E11 runs to its end on the fir
 
 - **What failed.** In the .ci/run of 1f0c2d9 the planted fault divider_segment_decimal was not judged: its build (`make layout` in the fault's copy) stopped in `draw_array.py` with `FileNotFoundError: /tmp/bondpad_code_pre.py` from the kit's PCell library, and every PCell then drew nothing. The macro's faults group ended ERROR (3 of 4), so the run failed although its 36 rows passed.
 - **Cause.** The kit's PCell library, loaded as KLayout starts, writes each preprocessed PCell module to a fixed name in the temporary folder, imports it and deletes it. The two faults whose build is `make layout` ran at once, and one KLayout deleted the file that the other was about to import. Six copies of the project drawing the array at once with TMPDIR=/tmp, six rounds: 2 of 36 runs failed this way.
-- **Fix.** `make layout` gives its KLayout runs a temporary folder of their own (`mktemp -d`) and removes it after. Six copies running `make layout` at once, six rounds (72 KLayout runs): no failure. The drawn layouts are the same.
+- **Fix.** `make layout` gives its KLayout runs a temporary folder of their own (`mktemp -d`) and removes it after. Six copies running `make layout` at once, six rounds (72 KLayout runs): no failure. KLayout's LayoutDiff found every drawn GDS the same as before the change.
