@@ -5,7 +5,7 @@
 * tile share each bitline contact, and the junctions are the extracted tile's (ad 59f,
 * pd 0.74u on the bitline side). Each net carries the
 * tile's wiring to VSS, summed over its capacitors in build/extracted/array_tile.spice
-* (signoff extract signoff/sram_array.toml array_tile, commit e969ae4): bitline
+* (signoff extract signoff/sram_array.toml array_tile, commit 2556c42): bitline
 * 1.1212 fF, wordline 2.0593 fF, VSSC 2.0365 fF.
 * VCELL takes the charge of the tile's four cells as well, which a write's assist
 * moves on every idle cell of the pair: 21.59 fF, the charge that the extracted tile
