@@ -101,8 +101,8 @@ Cd_n4 d_n4 0 29f
 Cd_n5 d_n5 0 29f
 Cd_n6 d_n6 0 29f
 Cd_n7 d_n7 0 29f
-Cassist0 assist0 0 44f
-Cassist1 assist1 0 44f
+Cassist0 assist0 0 71f
+Cassist1 assist1 0 71f
 Ccol col 0 54f
 Ccol_n col_n 0 54f
 Csae sae 0 64f

@@ -6,8 +6,11 @@ xinvp assist_n ASSIST VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd
 xinvn assist_n ASSIST VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * HEADER PAIR
-* 2 um feeds two read cells and restores 32 cells from 0.55 V well inside the precharge phase
-xfull VCELL ASSIST VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Both cells of the pair on the read row draw their read current from VCELL through this
+* device, and a sag of VCELL weakens inverter A's pull-up against the access device. 6 um
+* holds the read margin at fs, 0.9 V, -20 C with the bitlines under their read load, and its
+* gate keeps the ASSIST line at the 71 fF that a control driver is sized for.
+xfull VCELL ASSIST VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * Passing 0.55 V leaves this device little gate drive, so it is wide and its body sits
 * on VCELL. VCELL must be near 0.55 V before the wordline rises, or QB stays high and
 * a write 1 stalls at ss, -20 C. In sleep it leaks from VCELL into the rail, 0.53 nA a

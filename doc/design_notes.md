@@ -311,6 +311,31 @@ The write bench writes a cell and its VCELL neighbour with opposite values in th
 - **A fresh 1 lifts the shared VCELL.** During the writes VCELL rises to 650 mV in FAST and 600 mV in LOWV at ss, from the 0.55 V rail, while the neighbour's write 0 is under way. Every sample still flips and holds.
 - **Step limit.** A step limit of a hundredth of the phase (0.2 ns in LOWV) moved the slowest flip by under 1 % against a 50 ps limit and cut a LOWV run from 10.6 s to 6.6 s of CPU.
 
+## Read margin under the read load
+
+- **The read_margin deck left the read column off its bitlines.** Each bitline carried its precharge, an idle write driver and 15 idle access devices, while in a read it also carries its mux and, behind it, the sense amplifier's input. With the mux, the sense amplifier (SAE low), ref_load and the output latch on both bitlines, wired as bits 0 and 1 of the top level, the margin at fs, LOWV, 0.9 V, -20 C fell from 140.7 mV to 85.1 mV (sample 19 of CI's 30; three samples under 100 mV; `signoff sim ... read_margin --corner fs --samples 30`, 20 ps step grid). The load keeps the bitline near ground for longer while the access device pulls the stored 1 down, and both cells of the VCELL pair draw their read current through one header: VCELL sagged to 853 mV with the 2 um full-VDD header device. At fs, cold and 0.9 V, inverter A's slow pull-up has the least strength against the fast access device. No sample flipped.
+- **The deck's step limit read the loaded dip too deep.** With a step limit of a fiftieth of the pulse (400 ps in LOWV) the same sample read 77.6 mV, against 85.0 mV with a 5 ps limit. A PWL source whose corners fall every 50 ps from the wordline's start to 2.2 ns holds the step there and reads within 0.9 mV of a 5 ps limit at seven points. A 20 ps grid to 2.4 ns read the same but cost 43 % more a run, because ngspice takes four or five points after each breakpoint.
+- **Fix: the header's full-VDD device is 6 um wide, in place of 2 um.** It holds VCELL at 882 mV in the same read, and the margin there is 130.4 mV (deck as landed, sample 19). Its gate puts 13.7 fF on ASSIST in place of 6.9 fF (one header, tt, 1.2 V, gate charge over a full swing), so ASSIST carries 71 fF, the load that the control drivers and the decode deck are sized for.
+
+Attempts, each at fs, LOWV, 0.9 V, -20 C with CI's 30 samples on the loaded deck with a 20 ps grid (the unmended circuit read 85.1 mV there), and the rows each was run against:
+
+| Attempt | Read margin | Other rows | Kept |
+|---|---|---|---|
+| inverter A's pull-up 0.5/0.26 um (was 0.45/0.26) | 133.1 mV | write at ss, 30 samples: write_reserve_fast 68.1 % (limit 66.7), _lowv 59.7 %; standby 1.440 nA at ff | no, write reserve |
+| inverter A's pull-up 0.55/0.26 um | 177.7 mV | write at ss: write_reserve_fast 80.0 %, _lowv 61.7 %; standby 1.457 nA | no, write reserve |
+| inverter A's pull-up 0.6/0.26 um | 216.2 mV | not run | no, as above |
+| inverter A's pull-up 0.45/0.22 and 0.45/0.20 um | 123.4 and 144.2 mV | not run; a shorter pull-up is stronger at the 0.55 V assist level too, which the wider ones show costs the write 0 | no |
+| inverter B's pull-up 0.4/0.6 and 0.4/0.7 um (was 0.4/0.52), a lower trip point | 90.2 and 95.1 mV | not run | no, short of 100 mV |
+| access device 0.2/0.45 um (was 0.2/0.39) | 113.8 mV | not run; a longer access device cuts the read current behind read_swing_lowv (77.1 mV against 60 mV in the last CI) and both writes | no |
+| header full-VDD device 4 um | 116.8 mV | not run | no, least margin of the header sizes |
+| header full-VDD device 8 um | 139.3 mV | write at ss: write_reserve_fast 56.5 %, _lowv 57.8 %, no failed write; standby 1.442 nA | no, 84 fF on ASSIST, over the 71 fF of the control driver's row |
+| header full-VDD device 4 um and inverter A's pull-up 0.5/0.26 um | 165.5 mV | not run; the pull-up alone missed the write reserve | no |
+| header full-VDD device 6 um | 131.1 mV | read_margin at all five corners, 30 samples: 256.3 mV FAST, 131.1 mV LOWV; write at ss, fs and sf, 30 samples: no failed write, write_reserve 57.2 % FAST and 57.8 % LOWV; standby 1.436 nA at ff | yes |
+
+A wider pull-up in inverter A would also widen the cell, since its active sets the cell's pitch, and with it every drawn column block. The header is a schematic block.
+
+- **The loaded deck cost four times the old one.** Eight runs at once at the five corners (`--samples 2`, 80 runs), user time: 1.24 s a run for the old deck and 5.4 s for the first loaded one. The output latches, whose inputs both sit low in a read, left ngspice to gmin stepping in the read's operating point and in both trip sweeps, and a defined start by `.nodeset` removes that. The 30 idle access devices and the 14 gates of the row are one instance each with `m`, 41 of the deck's 296 kit devices; their copies share one mismatch draw, which moved the margin by 0.6 mV in sample 19. With the 50 ps grid the deck takes 2.6 s a run (same 80 runs). ref_load and the latch moved the margin by 1.4 mV at fs, FAST, 1.08 V, -20 C and cost a third of a run, and stay because the bench copies the top level's wiring.
+
 ## Time step on VREF
 
 With the macro decks taking the configuration's reltol 1e-4 in place of their own 1e-3, the access run at sf, LOWV, 0.9 V, -20 C ran to its end (4.09 ns, a stored 1 81 mV above VREFM at SAE) on the first landing's blocks. With the matched reference line and the extracted array, all four access points at tt ran to their end (2.72 ns FAST and 4.69 ns LOWV at -20 C). - **The stop came back with KLU.** KLU solves the macro with the extracted array several times faster than the sparse solver, whose fill-in grows with the array's 5,711 coupling capacitors (an access run at sf, FAST took 19 CPU minutes with the sparse solver and under 2 with KLU). With KLU the pattern at ss stopped on VREF in both modes (at 193 ns in FAST and 966 ns in LOWV), while the sparse solver ran the FAST one to its end without error in 1,331 s. Variants of the FAST run at ss with KLU: no shunt (the operating point failed), no 1 pF on the VREF rail (stopped at 203 ns), one shared VREF feed ahead of the eight reference lines (stopped at 223 ns), 10 ohm in place of 100 ohm on the rail (stopped at 213 ns), abstol 1e-11 (stopped at 193 ns), trtol 1 (ran to its end in 1,174 s, no bit error) and gmin 1e-10 (ran to its end in 727 s, no bit error). The pattern deck takes gmin 1e-10 and repeats a run that still stops on the sparse solver. The access and power decks run on KLU at the default gmin; the twelve access points at ss, sf and fs that were run before the whole run all ran to their end.
@@ -546,7 +571,7 @@ Loads were measured as the gate charge of each line's blocks over a full swing (
 |---|---|---|---|---|---|---|
 | WEN_N0, WEN_N1 | eight write drivers writing 1 (22.4 fF when writing 0) | 54.7 fF | 15.8 fF | 71 fF | inv_1 on ASSIST | yes |
 | D_N0 to D_N7 | two write drivers | 13.5 fF | 15.8 fF | 29 fF | xnor2_1 | yes |
-| ASSIST0, ASSIST1 | four assist headers | 27.8 fF | 15.8 fF | 44 fF | xor2_1 | yes |
+| ASSIST0, ASSIST1 | four assist headers | 54.8 fF | 15.8 fF | 71 fF | xor2_1 | yes |
 | COL, COL_N | eight muxes and eight reference loads | 38.0 fF | 15.8 fF | 54 fF | dfrbpq_1, inv_1 | yes |
 | SAE | eight sense amplifiers | 47.8 fF | 15.8 fF | 64 fF | nor3_1 | yes |
 | SLEEP_N | footer, 96 um | 124.7 fF | 15.8 fF | 141 fF | dfrbpq_1 | yes |
