@@ -32,7 +32,7 @@ The array and the read and write column of one bit are drawn. The access and pow
 | write_level, after trim, 25 points | 40 mV | 19.21 mV (sf, 1.32 V) | met |
 | write_level_untrimmed, middle code | reported | 49.32 mV | reported |
 | standby in sleep, per cell | 1.5 nA | 1.42 nA (ff, 1.32 V, 85 C) | met |
-| supply_current, 100 MHz, tt, FAST | 200 uA | 192 uA | met |
+| supply_current, 100 MHz, tt, FAST, words 0x55 and 0xAA (half the bits 1) | 200 uA | 192 uA | met |
 | model_access, model against the access deck, compared where no block run was made, every corner, both modes | 15 % | 5.65 % (ss, LOWV) | met |
 | logic_bench, self-checking Icarus bench, both modes | 0 failures | 0 | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | met |
@@ -120,7 +120,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | Pin | Direction | Description |
 |---|---|---|
 | CLK | in | access while high, precharge while low |
-| RST_N | in | asynchronous reset of the sequencer |
+| RST_N | in | reset, active low. It drops the wordline and SAE at once, and the access that it interrupts ends once CLK is low (a write once WL_DONE has fallen too); the address, write and data registers clear at CLK rising while it is low. SLEEP_N, the precharge hold behind it and MODE_Q are not reset: they take their value from SLEEP and MODE at CLK rising (SLEEP_N also falls at once if SLEEP is high while CLK is low and no access is under way), so at least one CLK rising edge must come while RST_N is low |
 | EN, WE | in | access enable and write select, sampled at CLK rising |
 | SLEEP | in | holds the data with the array ground VSSC raised and the bitlines floating; sampled at CLK rising, or taken at once while CLK is low and no access is under way; the first access after SLEEP falls is taken at the second rising edge |
 | ADDR[4:0] | in | ADDR[4:1] row, ADDR[0] mux half |
