@@ -192,3 +192,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - The cause is not in the circuit or the rail. The stop is a NaN: with a step of 0.77 to 0.90 ns into the slow flip of cells written on the 0.55 V assist, one Newton iterate went to NaN, and ngspice restarts the kit's OSDI transistors and poly resistors from the failed iterate, so every shorter retry held NaN until the step collapsed (ngdebug shows VREF, the first node no source holds, at NaN in every retry). Without the 1 pF on VREF or the 1 Tohm shunt the write went through once the step was limited. The pattern bench and its review program take steps of at most 0.25 ns in both modes, half the longest step that stopped, on KLU with the macro decks' options; gmin 1e-10 and the sparse rerun are gone. The review program presets each word's inverse so that every write flips all its bits.
      - review program of all 32 words with every bit flipping (pattern bench, `--at words=32`, KLU, default gmin, 0.25 ns limit): ran to its end with 0 bit errors at ss and at fs, LOWV, 0.9 V, -20 C, and at ss, FAST; the pattern with the synthesised sequencer at ss ran in both modes with 0 bit errors where the FAST run had stopped before; the ten pattern runs of CI run on KLU alone (design notes, Time-step stop in a LOWV write at ss, The cause).
+   * - F1
+     - read_margin left the read column off its bitlines; with it, fs, LOWV, 0.9 V, -20 C read 85.1 mV.
+     - minor
+     - Read load on both bitlines; header's full-VDD device 6 um.
+     - read_margin in CI: 130.4 mV LOWV, 254.6 mV FAST.

@@ -18,7 +18,7 @@ wanfive_sram is a 32-word by 8-bit single-port SRAM macro for an accelerator's l
 ```
 ## Results
 
-The figures come from one whole .ci/run on a clean clone of commit 5dd455f with an empty HOME on 2026-12-27, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Every configuration ended SIGNOFF PASS: the macro's (lock compared, spec 36 of 36, faults 4 of 4), the array's and each of the seven drawn column blocks'.
+The figures come from one whole .ci/run on a clean clone of commit ecdcf71 with an empty HOME on 2026-12-27, on transistors, and the datasheet (`doc/datasheet.md`) gives every row from the same run. Every configuration ended SIGNOFF PASS: the macro's (lock compared, spec 36 of 36, faults 4 of 4), the array's and each of the seven drawn column blocks'.
 
 The array and the read and write column of one bit are drawn. The access and power decks, and the model bench's access deck, simulate the critical path of the extracted array: its tiles on the read rows and the critical bit's columns, with load tiles elsewhere (design notes, Critical path). Every bench simulates the extraction of the drawn column blocks (precharge, write driver, mux, ref_load, sense amplifier, output latch and control driver) wherever it uses them. The pattern rows ask for the schematic array, so the pattern bench types the array out from the cell with the extraction's wire loads, and so do the trim, standby, retention and hold benches. The other blocks are schematics. The model predicts the access time at a supply where its block runs were not made. The logic rows come from Icarus on the RTL.
 
@@ -26,13 +26,13 @@ The array and the read and write column of one bit are drawn. The access and pow
 |---|---|---|---|
 | access_fast, CLK to DOUT, FAST 1.08 V, extracted critical path and column | 5 ns | 3.97 ns (ss, -20 C) | met |
 | access_lowv, CLK to DOUT, LOWV 0.9 V, extracted critical path and column | 15 ns | 7.68 ns (ss, -20 C) | met |
-| read_margin_fast / _lowv, 30 samples at five corners | 100 mV | 280.0 mV (fs, 1.08 V, -20 C) / 140.7 mV (fs, 0.9 V, -20 C) | met; stretch (150 mV) met in FAST, not in LOWV |
+| read_margin_fast / _lowv, 30 samples at five corners, read column on the bitlines | 100 mV | 254.6 mV (fs, 1.08 V, -20 C) / 130.4 mV (fs, 0.9 V, -20 C) | met; stretch (150 mV) met in FAST, not in LOWV |
 | function_typical, pattern at tt, FAST, after trim | 0 errors | 0 | met |
 | pattern_fast / pattern_lowv, every corner, schematic array | 0 errors | 0 at all five corners in both modes | met |
 | write_level, after trim, 25 points | 40 mV | 19.21 mV (sf, 1.32 V) | met |
-| write_level_untrimmed, middle code | reported | 49.32 mV | reported |
-| standby in sleep, per cell | 1.5 nA | 1.42 nA (ff, 1.32 V, 85 C) | met |
-| supply_current, 100 MHz, tt, FAST, words 0x55 and 0xAA (half the bits 1) | 200 uA | 192 uA | met |
+| write_level_untrimmed, middle code | reported | 49.28 mV | reported |
+| standby in sleep, per cell | 1.5 nA | 1.44 nA (ff, 1.32 V, 85 C) | met |
+| supply_current, 100 MHz, tt, FAST, words 0x55 and 0xAA (half the bits 1) | 200 uA | 195 uA | met |
 | model_access, model against the access deck, compared where no block run was made, every corner, both modes | 15 % | 5.65 % (ss, LOWV) | met |
 | logic_bench, self-checking Icarus bench, both modes | 0 failures | 0 | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | met |
@@ -47,9 +47,9 @@ Project rows:
 | Row | Limit | Worst result | Status |
 |---|---|---|---|
 | write_mismatch_fast / _lowv, 30 samples at ss, fs, sf, neighbour written the other way, controls through the sequencer's cells and the control drivers | 0 failed writes | 0 | met |
-| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 57.4 % / 57.8 % (ss) | met |
+| write_reserve_fast / _lowv, slowest flip over the wordline pulse | 66.7 % | 57.2 % / 57.8 % (ss) | met |
 | read_mismatch_fast / _lowv, 30 samples at ss, sf, fs and ff | 0 wrong decisions | 0 | met |
-| read_swing_* / read_zero_*, margin at SAE on the access deck | 60 mV | 77.1 mV (stored 1, sf, LOWV, 85 C), 87.8 mV (stored 0, ff, FAST, 85 C) | met |
+| read_swing_* / read_zero_*, margin at SAE on the access deck | 60 mV | 77.4 mV (stored 1, sf, LOWV, 85 C), 87.6 mV (stored 0, ff, FAST, 85 C) | met |
 | read_zero_full_fast / _lowv, stored 0 on the read path at 1.32 V and 1.0 V, every corner | 60 mV | 99.4 mV / 100.3 mV (fs) | met |
 | decode_precharge_lead / decode_release_margin, every corner, both modes | above 0 | 0.050 ns / 0.366 ns (ff, FAST) | met |
 | model_write_level, the model's written level after trim, every corner, both modes | 40 mV | 18.43 mV (fs, FAST) | met |
@@ -70,35 +70,37 @@ Drawn column, one configuration of kind analog a block, each at the lock's five 
 | dout_latch | 48.94 um2 | latch_delay, sense output to DOUT, FAST | 0.35 ns | 0.322 ns (ss) |
 | control_driver | 39.51 um2 | driver_edge, into a 71 fF column line | 0.25 ns | 0.203 ns (ss, LOWV) |
 
-The six planted faults were caught: a sense amplifier with its inputs swapped in schematic and layout by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (295.1 to 501.0 mV at every point), the cell's pull-down sources on VSS by standby (9.63 nA at ff), a dropped bitline via by lvs (on the array's end tile), the sense amplifier's tail vias dropped by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures).
+The six planted faults were caught: a sense amplifier with its inputs swapped in schematic and layout by power_read_errors (16 bits read wrong), a write divider segment drawn ten times too long by model_write_level (295.1 to 501.0 mV at every point), the cell's pull-down sources on VSS by standby (9.64 nA at ff), a dropped bitline via by lvs (on the array's end tile), the sense amplifier's tail vias dropped by lvs, and a write window released on WLEN in place of WL_DONE by logic_bench (1,252 failures).
 
-Drawing the column cost the macro: against the last landing's schematic column, the access at ss grew from 2.98 to 3.97 ns in FAST and from 5.68 to 7.68 ns in LOWV, the stored-1 swing at SAE fell from 123.0 to 77.1 mV, the supply current rose from 139.8 to 192 uA, and the LOWV read margin from 206.5 to 140.7 mV, below its 150 mV stretch. Every binding row still holds, and the design notes (Column layout, Critical path) give where each change comes from.
+Drawing the column cost the macro: against the schematic column, the access at ss grew from 2.98 to 3.97 ns in FAST and from 5.68 to 7.68 ns in LOWV, the stored-1 swing at SAE fell from 123.0 to 77.1 mV, and the supply current rose from 139.8 to 192 uA (checks of 9e64a45 and 5dd455f). Every binding row still holds, and the design notes (Column layout, Critical path) give where each change comes from.
+
+The read_margin deck carries the read column on both bitlines of the VCELL pair (the mux on its read half, the sense amplifier with SAE low, ref_load and the output latch), which holds each bitline near ground while the access device pulls a stored 1 down. The assist header's full-VDD device is 6 um wide so that the pair's two reads do not sag VCELL, and the supply current rose with it from 192 to 195 uA. The LOWV margin is 130.4 mV, under its 150 mV stretch (design notes, Read margin under the read load).
 
 The precharge lead of 0.050 ns at ff, FAST is the thinnest margin of the run. The PRE lines are the sequencer's own a21oi_1 outputs into 17 fF of wire, and the same decode run with 4 fF on PRE gives 0.139 ns (design notes, Control drivers).
 
 ## CPU time
 
-The whole .ci/run of 5dd455f took 56.5 minutes on 8 cores and 412 CPU minutes of user time (24,744 s, and 175 s of system time, from /usr/bin/time around it). That is within the plan's 60 minutes on 8 cores but misses the issue's 45, and lies well over the 240 CPU minutes that a machine with 2 cores runs within CI's 120; both stand in `signoff/pending`. The run of 1f0c2d9, the same benches before a fault build's race was mended, took 57.2 minutes and 415 CPU minutes, and the last check of 9e64a45, before the column was drawn, 47.4 minutes and 343 CPU minutes. The run is bound by its CPU: its user time is 7.3 cores' worth over its whole wall time, so 45 minutes needs about a quarter less CPU. Side by side at tt, the drawn column's extraction costs 6 to 18 % of each bench that uses it, about 40 CPU minutes of a whole run, and the critical path saved 13 % of an access run (design notes, Run time and Critical path). The eight block configurations run one after another on one core beside the macro's, since sixteen runs at once on eight cores cost 7 % more CPU a run than eight. The table gives each bench's time in the run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs of the macro and one of the blocks on eight cores, so a span is about that run's CPU time, read high under the shared load. The faults (273 s) and the drawn blocks' configurations (14.2 minutes of spans in all, 6.1 of them the sense amplifier's 150 offset samples and 4.1 the array's) are not in the table.
+The whole .ci/run of ecdcf71 took 90.5 minutes on 8 cores and 654 CPU minutes of user time (39,249 s, and 272 s of system time, from /usr/bin/time around it), against 56.5 minutes and 412 CPU minutes for 5dd455f. It misses the plan's 60 minutes on 8 cores and the issue's 45, and lies well over the 240 CPU minutes that a machine with 2 cores runs within CI's 120; both stand in `signoff/pending`. Most of the growth is the machine: what this change does not touch took longer by the same share (the flow 1.9 against 1.3 minutes, the offset bench 3.2 against 2.0 and the read_path bench 50.7 against 29.4, whose decks hold no assist header), and every other bench's spans grew by 27 to 83 %. The rest is the read_margin deck, which now carries the read column on both bitlines and took 57.1 minutes of spans against 20.3; eight runs at once at the five corners it costs 2.6 s a run against 1.24 s for the old deck on the same machine (design notes, Read margin under the read load). The run is bound by its CPU: its user time is 7.2 cores' worth over its whole wall time. Side by side at tt, the drawn column's extraction costs 6 to 18 % of each bench that uses it, and the critical path saved 13 % of an access run (design notes, Run time and Critical path). The eight block configurations run one after another on one core beside the macro's, since sixteen runs at once on eight cores cost 7 % more CPU a run than eight. The table gives each bench's time in the run, measured by one method for every bench: the span between the first and last file that each run wrote in its folder (`scripts/run_times.py build/signoff/wanfive_sram/spec`). Every run is one single-threaded ngspice or command and the check kept eight runs of the macro and one of the blocks on eight cores, so a span is about that run's CPU time, read high under the shared load. The faults (11.7 minutes of spans) and the drawn blocks' configurations (17.4 minutes of spans in all, 7.7 of them the sense amplifier's 150 offset samples and 4.9 the array's) are not in the table.
 
 | Bench | Runs | Slowest run | at | Sum |
 |---|---|---|---|---|
-| pattern | 10 | 18.3 min | ss_lowv_1 | 162.8 min |
-| access | 20 | 3.2 min | ss_lowv_0_temp_-20_vdd_1.08 | 55.2 min |
-| write | 180 | 0.3 min | sf_lowv_1_vlow_0.9_sample_10 | 43.6 min |
-| read_path | 250 | 0.2 min | sf_lowv_1_sample_4 | 29.4 min |
-| retention | 70 | 0.5 min | fs_lowv_0_vdd_1.08_vlow_0.9_sample_21 | 28.1 min |
-| model | 10 | 2.8 min | ss_lowv_0 | 26.0 min |
-| read_margin | 1200 | 0.0 min | sf_lowv_0_temp_-20_vdd_1.32_sample_1 | 20.3 min |
-| hold | 35 | 0.6 min | fs_sample_27 | 16.2 min |
-| decode | 10 | 1.5 min | fs_lowv_1 | 14.2 min |
-| power | 1 | 4.0 min | tt_lowv_0 | 4.0 min |
-| trim | 25 | 0.1 min | ss_vdd_1.0 | 3.0 min |
-| offset | 30 | 0.1 min | tt_sample_21 | 2.0 min |
-| standby | 5 | 0.3 min | fs | 1.5 min |
-| flow | 1 | 1.3 min | tt | 1.3 min |
-| model_blocks | 10 | 0.1 min | fs_lowv_0 | 0.6 min |
+| pattern | 10 | 28.5 min | ss_lowv_1 | 241.3 min |
+| access | 20 | 4.2 min | ss_lowv_0_temp_-20_vdd_1.08 | 75.0 min |
+| write | 180 | 0.5 min | fs_lowv_0_vdd_1.08_sample_25 | 73.9 min |
+| read_margin | 1200 | 0.1 min | sf_lowv_1_temp_-20_vlow_1.0_sample_4 | 57.1 min |
+| read_path | 250 | 0.3 min | ss_lowv_0_sample_5 | 50.7 min |
+| retention | 70 | 0.7 min | tt_lowv_0_vdd_1.08_vlow_0.9 | 45.1 min |
+| model | 10 | 4.1 min | fs_lowv_1 | 37.7 min |
+| hold | 35 | 0.9 min | fs_sample_10 | 25.9 min |
+| decode | 10 | 2.4 min | ss_lowv_1 | 21.8 min |
+| power | 1 | 5.8 min | tt_lowv_0 | 5.8 min |
+| trim | 25 | 0.3 min | ss_vdd_1.08 | 5.0 min |
+| offset | 30 | 0.1 min | tt_sample_27 | 3.2 min |
+| standby | 5 | 0.4 min | ff | 1.9 min |
+| flow | 1 | 1.9 min | tt | 1.9 min |
+| model_blocks | 10 | 0.1 min | ff_lowv_1 | 1.1 min |
 | logic | 1 | 0.0 min | tt | 0.0 min |
-| all | | | | 408.3 min |
+| all | | | | 647.4 min |
 
 Most of the cost is the kit's PSP103 model, loaded as an OSDI module for every run: the macro decks put about 4,300 transistors on it for every Newton iteration, and the mismatch rows ask for 1,200 read_margin, 180 write, 240 read_path and 90 retention and hold samples. The design notes (Run time) give where each run's time goes and the attempts so far.
 

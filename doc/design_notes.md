@@ -335,6 +335,7 @@ Attempts, each at fs, LOWV, 0.9 V, -20 C with CI's 30 samples on the loaded deck
 A wider pull-up in inverter A would also widen the cell, since its active sets the cell's pitch, and with it every drawn column block. The header is a schematic block.
 
 - **The loaded deck cost four times the old one.** Eight runs at once at the five corners (`--samples 2`, 80 runs), user time: 1.24 s a run for the old deck and 5.4 s for the first loaded one. The output latches, whose inputs both sit low in a read, left ngspice to gmin stepping in the read's operating point and in both trip sweeps, and a defined start by `.nodeset` removes that. The 30 idle access devices and the 14 gates of the row are one instance each with `m`, 41 of the deck's 296 kit devices; their copies share one mismatch draw, which moved the margin by 0.6 mV in sample 19. With the 50 ps grid the deck takes 2.6 s a run (same 80 runs). ref_load and the latch moved the margin by 1.4 mV at fs, FAST, 1.08 V, -20 C and cost a third of a run, and stay because the bench copies the top level's wiring.
+- **In the CI check of ecdcf71** the read_margin runs took 57.1 minutes of spans against 20.3 for 5dd455f, and the whole .ci/run 90.5 minutes on 8 cores against 56.5. The flow and the offset and read_path benches, whose decks this change did not touch, took 46 to 72 % longer than in the check of 5dd455f, so most of that growth is the machine (README, CPU time). Side by side after that check, the access bench's four runs at tt took 1,045 s of user time on 55a4911 and 1,041 s on ecdcf71 (`signoff sim ... access --corner tt -j 3`, both at once), with the same access times to 0.1 ps, so the wider header device costs the macro decks nothing.
 
 ## Time step on VREF
 
