@@ -101,7 +101,7 @@ rforce force q 1e12
 * points of the read and of the trip sweeps their gmin stepping.
 .nodeset v(xlatch.state)=0 v(xlatch.state_n)={vsup} v(xlatch.state_pull)={vsup} v(xlatch.inverse_pull)={vsup}
 + v(xlatch_pair.state)=0 v(xlatch_pair.state_n)={vsup} v(xlatch_pair.state_pull)={vsup}
-+ v(xlatch_pair.inverse_pull)={vsup} v(dout)={vsup} v(dout_pair)={vsup}
++ v(xlatch_pair.inverse_pull)={vsup} v(dout)=0 v(dout_pair)=0
 .csparam tstop={phase+2n}
 .csparam tmax={phase/50}
 .options method=gear reltol=1e-4
